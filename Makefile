@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds, views, tests and sign-off of hrm8
+# ---------------------------------------------------------------------------
+PYTHON      ?= python3
+PDK_ROOT    ?= /opt/pdk
+KLAYOUT     ?= klayout
+export PDK_ROOT
+export PDK          := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+CELLS    := hrm8_sw
+SOURCES  := $(wildcard llaweave/*.py) design/hrm8.toml
+GDS      := $(CELLS:%=build/gds/%.gds)
+VIEWS    := $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
+            $(CELLS:%=build/spice/%.spice)
+SETUP    := build/.setup
+
+.PHONY: all gds views check test signoff pending clean
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+all: $(GDS) $(VIEWS)
+
+$(SETUP): pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p "$(HOME)/.xschem"
+	touch $@
+
+gds: $(GDS)
+
+$(GDS) &: $(SETUP) $(SOURCES) scripts/draw.py
+	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds
+
+$(VIEWS) &: $(SETUP) $(SOURCES) scripts/views.py
+	$(PYTHON) scripts/views.py --out build
+
+# copy the rebuilt views to their committed folders
+views: $(VIEWS)
+	mkdir -p xschem spice
+	cp $(filter build/xschem/%,$(VIEWS)) xschem/
+	cp $(filter build/spice/%,$(VIEWS)) spice/
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+check: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/hrm8.toml
+
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/hrm8.toml
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build spec

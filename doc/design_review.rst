@@ -1,0 +1,256 @@
+==================
+hrm8 design review
+==================
+
+1 Review
+========
+
+The plan of llaweave and hrm8 (llaweave architecture) went through one design
+review before any design work began. As the introduction of the design review
+of the plan describes, three reviewers who had no part in the plan were given
+only the requirements and the plan. Each looked for one kind of failure across
+the whole design (ordinary operation at the typical corner, limits and mode
+changes, and the budgets) and worked concrete cases. Their findings are entered
+here as R1 to R9, with the severity that the review gave them.
+
+A second review of the plan found two further cases by reading the plan and the
+specification. Nothing was simulated in it. Its findings are entered as S1 and
+S2, and no severity is entered for them.
+
+2 Findings
+==========
+
+The status column gives the state of this repository today. The only cell
+drawn so far is the switch core hrm8_sw. It holds 48 multi-finger sg13_lv_nmos
+switches of 5 or 7 fingers of 2 µm × 0.13 µm (272 fingers, 34 on each LO
+phase), 12 dummies and a closed p-tap guard ring, with its pins on metal. It is
+drawn by KLayout from design/hrm8.toml and passes the drc (the kit's full
+deck), lvs (Magic and netgen with device sizes) and pex checks of signoff. Its
+xschem symbol, schematic and SPICE netlist are written from the same parameter
+set by scripts/views.py. A bad parameter set is refused field by field
+(tests/test_params.py). A part that is not built yet is held as a pending row of
+signoff, and the rows are named in the tables.
+
+The findings of the design review of the plan are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - With a switch per unit finger and the long windows of the first conv
+       method, the review estimated several hours of two cores for one
+       sign-off run. CI allows 60 minutes.
+     - high
+     - As in the plan. Conv uses two 65 ns transients and compares HRR at
+       equal IF, and iip3 uses a 100 ns window with the baseband response
+       fitted. Each switch is drawn as one multi-finger device, the weight faults are
+       judged at tt through the row hrr3_typical, and the CI time budget is
+       written down (llaweave architecture, section 7).
+     - The run time per simulated ns of the extracted switch core on one
+       thread is measured by scripts/time_switch_core.py and recorded in the
+       datasheet of the switch core (section on run time). The time of a whole
+       sign-off run is recorded as each bench is added.
+     - The extracted core is timed. The bench windows are not frozen yet,
+       because the benches are still pending rows.
+   * - R2
+     - The output conductance of the transconductor units loads each buffer
+       input in step with the weight staircase, and the LO-rate ripple that
+       folds down through it leaves HRR3 within about 1 dB of its row at tt.
+     - high
+     - As in the plan. Each transconductor unit has an output resistance of
+       at least 40 kΩ, and at least 4 pF is placed across each buffer input
+       pair (llaweave architecture, section 2.5).
+     - A behavioural sweep over unit output resistance and buffer input
+       capacitance, then the schematic conv bench at all corners.
+     - Not built yet. Pending rows ``own:sizing_study`` and
+       ``hrm8:spec:*``.
+   * - R3
+     - A self-biased inverter at moderate gm/Id needs almost the whole 1.2 V
+       supply. A cascoded pMOS source above it then has no headroom, and the
+       current and gain fall at ss and −40 °C.
+     - high
+     - As in the plan. Units run at gm/Id of at least 25 V⁻¹ with a long
+       channel, each side has one long-channel pMOS source, and all devices
+       keep V_DS ≥ V_dsat + 50 mV at all corners and crossings (llaweave
+       architecture, section 2.3).
+     - An operating-point bench at 5 corners and 3 crossings that fails when
+       a device leaves saturation.
+     - Not built yet. Pending row ``own:op_bench``.
+   * - R4
+     - Because KLayout assigns source and drain by geometry, a mirrored
+       transconductor unit or a switch is counted in the wrong group, and a
+       clean array fails the ratio and centroid check.
+     - medium
+     - As in the plan. Devices are grouped by their gate net and the
+       unordered pair of their other two nets.
+     - A clean array with alternately mirrored units passes, and one unit
+       moved to another group fails, in both orders.
+     - Not built yet. Pending row ``own:check_ratio_centroid``.
+   * - R5
+     - A malformed width or length string makes the PCell of the kit draw an empty
+       cell, a device without contacts or a device of the wrong size, and
+       KLayout still exits with status 0.
+     - medium
+     - Strings are written only from integer nanometres (pcell_size in
+       llaweave/kit.py). A finger under 0.3 µm that is no multiple of 10 nm is
+       refused in the parameter set. After every PCell call, check_mos in
+       llaweave/layout.py checks the drawn cell for gates, contacts on each
+       diffusion and the requested drawn W and L, and the draw script exits
+       non-zero when the check fails.
+     - tests/test_params.py loads the five inputs tests/cases/params/r5_*.toml,
+       and each is refused with an error naming the field. tests/test_layout.py
+       passes the raw strings to the PCell inside KLayout and checks that
+       check_mos refuses what is drawn. The string "2uu" draws a correct 2 µm
+       device, so it is caught only by the string writer, which cannot write
+       it.
+     - Fixed.
+   * - R6
+     - Because the trnoise source of ngspice gives a different waveform on
+       each run even with a fixed seed, a check built on one run can pass once
+       and fail the next time.
+     - medium
+     - As in the plan. The comparison averages 64 segments over whole bands,
+       and a repeatable noise waveform comes from a seeded Python generator
+       through a PWL source (llaweave architecture, section 6.3).
+     - The sizing run made twice gives the same verdict, and a copy with the
+       density doubled fails.
+     - Not built yet. Pending row ``own:study_trnoise``.
+   * - R7
+     - Because the impedance of a switch is small against the rest of its
+       path, cutting the middle switch from 7 to 5 units moves the path gain by less
+       than 2 % and HRR3 stays above its row. The planted switch-weight fault
+       is then missed.
+     - medium
+     - As in the plan. The hrr3_typical entry is kept and listed as a miss
+       with this bound, and the sine-law check of the drawn weights catches
+       the same patch as a second entry. The design is not weakened to catch
+       the fault.
+     - The fault run in each sign-off run, the sine-law check, and a unit test
+       that recomputes the bound from design/hrm8.toml.
+     - Not built yet. Pending rows ``own:check_sine_law``,
+       ``own:fault_switch_weight`` and ``own:bound_r7``.
+   * - R8
+     - A divide-by-4 Johnson counter at 800 MHz gives 90° steps. Using both
+       edges of the clock instead puts its duty error into each slot width,
+       which costs HRR5 heavily.
+     - low
+     - As in the plan. The LO interface names a Johnson counter of four
+       flip-flops clocked at 1.6 GHz (llaweave architecture, section 2.2).
+     - The staircase model with measured slot widths, run when the PLL is
+       designed.
+     - Interface fixed in the plan. Pending row ``own:next_pll``.
+   * - R9
+     - In a static slot state the coupling capacitors block the transconductor
+       noise that folds down from the LO harmonics in operation. The
+       quasi-static bench therefore reads the 1/f corner too high.
+     - low
+     - As in the plan. The white floor includes the folded transconductor
+       noise, taken from its .noise density and the measured harmonic gains.
+     - One seeded-noise transient at tt compared with the quasi-static floor.
+     - Not built yet. Pending row ``own:bench_noise``.
+
+The findings of the second review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - Nothing in the plan sets the DC level of the RF inputs. A bench whose
+       ideal RF source carries a DC level hides the omission.
+     - not entered
+     - The RF gate bias is made inside the block from a replica through rppd
+       resistors. The place and area of the RF input coupling capacitors are
+       stated and taken into the area budget. All benches drive RF through
+       capacitors, and the source sets no DC level.
+     - The rule is written into the pending rows. The transconductor array is
+       not drawn yet.
+     - Not built yet. Pending rows ``own:cell_gm`` and
+       ``own:benches_ac_coupled``.
+   * - S2
+     - The plan defines neither the order of the LO phases nor which buffer
+       pair forms each output, and no bench measures output phase. A mirrored
+       I/Q spectrum, or BB1 and BB3 swapped, would pass sign-off.
+     - not entered
+     - The LO order and output map of section 3 are adopted as the interface.
+     - ``python3 -m pytest tests/test_slotmap.py`` on the ideal-switch model
+       (section 3). The transistor-level check of gain and signed phase at
+       all four outputs needs the conv bench.
+     - Fixed for the plan. The transistor-level check is not built yet
+       (pending row ``own:check_output_phase``).
+
+3 LO order and output map
+=========================
+
+The LO phases are ordered so that LOk lags LO0 by k·45°. At 200 MHz, LOk
+therefore rises k·625 ps after LO0. Slot pulse Pm = LOm AND NOT LO(m+1) covers
+the interval [m·T/8, (m+1)·T/8), where T is the LO period. Switch S(i,j)
+conducts in slot (j − i) mod 8, as in the drawn switch core.
+
+The baseband outputs are formed from the buffers as given in the following
+table. The phase is that of each output against BB0 for an RF tone above f_LO.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Output
+     - Positive buffer
+     - Negative buffer
+     - Phase against BB0
+   * - BB0 (I)
+     - CB0
+     - CB4
+     - 0°
+   * - BB1
+     - CB7
+     - CB3
+     - lags by 45°
+   * - BB2 (Q)
+     - CB6
+     - CB2
+     - lags by 90°
+   * - BB3
+     - CB5
+     - CB1
+     - lags by 135°
+
+All four outputs have equal gain, and BB0 + j·BB2 rotates at +δ, where
+δ = f_RF − f_LO. The plain pairing of CBj with CBj+4 in the signal path of the
+plan (llaweave architecture, section 2.1) gives the mirrored spectrum, so the
+core must be wired to this map.
+
+The ideal-switch slot-map model (llaweave/slotmap.py) gives the results in the
+following table when run as ``python3 -m pytest tests/test_slotmap.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - Output phase check
+   * - LO order and output map of this section
+     - passes
+   * - LO order reversed (LOk leads LO0 by k·45°)
+     - fails
+   * - BB1 and BB3 swapped
+     - fails
+   * - BB1 with its polarity flipped
+     - fails
+   * - plain map BBk = CBk − CB(k+4)
+     - fails
+
+The same model gives HRR3 of 47.8 dB and HRR5 of 52.3 dB for the 5:7:5 weights.

@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# kit.py  SG13G2 layer numbers and drawing rules
+# ---------------------------------------------------------------------------
+"""Layers and the few rule values that the generators draw to, in nm."""
+
+# ---------------------------------------------------------------------------
+# Layers (layer, datatype)
+# ---------------------------------------------------------------------------
+
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+NSD      = (7, 0)
+METAL1   = (8, 0)
+METAL2   = (10, 0)
+PSD      = (14, 0)
+VIA1     = (19, 0)
+VIA2     = (29, 0)
+METAL3   = (30, 0)
+NWELL    = (31, 0)
+VIA3     = (49, 0)
+METAL4   = (50, 0)
+VIA4     = (66, 0)
+METAL5   = (67, 0)
+
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3,
+          "Metal4": METAL4, "Metal5": METAL5}
+PIN_DATATYPE  = 2
+TEXT_DATATYPE = 25
+
+# ---------------------------------------------------------------------------
+# Rule values
+# ---------------------------------------------------------------------------
+
+CONT_W          = 160
+CONT_SPACE      = 180
+ACTIV_ENC_CONT  = 70
+POLY_ENC_CONT   = 70
+CONT_POLY_ACTIV = 140
+POLY_ACTIV      = 70
+M1_W            = 160
+M1_SPACE        = 180
+VIA_W           = 190
+VIA_ENC_END     = 50
+VIA_ENC_SIDE    = 5
+MX_W            = 200
+MX_SPACE        = 210
+MX_AREA         = 144000      # nm^2, Metal2 to Metal5
+M1_AREA         = 90000       # nm^2
+PSD_ENC_ACTIV   = 30
+PSD_GATE_SPACE  = 300
+NWELL_ENC_TAP   = 240
+
+
+def pcell_size(nm):
+    """A PCell size string written from integer nanometres."""
+    if isinstance(nm, bool) or not isinstance(nm, int) or nm <= 0:
+        raise ValueError(f"size must be a positive integer nm, got {nm!r}")
+    return f"{nm}n"

@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# netlist.py  device lists and ports of each cell
+# ---------------------------------------------------------------------------
+"""Device lists written from the parameter sets, apart from the layout."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w_nm: int
+    l_nm: int
+    ng: int
+    d: str
+    g: str
+    s: str
+    b: str
+
+
+# ---------------------------------------------------------------------------
+# Weighted switch array
+# ---------------------------------------------------------------------------
+
+def path_net(i):
+    return f"PATH{i}"
+
+
+def buffer_net(j):
+    return f"BUF{j}"
+
+
+def phase_net(m):
+    return f"P{m}"
+
+
+def switch_array_ports(p):
+    """Port order of the switch array: paths, buffers, phases, ground."""
+    ports = [path_net(i) for i, _ in p.paths]
+    ports += [buffer_net(j) for j in range(p.phases)]
+    ports += [phase_net(m) for m in range(p.phases)]
+    return ports + ["VSS"]
+
+
+def switch_array_devices(p):
+    """One multi-finger device for each switch S(i,j)."""
+    devices = []
+    for i, weight in p.paths:
+        for j in range(p.phases):
+            ng = weight * p.fingers
+            devices.append(Device(
+                name=f"S{i}_{j}", model=p.device,
+                w_nm=ng * p.unit_w_nm, l_nm=p.unit_l_nm, ng=ng,
+                d=buffer_net(j), g=phase_net(p.slot(i, j)), s=path_net(i),
+                b="VSS"))
+    return devices

@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------------------
+# params.py  typed parameter sets of the layout primitives
+# ---------------------------------------------------------------------------
+"""Frozen parameter sets, checked field by field on construction."""
+
+from dataclasses import MISSING, dataclass, fields
+import math
+
+# ---------------------------------------------------------------------------
+# Kit devices and limits
+# ---------------------------------------------------------------------------
+
+KIT = "ihp-sg13g2"
+
+# model name -> (minimum finger width, minimum length, guard ring that fits)
+DEVICES = {
+    "sg13_lv_nmos": {"w_min_nm": 150, "l_min_nm": 130, "ring": "ptap"},
+    "sg13_lv_pmos": {"w_min_nm": 150, "l_min_nm": 130, "ring": "ntap"},
+}
+
+GRID_NM          = 5
+FINGER_W_MAX_NM  = 20000
+LENGTH_MAX_NM    = 10000
+CONTACT_W_MIN_NM = 300
+RING_W_MIN_NM    = 300
+RING_W_MAX_NM    = 5000
+PITCH_MIN_NM     = 340
+PITCH_MAX_NM     = 2000
+WEIGHT_MAX       = 64
+PHASES_MAX       = 32
+DUMMIES_MAX      = 4
+
+
+class ParamError(ValueError):
+    """A parameter set field that is missing, garbled or out of range."""
+
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+# ---------------------------------------------------------------------------
+# Field checks
+# ---------------------------------------------------------------------------
+
+def _integer(owner, name, value, low, high):
+    field = f"{owner}.{name}"
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParamError(field, f"must be an integer, got {value!r}")
+    if not low <= value <= high:
+        raise ParamError(field, f"{value} is outside {low} to {high}")
+    return value
+
+
+def _size(owner, name, value, low, high):
+    value = _integer(owner, name, value, low, high)
+    if value % GRID_NM:
+        raise ParamError(f"{owner}.{name}",
+                         f"{value} nm is off the {GRID_NM} nm grid")
+    return value
+
+
+def _choice(owner, name, value, allowed):
+    field = f"{owner}.{name}"
+    if not isinstance(value, str):
+        raise ParamError(field, f"must be a name, got {value!r}")
+    if value not in allowed:
+        raise ParamError(field, f"unknown {value!r}, expected one of "
+                                f"{', '.join(sorted(allowed))}")
+    return value
+
+
+def _finger_width(owner, name, value, device):
+    value = _size(owner, name, value, DEVICES[device]["w_min_nm"],
+                  FINGER_W_MAX_NM)
+    # the PCells draw no contacts on such a finger and do not complain
+    if value < CONTACT_W_MIN_NM and value % 10:
+        raise ParamError(f"{owner}.{name}",
+                         f"{value} nm finger under {CONTACT_W_MIN_NM} nm must "
+                         f"be a multiple of 10 nm")
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Parameter sets
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class GuardRing:
+    kind: str
+    width_nm: int = 300
+    contact_pitch_nm: int = 500
+
+    def __post_init__(self):
+        _choice("GuardRing", "kind", self.kind, {"ptap", "ntap"})
+        _size("GuardRing", "width_nm", self.width_nm,
+              RING_W_MIN_NM, RING_W_MAX_NM)
+        _size("GuardRing", "contact_pitch_nm", self.contact_pitch_nm,
+              PITCH_MIN_NM, PITCH_MAX_NM)
+
+
+@dataclass(frozen=True)
+class SwitchArray:
+    name: str
+    device: str
+    unit_w_nm: int
+    unit_l_nm: int
+    fingers: int
+    phases: int
+    phi0_deg: int
+    weights: tuple
+    dummies: int
+    guard: GuardRing
+
+    def __post_init__(self):
+        owner = "SwitchArray"
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ParamError(f"{owner}.name",
+                             f"must be a cell name, got {self.name!r}")
+        _choice(owner, "device", self.device, set(DEVICES))
+        _finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
+        _size(owner, "unit_l_nm", self.unit_l_nm,
+              DEVICES[self.device]["l_min_nm"], LENGTH_MAX_NM)
+        _integer(owner, "fingers", self.fingers, 1, 8)
+        _integer(owner, "phases", self.phases, 4, PHASES_MAX)
+        if self.phases % 2:
+            raise ParamError(f"{owner}.phases",
+                             f"{self.phases} must be even")
+        _integer(owner, "phi0_deg", self.phi0_deg, 0, 359)
+        if not isinstance(self.weights, tuple):
+            raise ParamError(f"{owner}.weights",
+                             f"must be a tuple, got {self.weights!r}")
+        if len(self.weights) != self.phases:
+            raise ParamError(f"{owner}.weights",
+                             f"{len(self.weights)} weights for "
+                             f"{self.phases} phases")
+        for k, weight in enumerate(self.weights):
+            _integer(owner, f"weights[{k}]", weight, 0, WEIGHT_MAX)
+        if not any(self.weights):
+            raise ParamError(f"{owner}.weights", "every weight is zero")
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        if not isinstance(self.guard, GuardRing):
+            raise ParamError(f"{owner}.guard",
+                             f"must be a GuardRing, got {self.guard!r}")
+        if self.guard.kind != DEVICES[self.device]["ring"]:
+            raise ParamError(f"{owner}.guard",
+                             f"{self.guard.kind} ring does not fit "
+                             f"{self.device}")
+
+    @property
+    def paths(self):
+        """Path indices that carry a switch, with their weights."""
+        return [(i, w) for i, w in enumerate(self.weights) if w]
+
+    def slot(self, path, buffer):
+        """LO slot in which the switch from path to buffer conducts."""
+        return (buffer - path) % self.phases
+
+
+def ideal_weights(phases, phi0_deg):
+    """Exact sine-law weights |sin(2 pi i / N + phi0)|."""
+    phi0 = math.radians(phi0_deg)
+    return [abs(math.sin(2 * math.pi * i / phases + phi0))
+            for i in range(phases)]
+
+
+# ---------------------------------------------------------------------------
+# Reading from TOML tables
+# ---------------------------------------------------------------------------
+
+def _build(cls, table, owner):
+    if not isinstance(table, dict):
+        raise ParamError(owner, f"must be a table, got {table!r}")
+    known = {f.name: f for f in fields(cls)}
+    for key in table:
+        if key not in known:
+            raise ParamError(f"{owner}.{key}", "unknown field")
+    values = {}
+    for name, spec in known.items():
+        if name in table:
+            values[name] = table[name]
+        elif spec.default is MISSING:
+            raise ParamError(f"{owner}.{name}", "missing")
+    return values
+
+
+def guard_ring_from(table):
+    return GuardRing(**_build(GuardRing, table, "GuardRing"))
+
+
+def switch_array_from(table):
+    values = _build(SwitchArray, table, "SwitchArray")
+    if isinstance(values["weights"], list):
+        values["weights"] = tuple(values["weights"])
+    if not isinstance(values["guard"], dict):
+        raise ParamError("SwitchArray.guard",
+                         f"must be a table, got {values['guard']!r}")
+    values["guard"] = guard_ring_from(values["guard"])
+    return SwitchArray(**values)

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# views.py  writes symbols, schematics and SPICE netlists
+# ---------------------------------------------------------------------------
+import argparse
+import os
+from pathlib import Path
+import subprocess
+import sys
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from llaweave import design
+from llaweave.netlist import switch_array_devices, switch_array_ports
+from llaweave.params import ParamError
+from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
+                             write_schematic, write_symbol)
+
+XSCHEMRC       = Path("ihp-sg13g2") / "libs.tech" / "xschem" / "xschemrc"
+COMMAND        = "python3 scripts/views.py"
+RULE           = "* " + "-" * 75
+PROBLEMS_SHOWN = 8
+
+
+class ViewError(RuntimeError):
+    """A view that could not be written or netlisted."""
+
+
+# ---------------------------------------------------------------------------
+# Netlisting
+# ---------------------------------------------------------------------------
+
+def netlist(schematic, spice_dir, program="xschem"):
+    """Runs xschem on a schematic and returns the netlist it wrote."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ViewError("PDK_ROOT is not set")
+    rcfile = Path(pdk_root) / XSCHEMRC
+    if not rcfile.is_file():
+        raise ViewError(f"{rcfile} does not exist")
+
+    schematic = Path(schematic).resolve()
+    named = Path(spice_dir) / (schematic.stem + ".spice")
+    spice_dir = Path(spice_dir).resolve()
+    spice_dir.mkdir(parents=True, exist_ok=True)
+    output = spice_dir / named.name
+    output.unlink(missing_ok=True)
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
+
+    command = [program, "--rcfile", str(rcfile), "-n", "-s", "-q", "-x",
+               "--tcl", "set undo_type memory; set top_is_subckt 1",
+               "-o", str(spice_dir), schematic.name]
+    try:
+        run = subprocess.run(command, cwd=schematic.parent, capture_output=True,
+                             text=True, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise ViewError(f"{program} cannot be run ({error.strerror})")
+    if run.returncode:
+        raise ViewError(f"{program} ended with code {run.returncode} on "
+                        f"{schematic.name}\n{run.stderr.strip()}")
+    if not output.is_file():
+        raise ViewError(f"{program} wrote no {output}\n{run.stderr.strip()}")
+    return named
+
+
+def clean(path, generator):
+    """Drops the schematic path lines and puts the banner on top."""
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("** sch_path:")]
+    banner = [RULE,
+              f"* {path.name}  netlisted by xschem, run by {generator}",
+              RULE,
+              "* The schematic path lines that xschem writes are removed so "
+              "that every",
+              "* rebuild gives the same file."]
+    path.write_text("\n".join(banner + kept) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Views of each cell
+# ---------------------------------------------------------------------------
+
+def write_views(out, program="xschem"):
+    """Symbol, schematic and netlist of every cell, below out."""
+    out = Path(out)
+    cells = design.load()
+    switch = cells["switch_array"]
+    ports = switch_array_ports(switch)
+    devices = switch_array_devices(switch)
+
+    symbol = write_symbol(switch.name, ports,
+                          out / "xschem" / f"{switch.name}.sym", COMMAND)
+    schematic = write_schematic(switch.name, ports, devices,
+                                out / "xschem" / f"{switch.name}.sch", COMMAND)
+
+    spice = netlist(schematic, out / "spice", program)
+    clean(spice, COMMAND)
+    try:
+        subckt = read_subckt(spice, switch.name)
+    except NetlistError as error:
+        raise ViewError(str(error))
+    problems = subckt_problems(subckt, switch.name, ports, devices)
+    if problems:
+        shown = problems[:PROBLEMS_SHOWN]
+        if len(problems) > PROBLEMS_SHOWN:
+            shown.append(f"and {len(problems) - PROBLEMS_SHOWN} more")
+        raise ViewError(f"{spice} differs from the device list:\n  "
+                        + "\n  ".join(shown))
+    return [symbol, schematic, spice]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Writes the xschem views and SPICE netlists.")
+    parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("--xschem", default="xschem")
+    args = parser.parse_args(argv)
+    try:
+        written = write_views(args.out, args.xschem)
+    except (ViewError, ParamError) as error:
+        print(f"views.py: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

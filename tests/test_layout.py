@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# test_layout.py  drawing, PCell checks and pins of hrm8_sw
+# ---------------------------------------------------------------------------
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from llaweave import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def klayout(*arguments):
+    """Run a KLayout script; a missing klayout fails the test."""
+    assert shutil.which("klayout"), "klayout is not on PATH"
+    environment = dict(os.environ,
+                       KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
+    return subprocess.run(["klayout", "-zz", "-r", *arguments],
+                          capture_output=True, text=True, cwd=ROOT,
+                          env=environment, timeout=600)
+
+
+# ---------------------------------------------------------------------------
+# PCell strings
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, text", [(2000, "2000n"), (130, "130n"),
+                                         (5, "5n")])
+def test_size_string_from_nanometres(value, text):
+    assert kit.pcell_size(value) == text
+
+
+@pytest.mark.parametrize("value", [0, -1000, 2.0, "2u", "2uu", True, None])
+def test_size_string_refuses_garbage(value):
+    with pytest.raises(ValueError):
+        kit.pcell_size(value)
+
+
+@pytest.fixture(scope="module")
+def probes():
+    result = klayout(str(CASES / "pcell" / "probe_pcell.py"),
+                     "-rd", f"cases={CASES / 'pcell' / 'r5_strings.toml'}",
+                     "-rd", f"root={ROOT}")
+    assert result.returncode == 0, result.stderr
+    lines = [json.loads(line[6:]) for line in result.stdout.splitlines()
+             if line.startswith("probe ")]
+    return {line["name"]: line for line in lines}
+
+
+def _cases():
+    with open(CASES / "pcell" / "r5_strings.toml", "rb") as handle:
+        return tomllib.load(handle)["case"]
+
+
+@pytest.mark.parametrize("case", _cases(), ids=lambda case: case["name"])
+def test_drawn_cell_check(probes, case):
+    outcome = probes[case["name"]]
+    if case["refused"]:
+        assert outcome["refused"], case["name"]
+        assert case["refused"] in outcome["message"]
+    else:
+        assert not outcome["refused"], outcome["message"]
+
+
+def test_every_case_probed(probes):
+    assert set(probes) == {case["name"] for case in _cases()}
+
+
+# ---------------------------------------------------------------------------
+# Draw script
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, field", [
+    ("r5_width_abc.toml",       "unit_w_nm"),
+    ("r5_width_0285u.toml",     "unit_w_nm"),
+    ("r5_width_2uu.toml",       "unit_w_nm"),
+    ("r5_width_minus_1u.toml",  "unit_w_nm"),
+    ("r5_length_005u.toml",     "unit_l_nm"),
+    ("garbled.toml",            "garbled.toml"),
+])
+def test_draw_refuses_bad_design(tmp_path, case, field):
+    result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
+                     "-rd", f"design_file={CASES / 'params' / case}")
+    assert result.returncode != 0
+    assert field in result.stderr
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_draw_refuses_missing_design(tmp_path):
+    result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
+                     "-rd", f"design_file={tmp_path / 'none.toml'}")
+    assert result.returncode != 0
+    assert "none.toml" in result.stderr
+
+
+def test_draw_refuses_short_finger(tmp_path):
+    text = (ROOT / "design" / "hrm8.toml").read_text()
+    case = tmp_path / "short.toml"
+    case.write_text(text.replace("unit_w_nm = 2000", "unit_w_nm = 995"))
+    result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
+                     "-rd", f"design_file={case}")
+    assert result.returncode != 0
+    assert "SwitchArray.unit_w_nm" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Drawn switch array
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    result = klayout("scripts/draw.py", "-rd", f"out={out}")
+    assert result.returncode == 0, result.stderr
+    report = klayout(str(CASES / "pcell" / "read_pins.py"),
+                     "-rd", f"gds={out / 'hrm8_sw.gds'}")
+    assert report.returncode == 0, report.stderr
+    return json.loads(report.stdout.splitlines()[-1])
+
+
+def test_pins_on_metal(drawn):
+    from llaweave.design import load
+    from llaweave.netlist import switch_array_ports
+    ports = switch_array_ports(load()["switch_array"])
+    assert sorted(drawn["pins"]) == sorted(ports)
+    layers = {"PATH": 10, "BUF": 30, "P": 67, "VSS": 8}
+    for name, layer in drawn["pins"].items():
+        prefix = name.rstrip("0123456789")
+        assert layer == layers[prefix], name
+
+
+def test_device_count(drawn):
+    # 48 switches and one dummy at each end of the six rows
+    assert drawn["devices"] == 60
+    assert drawn["gates"] == 272 + 12 * 2

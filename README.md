@@ -1,0 +1,39 @@
+# llaweave
+
+llaweave is a Python library of analog layout primitives for the IHP SG13G2 1.2 V CMOS process. Every cell is drawn from a small typed parameter set through the kit's SG13_dev PCells in KLayout, and the same parameter set writes the cell's xschem symbol and schematic and its SPICE subcircuit. The first block built from it is hrm8, an eight-phase current-commutating passive harmonic-rejection mixer for the receive front end of a software-defined radio.
+
+## 1 Status
+
+The switch core `hrm8_sw` is drawn. It holds 48 switches of 5 or 7 fingers (2 µm by 0.13 µm each, 272 fingers, 34 on every LO phase) with dummies at the row ends, inside one closed p-tap guard ring, with every pin labelled on metal. It passes the kit's full DRC deck, LVS with device sizes and parasitic extraction in `signoff`. Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
+
+## 2 Commands
+
+On a machine of the `chip` kind the two commands below do all the set-up they need (the Python package and its test dependencies are installed by pip).
+
+| Command | What it does |
+|---|---|
+| `make` | draws every cell into `build/gds/` and writes every view into `build/` |
+| `make check` | runs the tests (pytest) and `signoff run signoff/hrm8.toml` |
+
+`make views` copies the rebuilt symbols, schematics and netlists into `xschem/` and `spice/`, where they are committed. The sign-off's rebuilt check fails when a committed view differs from the rebuilt one.
+
+## 3 Tools
+
+The project needs the machine's `signoff` command, KLayout, xschem, ngspice, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+LVS in the sign-off is signoff's Magic extraction matched by netgen, and parasitic extraction is Magic's. Neither the kit's KLayout LVS deck nor klayout-pex is run.
+
+## 4 Layout
+
+| Path | Contents |
+|---|---|
+| `llaweave/` | parameter sets, device lists, KLayout drawing, xschem writer, slot-map model |
+| `design/hrm8.toml` | the block's parameter sets |
+| `xschem/`, `spice/` | generated symbols, schematics and netlists (committed) |
+| `benches/` | ngspice decks |
+| `scripts/` | draw, view and measurement scripts |
+| `signoff/` | sign-off configuration, the locked specification copy and the pending list |
+| `tests/` | pytest tests, own inputs in `tests/cases/` |
+| `doc/` | datasheets and the design review table |
+
+GDS, waveforms, extraction output and logs are never committed.
