@@ -48,9 +48,12 @@ views: $(VIEWS)
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
+EXTRACTED := build/signoff/hrm8/netlists
+
 check: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/hrm8.toml
+	$(PYTHON) scripts/phase_load.py $(EXTRACTED)/hrm8_sw.spice
 
 test: all
 	$(PYTHON) -m pytest -q

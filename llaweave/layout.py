@@ -170,14 +170,13 @@ def guard_ring(cell, ring, inner):
 # ---------------------------------------------------------------------------
 
 COLUMN_PITCH  = 4400          # the widest 7-finger switch plus 0.53 um
-ROW_PITCH     = 3800          # device, gate strap and eight phase tracks
-TRACK_PITCH   = 420
-TRACK_BASE    = 200           # first phase track above the row's activ
+TRACK_PITCH   = 420           # Metal4 and Metal5 at minimum width and space
 GATE_STACK_DX = -750          # gate via stack left of the column centre
 BUS_DX        = 750           # buffer bus right of the column centre
 BUS_W         = 300
 BAR_H         = 300           # Metal2 source and drain straps
 RING_GAP      = 800           # activ to guard ring
+PAD_L         = 600           # Metal2 and Metal3 pads of a shield's stack
 
 
 def _gate_strap(cell, fingers, top, l_nm):
@@ -193,7 +192,6 @@ def _gate_strap(cell, fingers, top, l_nm):
              x + cont_half, cont_y + cont_half)
     rect(cell, kit.METAL1, fingers[0] - cont_half - 50, top + 185,
          fingers[-1] + cont_half + 50, top + 475)
-    return cont_y
 
 
 def _strip_pad(cell, x, y):
@@ -202,8 +200,20 @@ def _strip_pad(cell, x, y):
     via(cell, kit.VIA1, x, y)
 
 
-def _column_x(p, column):
+def _column_x(column):
     return column * COLUMN_PITCH
+
+
+def _row_pitch(p):
+    """Room for a shield under, between and over the phase tracks."""
+    pitch = 2 * TRACK_PITCH * p.phases
+    while pitch < p.unit_w_nm + 1500:
+        pitch += 2 * TRACK_PITCH
+    return pitch
+
+
+def _phase_y(m):
+    return TRACK_PITCH + 2 * TRACK_PITCH * m
 
 
 def draw_switch_array(layout, p):
@@ -217,14 +227,18 @@ def draw_switch_array(layout, p):
     y_source = height // 4
     y_drain = 3 * height // 4
     paths = p.paths
+    pitch = _row_pitch(p)
     first = -p.dummies
     last = p.phases - 1 + p.dummies
-    x_left = _column_x(p, first) - COLUMN_PITCH // 2
-    x_right = _column_x(p, last) + COLUMN_PITCH // 2
+    x_left = _column_x(first) - COLUMN_PITCH // 2
+    x_right = _column_x(last) + COLUMN_PITCH // 2
+    gate_y = height + 330
+    stub_low = min(_phase_y(0), gate_y) - 145
+    stub_high = max(_phase_y(p.phases - 1), gate_y) + 145
 
     # switches and dummies row by row
     for row, (i, weight) in enumerate(paths):
-        y0 = row * ROW_PITCH
+        y0 = row * pitch
         ng = weight * p.fingers
         for column in range(first, last + 1):
             dummy = not 0 <= column < p.phases
@@ -232,14 +246,14 @@ def draw_switch_array(layout, p):
             device = mos(layout, p.device, count * p.unit_w_nm,
                          p.unit_l_nm, count)
             activ = device["activ"]
-            cx = _column_x(p, column)
+            cx = _column_x(column)
             dx = cx - activ.center().x
             dy = y0 - activ.bottom
             top.insert(pya.CellInstArray(device["cell"].cell_index(),
                                          pya.Trans(dx, dy)))
             strips = [x + dx for x in device["strips"]]
             fingers = [x + dx for x in device["fingers"]]
-            gate_y = _gate_strap(top, fingers, y0 + height, p.unit_l_nm)
+            _gate_strap(top, fingers, y0 + height, p.unit_l_nm)
 
             if dummy:
                 _tie_dummy(top, strips, y0, height, column < 0,
@@ -255,51 +269,59 @@ def draw_switch_array(layout, p):
                  drains[-1] + 150, y0 + y_drain + BAR_H // 2)
             via(top, kit.VIA2, cx + BUS_DX, y0 + y_drain)
 
-            # gate stack up to the phase track
-            m = p.slot(i, column)
-            track_y = y0 + TRACK_BASE + TRACK_PITCH * m
+            # gate stack; every stub spans all tracks, so each phase sees
+            # the same Metal3 whatever its track
             xg = cx + GATE_STACK_DX
-            via(top, kit.VIA1, xg, gate_y)
-            rect(top, kit.METAL2, xg - 260, gate_y - 145, xg + 260,
-                 gate_y + 145)
-            via(top, kit.VIA2, xg, gate_y)
-            low = min(gate_y, track_y) - 145
-            high = max(gate_y, track_y) + 145
-            if high - low < 750:
-                high = low + 750
-            rect(top, kit.METAL3, xg - 100, low, xg + 100, high)
-            via(top, kit.VIA3, xg, track_y)
+            via(top, kit.VIA1, xg, y0 + gate_y)
+            rect(top, kit.METAL2, xg - 260, y0 + gate_y - 145, xg + 260,
+                 y0 + gate_y + 145)
+            via(top, kit.VIA2, xg, y0 + gate_y)
+            rect(top, kit.METAL3, xg - 100, y0 + stub_low, xg + 100,
+                 y0 + stub_high)
+            via(top, kit.VIA3, xg, y0 + _phase_y(p.slot(i, column)))
 
-        # path bar along the whole row
-        rect(top, kit.METAL2, x_left + 200, y0 + y_source - BAR_H // 2,
+        # path bar along the row, clear of the shield stacks
+        rect(top, kit.METAL2, x_left + 600, y0 + y_source - BAR_H // 2,
              x_right, y0 + y_source + BAR_H // 2)
 
-        # phase tracks along the whole row
-        for m in range(p.phases):
-            track_y = y0 + TRACK_BASE + TRACK_PITCH * m
-            rect(top, kit.METAL4, x_left + 200, track_y - 100,
-                 x_right - 200, track_y + 100)
-
-    # guard ring around everything drawn so far
-    rows_top = (len(paths) - 1) * ROW_PITCH + height + 485
-    inner = pya.Box(x_left, -180 - RING_GAP,
-                    x_right, rows_top + RING_GAP)
+    # guard ring around every device and strap
+    rows_top = (len(paths) - 1) * pitch + height + 485
+    shields_y = [k * 2 * TRACK_PITCH for k in range(len(paths) * pitch
+                                                   // (2 * TRACK_PITCH) + 1)]
+    inner = pya.Box(x_left, -180 - RING_GAP, x_right,
+                    max(rows_top + RING_GAP, shields_y[-1] + 400))
     outer = guard_ring(top, p.guard, inner)
+    ring_x = outer.left + p.guard.width_nm // 2
 
-    # phase straps on Metal5 over the left dummies
-    strap_x0 = _column_x(p, first) - (p.phases - 1) * TRACK_PITCH // 2
-    for m in range(p.phases):
-        x = strap_x0 + TRACK_PITCH * m
+    # phase tracks with a grounded shield under, between and over them
+    for y in shields_y:
+        rect(top, kit.METAL4, ring_x - 145, y - 100, x_right - 200, y + 100)
+        _shield_stack(top, ring_x, y)
+    for row in range(len(paths)):
+        for m in range(p.phases):
+            y = row * pitch + _phase_y(m)
+            rect(top, kit.METAL4, x_left + 200, y - 100, x_right - 200,
+                 y + 100)
+
+    # phase straps on Metal5 between grounded straps, over the left columns
+    straps_x = [x_left + 400 + TRACK_PITCH * k
+                for k in range(2 * p.phases + 1)]
+    bottom = shields_y[0] - 145
+    for k, x in enumerate(straps_x):
+        rect(top, kit.METAL5, x - 100, bottom, x + 100, outer.top)
+        if k % 2 == 0:
+            for y in shields_y:
+                via(top, kit.VIA4, x, y)
+            continue
+        m = k // 2
         for row in range(len(paths)):
-            via(top, kit.VIA4, x, row * ROW_PITCH + TRACK_BASE
-                + TRACK_PITCH * m)
-        rect(top, kit.METAL5, x - 100, TRACK_BASE - 145, x + 100, outer.top)
+            via(top, kit.VIA4, x, row * pitch + _phase_y(m))
         pin(top, "Metal5", phase_net(m), x - 100, outer.top - 400, x + 100,
             outer.top)
 
     # buffer buses on Metal3 up to the top edge
     for j in range(p.phases):
-        x = _column_x(p, j) + BUS_DX
+        x = _column_x(j) + BUS_DX
         rect(top, kit.METAL3, x - BUS_W // 2, y_drain - 150,
              x + BUS_W // 2, outer.top)
         pin(top, "Metal3", buffer_net(j), x - BUS_W // 2, outer.top - 400,
@@ -307,7 +329,7 @@ def draw_switch_array(layout, p):
 
     # path pins at the right edge
     for row, (i, _) in enumerate(paths):
-        y = row * ROW_PITCH + y_source
+        y = row * pitch + y_source
         rect(top, kit.METAL2, x_right - 200, y - BAR_H // 2, outer.right,
              y + BAR_H // 2)
         pin(top, "Metal2", path_net(i), outer.right - 400, y - BAR_H // 2,
@@ -317,6 +339,14 @@ def draw_switch_array(layout, p):
     pin(top, "Metal1", "VSS", outer.left, outer.bottom, outer.right,
         outer.bottom + p.guard.width_nm)
     return top
+
+
+def _shield_stack(cell, x, y):
+    """Via stack from a Metal4 shield down to the ring's Metal1."""
+    for cut in (kit.VIA3, kit.VIA2, kit.VIA1):
+        via(cell, cut, x, y)
+    for metal in (kit.METAL3, kit.METAL2):
+        rect(cell, metal, x - PAD_L // 2, y - 145, x + PAD_L // 2, y + 145)
 
 
 def _tie_dummy(cell, strips, y0, height, left_side, edge_x):
