@@ -55,10 +55,13 @@ The findings of the design review of the plan are given in the following table.
        written down (llaweave architecture, section 7).
      - The run time per simulated ns of the extracted switch core on one
        thread is measured by scripts/time_switch_core.py and recorded in the
-       datasheet of the switch core (section on run time). The time of a whole
+       hrm8 switch core datasheet (section 4). The time of a whole
        sign-off run is recorded as each bench is added.
-     - The extracted core is timed. The bench windows are not frozen yet,
-       because the benches are still pending rows.
+     - The extracted core is timed (4.49 CPU s per simulated ns at a 1 ps
+       step, 0.74 at 10 ps). Magic extracts every switch finger as a device
+       of its own (296 devices), so the saving from multi-finger switches is
+       not reached in the netlist that the benches simulate. Pending row
+       ``own:ci_time_budget``.
    * - R2
      - The output conductance of the transconductor units loads each buffer
        input in step with the weight staircase, and the LO-rate ripple that

@@ -1,0 +1,339 @@
+.. ---------------------------------------------------------------------------
+.. switch_core.rst  sizing and run time of the switch core
+.. ---------------------------------------------------------------------------
+
+==============================
+hrm8 switch core, datasheet
+==============================
+
+1 Design
+========
+
+The switch core hrm8_sw commutates the six transconductor path currents onto
+the eight buffer inputs. Switch S(i,j) joins path node PATHi to buffer input
+BUFj and conducts in LO slot (j − i) mod 8, so each path node is joined to
+exactly one buffer in every slot. Each switch is one sg13_lv_nmos with 5 or 7
+fingers of 2 µm by 0.13 µm, in proportion to its path weight, which gives 48
+switches, 272 fingers and 34 unit gates on each LO phase.
+
+The cell is drawn by ``klayout -zz -r scripts/draw.py`` from the parameter set
+``switch_array`` of ``design/hrm8.toml``. The switches stand in six rows, one
+for each path (paths 1, 2, 3, 5, 6 and 7 from the bottom), and eight columns,
+one for each buffer. The two 7-finger rows lie at the second and fifth place,
+so the 5-unit and the 7-unit groups share the centre of the array, and every
+column holds one switch of each path. A two-finger dummy with every terminal
+on VSS closes each row at both ends, and a closed p-tap ring (0.3 µm of
+Activ under Metal1, contacts at 0.5 µm pitch) surrounds the array as its only
+ground.
+
+Each path node runs along its row on Metal2, and each buffer input runs up its
+column on Metal3. Every row carries all eight phases on Metal4 tracks that
+span the full width of the array, with a grounded Metal4 shield below, between
+and above them, and every phase rises to the top edge on a Metal5 strap
+between grounded Metal5 straps. The gate of every switch reaches the tracks
+through one Metal3 stub of the same length, so the wiring of each phase is the
+same whatever its track.
+
+The pins are given in the following table. Every pin is labelled on metal in
+the top cell.
+
+======================  =========  ==========================================
+Pin                     Layer      Place
+======================  =========  ==========================================
+PATH1 to PATH3,         Metal2     right edge, one for each row
+PATH5 to PATH7
+BUF0 to BUF7            Metal3     top edge, one for each column
+P0 to P7                Metal5     top edge, left of the array
+VSS                     Metal1     the guard ring
+======================  =========  ==========================================
+
+The cell measures 44.78 µm by 42.36 µm (1,897 µm², figure
+``hrm8_sw.area_um2`` of ``signoff run signoff/hrm8.toml``). The phase tracks
+and their shields set the row pitch of 6.72 µm. The cell passes the kit's full
+DRC deck, LVS with device sizes and extraction in the same run.
+
+All simulations in this document were made with ngspice 45 and the IHP
+SG13G2 models through ``.lib cornerMOSlv.lib``, on one ngspice thread with
+``OMP_NUM_THREADS=1``, on a machine with 8 cores (AMD EPYC) that other
+processes shared during the runs.
+
+2 Unit switch sizing
+====================
+
+2.1 Bench
+---------
+
+The bench ``benches/switch_unit.sp`` holds one 7-finger switch
+(w = 14 µm, l = 0.13 µm, ng = 7) with its gate at 1.2 V, its source at 0.30 V
+and 10 mV from drain to source. It prints the on-resistance as ``ron_ohm``.
+It also steps the gate of one 2 µm by 0.13 µm finger from 0 to 1.2 V in
+30 ps with source and drain held at 0.30 V, integrates the gate current over
+1 ns and prints the charge divided by 1.2 V as ``cgate_ff``. A 100 Ω resistor
+and a 3 fF capacitor go through the same two measurements and print
+``ron_check_ohm`` and ``cgate_check_ff``, which read 100.0 and 3.000 at every
+corner below.
+
+The corner and temperature are the ``.lib`` and ``.temp`` lines of the deck
+(tt and 27 °C as committed). Each corner ran in its own folder with the
+following commands, shown for ss at 85 °C. The tt run copies the deck
+unchanged.
+
+.. code-block:: sh
+
+   mkdir -p run/switch_unit_ss_85
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit run/switch_unit_ss_85/
+   echo "set num_threads=1" >> run/switch_unit_ss_85/.spiceinit
+   sed 's/mos_tt/mos_ss/; s/^\.temp 27/.temp 85/' benches/switch_unit.sp \
+       > run/switch_unit_ss_85/switch_unit.sp
+   cd run/switch_unit_ss_85
+   PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b switch_unit.sp
+
+2.2 Results
+-----------
+
+The on-resistance of the 7-unit switch and the gate capacitance of one finger
+at each corner are given in the following table. The load per phase is 34
+times the finger figure and leaves out wiring and the driver output.
+
+======  ======  ===============  ======================  ==================
+Corner  Temp.   R_on, 7 units    C_gate, one finger      34 unit gates
+======  ======  ===============  ======================  ==================
+tt      27 °C   94.0 Ω           2.98 fF                 101 fF
+ss      85 °C   113.7 Ω          2.86 fF                 97 fF
+ff      −40 °C  80.4 Ω           3.13 fF                 106 fF
+sf      27 °C   101.3 Ω          2.92 fF                 99 fF
+fs      27 °C   87.2 Ω           3.04 fF                 104 fF
+======  ======  ===============  ======================  ==================
+
+The 5-unit switch has 7/5 of these resistances by scaling (132 Ω at tt),
+which was not simulated.
+
+2.3 Path impedance budget
+-------------------------
+
+The architecture plan (llaweave architecture, section 2.5) asks for
+R_sw + Z_cb under 150 Ω at 3·f_LO = 600 MHz for the 7-unit path. With 4 pF
+across a buffer input pair, each input sees 8 pF to its virtual ground, and the
+magnitude of Z_cb is 1/(2π · 600 MHz · 8 pF) = 33.2 Ω. The sums are given in the
+following table, as the plan adds them (magnitudes) and as the magnitude of
+the series impedance of a resistance and a capacitance.
+
+======  ===========  ===================  =======================
+Corner  R_sw         R_sw + \|Z_cb\|      \|R_sw + Z_cb\|
+======  ===========  ===================  =======================
+tt      94.0 Ω       127.1 Ω              99.7 Ω
+ss      113.7 Ω      146.8 Ω              118.4 Ω
+======  ===========  ===================  =======================
+
+At ss and 85 °C the sum of magnitudes is 3.2 Ω under the 150 Ω budget. The
+buffer input resistance, which lies in parallel with the 8 pF, is not part
+of these figures.
+
+2.4 LO load
+-----------
+
+The plan budgets about 150 fF per phase. The 34 unit gates of a phase take
+101 fF at tt and 106 fF at ff and −40 °C. The extracted wiring of section 3
+adds 153 fF, so a phase presents about 254 fF at tt to its driver, which is
+over the plan's figure. The LO driver must be sized for this load.
+
+3 Extracted wiring
+==================
+
+Magic's extraction in ``signoff run signoff/hrm8.toml`` writes
+``build/signoff/hrm8/netlists/hrm8_sw.spice``. The command
+``python3 scripts/phase_load.py build/signoff/hrm8/netlists/hrm8_sw.spice``,
+which ``make check`` runs after the sign-off, sums the wiring capacitances on
+each net. It fails when the phase loads differ by more than 2% of their mean.
+The wiring capacitance of each net class is given in the following table.
+
+================  ====================  ====================================
+Nets              Wiring capacitance    Note
+================  ====================  ====================================
+P0 to P7          152.98 to 153.61 fF   spread 0.41% of the mean
+BUF0 to BUF7      16.94 to 17.26 fF
+PATH1, 3, 5, 7    16.45 to 16.83 fF     5-unit paths
+PATH2, PATH6      21.60 fF              7-unit paths
+================  ====================  ====================================
+
+The coupling between any two phases is under 0.7 fF. In the first
+committed layout of hrm8_sw, which had no shields, the same two commands
+showed that the outer tracks P0 and P7 had one phase neighbour
+fewer than the others and read 95 fF against 140 fF, and each pair of
+neighbouring phases shared about 45 fF.
+
+The phase figure can be estimated by hand from the Metal4 and Metal5 sidewall
+coefficients of the kit's Magic extraction rules (49.5 aF/µm and 53.1 aF/µm,
+each divided by the spacing in µm plus its offset). A phase has six tracks of
+43.6 µm (261.6 µm) and one strap of about 42.2 µm, each at 0.22 µm from a
+shield on both sides, which gives 2 · 261.6 · 221.1 aF/µm + 2 · 42.2 ·
+220.5 aF/µm = 134 fF. The extracted 153 fF adds the crossings with the Metal3
+stubs and buses and the fringe to the layers below.
+
+4 Run time of the switch core
+=============================
+
+4.1 Method
+----------
+
+The command ``scripts/time_switch_core.py NETLIST --out DIR [--ns 20]
+[--step-ps 1]`` writes the deck ``DIR/switch_timing.sp`` from the template
+``benches/switch_timing.sp``, runs it once with the tt models at 27 °C and
+prints its figures. The deck includes the netlist and instantiates its
+subcircuit ``hrm8_sw`` once, with its ports joined by name, so a netlist with
+the same ports in another order is accepted. The stimulus is the following.
+
+* Each phase P0 to P7 is an ideal pulse from 0 to 1.2 V with 30 ps edges and a
+  5 ns period. Pulse Pm starts at m · 625 ps and ends, edges included, at
+  (m + 1) · 625 ps, so neighbouring pulses meet at 0 V and are 30 ps apart at
+  mid-swing.
+* Each buffer input BUF0 to BUF7 is tied to a 0.30 V source through 100 Ω.
+* Each path node i carries a DC current of its signed weight times 10 µA
+  (+50, +70, +50 µA into paths 1, 2, 3 and −50, −70, −50 µA into paths 5, 6,
+  7), with 10 kΩ from the node to the 0.30 V source.
+* The transient is ``tran 1p <ns>n``. Its step of 1 ps is also the largest
+  step ngspice takes, so a run has at least 1,000 time points per ns.
+
+The command prints ``devices`` (M lines and X lines that call a kit MOS
+model), ``fingers``, ``sim_ns``, ``step_ps``, ``points`` (ngspice data rows),
+``wall_s``, ``cpu_s`` (CPU seconds of the ngspice process from
+``getrusage``, parsing and set-up included), ``analysis_s`` (ngspice's own
+analysis time), ``cpu_s_per_ns`` (``cpu_s`` divided by ``sim_ns``) and
+``ibuf_ua``. It exits with status 1 and prints no figures when ngspice exits
+non-zero, prints an error, stops before the end time or leaves out a figure.
+
+The figure ``ibuf_ua`` is the mean current through the 100 Ω resistor of
+BUF0 over the middle half of slot 6 of the last whole LO period. In that
+slot BUF0 is joined to PATH2 alone, so by hand the current is
+70 µA · 10 kΩ / (10 kΩ + 100 Ω + 94 Ω) = 68.67 µA. The runs below read
+68.67 µA with merged switches and 68.77 to 68.82 µA with unit switches.
+
+4.2 Netlists
+------------
+
+Besides the extracted netlist, the timing uses two netlists written
+from the design file by the same command with ``--reference``. The merged
+netlist has one device per switch (48 devices of ng = 5 or 7). The unit
+netlist has one device per finger (272 devices of w = 2 µm and ng = 1).
+Neither carries wiring capacitance or diffusion areas. They were written and
+timed with the following commands.
+
+.. code-block:: sh
+
+   python3 scripts/time_switch_core.py /tmp/swt/hrm8_sw_merged.spice \
+       --reference merged --out /tmp/swt/merged20 --ns 20
+   python3 scripts/time_switch_core.py /tmp/swt/hrm8_sw_unit.spice \
+       --reference unit --out /tmp/swt/unit20 --ns 20
+
+Each netlist was then timed a second time without ``--reference``, and both
+were timed twice more with ``--step-ps 10``.
+
+4.3 Results
+-----------
+
+The run times of a 20 ns transient are given in the following table. Each
+range spans two runs of the same command on the shared machine of section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - Fingers
+     - Step
+     - Points
+     - CPU s
+     - CPU s per ns
+   * - merged switches, from the design file
+     - 48
+     - 272
+     - 1 ps
+     - 20,293
+     - 13.0 to 16.4
+     - 0.65 to 0.82
+   * - unit switches, from the design file
+     - 272
+     - 272
+     - 1 ps
+     - 20,293
+     - 79.5 to 93.9
+     - 3.97 to 4.70
+   * - merged switches, from the design file
+     - 48
+     - 272
+     - 10 ps
+     - 2,277
+     - 1.8 to 2.6
+     - 0.09 to 0.13
+   * - unit switches, from the design file
+     - 272
+     - 272
+     - 10 ps
+     - 2,277
+     - 9.8 to 14.2
+     - 0.49 to 0.71
+   * - extracted core, hrm8_sw
+     - 296
+     - 296
+     - 1 ps
+     - 20,293
+     - 89.8
+     - 4.49
+   * - extracted core, hrm8_sw
+     - 296
+     - 296
+     - 10 ps
+     - 2,371
+     - 14.8
+     - 0.74
+
+The extracted rows come from one run each of the following commands, made
+side by side on the machine of section 1. Both read ``ibuf_ua`` as 68.74 and
+68.71 µA.
+
+.. code-block:: sh
+
+   python3 scripts/time_switch_core.py build/signoff/hrm8/netlists/hrm8_sw.spice \
+       --out /tmp/tx/ext1 --ns 20
+   python3 scripts/time_switch_core.py build/signoff/hrm8/netlists/hrm8_sw.spice \
+       --out /tmp/tx/ext10 --ns 20 --step-ps 10
+
+Magic extracts every finger as a device of its own, so the extracted core has
+296 devices (272 switch fingers and 24 dummy fingers) and 222 wiring
+capacitors, where the schematic has 48 switches. Netgen merges the parallel
+fingers again for LVS, but the netlist that the benches simulate keeps them
+apart, and it runs at the speed of the unit-switch netlist.
+
+A 5 ns run of the merged netlist took 4.45 CPU seconds, which is 0.89 s per
+ns. It was made with the following command. A short run reads higher
+because the set-up of about 0.3 s and the first LO period weigh more in it.
+In the first period the path nodes start from their DC point with every
+switch off.
+
+.. code-block:: sh
+
+   python3 scripts/time_switch_core.py /tmp/swt/hrm8_sw_merged.spice \
+       --reference merged --out /tmp/swt/merged5 --ns 5
+
+4.4 Against the plan
+--------------------
+
+The plan (llaweave architecture, section 5.2) assumes 0.6 to 0.8 s of one
+core per simulated ns for a whole mixer of 480 PSP devices with unit
+switches, and about half that with merged switches. With a 1 ps step the
+switch core alone takes 0.65 to 0.82 s per ns with merged switches and 3.97
+to 4.70 s per ns with unit switches. The unit figure is about six times the
+merged one and five to eight times the plan's figure for the whole mixer.
+At 10 ps the figures are 0.09 to 0.13 and 0.49 to 0.71 s per ns, so a
+tenfold step cuts the run time about as much as merging the fingers does.
+
+The conv bench simulates two transients of 65 ns. On the extracted core at a
+1 ps step the switches alone take 4.49 s per ns, or 584 s for the two
+transients, against the 90 s that the plan allows for the whole conv bench.
+At a 10 ps step they take 96 s. The plan's saving from multi-finger switches
+is therefore not reached with signoff's extraction as it stands. Before the
+conv bench is frozen, its largest step has to be chosen from these figures,
+or the benches have to run on an extracted netlist of the project's own in
+which the parallel fingers are merged (signoff accepts one that matches the
+schematic and holds at least half of Magic's capacitance). This is held open
+as a row of the pending list.
