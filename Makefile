@@ -54,6 +54,8 @@ check: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/hrm8.toml
 	$(PYTHON) scripts/phase_load.py $(EXTRACTED)/hrm8_sw.spice
+	$(PYTHON) scripts/switch_phase.py $(EXTRACTED)/hrm8_sw.spice \
+	    --out build/benches/switch_phase_tt
 
 test: all
 	$(PYTHON) -m pytest -q

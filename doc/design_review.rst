@@ -15,7 +15,9 @@ here as R1 to R9, with the severity that the review gave them.
 
 A second review of the plan found two further cases by reading the plan and the
 specification. Nothing was simulated in it. Its findings are entered as S1 and
-S2, and no severity is entered for them.
+S2, and no severity is entered for them. For each case the shortest
+simulation that shows it was run where the part exists. Case S1 concerns the
+transconductor, which is not drawn yet, so nothing was simulated for it.
 
 2 Findings
 ==========
@@ -55,7 +57,7 @@ The findings of the design review of the plan are given in the following table.
        written down (llaweave architecture, section 7).
      - The run time per simulated ns of the extracted switch core on one
        thread is measured by scripts/time_switch_core.py and recorded in the
-       hrm8 switch core datasheet (section 4). The time of a whole
+       hrm8 switch core datasheet (section 5). The time of a whole
        sign-off run is recorded as each bench is added.
      - The extracted core is timed (4.49 CPU s per simulated ns at a 1 ps
        step, 0.74 at 10 ps). Magic extracts every switch finger as a device
@@ -190,10 +192,13 @@ The findings of the second review are given in the following table.
      - not entered
      - The LO order and output map of section 3 are adopted as the interface.
      - ``python3 -m pytest tests/test_slotmap.py`` on the ideal-switch model
-       (section 3). The transistor-level check of gain and signed phase at
-       all four outputs needs the conv bench.
-     - Fixed for the plan. The transistor-level check is not built yet
-       (pending row ``own:check_output_phase``).
+       (section 3), and ``scripts/switch_phase.py`` on the extracted switch
+       core with ideal transconductor and buffer stand-ins, run by ``make
+       check`` (hrm8 switch core datasheet, section 4). The check at the
+       mixer's output pins needs the conv bench.
+     - Fixed for the plan and checked at the switch core. The check at the
+       mixer's outputs is not built yet (pending row
+       ``own:check_output_phase``).
 
 3 LO order and output map
 =========================

@@ -170,10 +170,63 @@ shield on both sides, which gives 2 · 261.6 · 221.1 aF/µm + 2 · 42.2 ·
 220.5 aF/µm = 134 fF. The extracted 153 fF adds the crossings with the Metal3
 stubs and buses and the fringe to the layers below.
 
-4 Run time of the switch core
+4 Output phase and harmonic response
+====================================
+
+The bench ``benches/switch_phase.sp`` drives the core with the LO order of the
+design review (LOk lags LO0 by k·45°, slot m is [m·625 ps, (m+1)·625 ps) with
+30 ps edges) and with ideal cosine current sources into the path nodes, of
+10 µA times the signed path weight (+5, +7, +5 into paths 1 to 3 and −5, −7,
+−5 into paths 5 to 7). Each path node has 40 kΩ per unit to the 0.30 V
+reference, as the plan's transconductor output resistance. Each buffer input
+has 200 Ω to the reference in place of the common-gate input, and 4 pF lies
+across each buffer input pair. The outputs are formed as BB0 = CB0 − CB4,
+BB1 = CB7 − CB3, BB2 = CB6 − CB2 and BB3 = CB5 − CB1, and the complex IF current
+of each is taken over one 50 ns IF period after 15 ns of settling, at a step
+of 10 ps.
+
+The command ``python3 scripts/switch_phase.py NETLIST --out DIR [--harmonic
+1|3|5]`` writes and runs the deck and prints the figures. At the fundamental
+(RF at 220 MHz) it fails unless every BBk lags BB0 by k·45° within 2° at a
+gain within 0.5 dB of BB0's, and BB0 + j·BB2 rotates at +20 MHz. ``make
+check`` runs it on the extracted core at tt after the sign-off.
+
+The results on the extracted core at tt are given in the following table.
+They come from one run each of the command above on
+``build/signoff/hrm8/netlists/hrm8_sw.spice`` with ``--harmonic`` 1, 3 and 5,
+with the RF tone at 220 MHz, 620 MHz and 1,020 MHz.
+
+======  ==============  ==============  ==============  ==============
+Output  IF current      Lag behind BB0  3rd harmonic    5th harmonic
+======  ==============  ==============  ==============  ==============
+BB0     63.93 µA        0°              0.450 µA        0.226 µA
+BB1     63.93 µA        45.00°          0.444 µA        0.231 µA
+BB2     63.93 µA        90.00°          0.452 µA        0.225 µA
+BB3     63.93 µA        135.00°         0.445 µA        0.230 µA
+======  ==============  ==============  ==============  ==============
+
+The image of the fundamental lies 98.8 dB below it. The worst of BB0 and BB2
+gives 43.0 dB of third-harmonic rejection and 49.0 dB of fifth, against 47.8
+and 52.3 dB for the 5:7:5 staircase with ideal paths. Most of the difference
+comes from the stand-ins. Against 40 kΩ per unit, a 7-unit path loses 5.1% of
+its current and a 5-unit path 4.2%, because the 200 Ω buffer input is shared
+and not scaled with the weight, which moves the 7-unit weight by about 1%.
+These figures describe the core with stand-ins, not the mixer, whose rows
+are judged by the conv bench.
+
+By hand, the staircase gives 6.856 times the unit current at the fundamental
+(the slot-map model of the design review), which is 68.56 µA. The path
+currents reach the buffers at about 0.956 of their value, and 0.980 of the
+output current passes the 4 pF across a pair at 20 MHz, which gives 64.2 µA.
+The schematic netlist reads 64.04 µA and the extracted core 63.93 µA. The
+test ``tests/test_switch_phase.py`` holds the schematic run to the hand
+figure within 3%, and shows that reversing the LO order or swapping BB1 and
+BB3 fails the check.
+
+5 Run time of the switch core
 =============================
 
-4.1 Method
+5.1 Method
 ----------
 
 The command ``scripts/time_switch_core.py NETLIST --out DIR [--ns 20]
@@ -208,7 +261,7 @@ slot BUF0 is joined to PATH2 alone, so by hand the current is
 70 µA · 10 kΩ / (10 kΩ + 100 Ω + 94 Ω) = 68.67 µA. The runs below read
 68.67 µA with merged switches and 68.77 to 68.82 µA with unit switches.
 
-4.2 Netlists
+5.2 Netlists
 ------------
 
 Besides the extracted netlist, the timing uses two netlists written
@@ -228,7 +281,7 @@ timed with the following commands.
 Each netlist was then timed a second time without ``--reference``, and both
 were timed twice more with ``--step-ps 10``.
 
-4.3 Results
+5.3 Results
 -----------
 
 The run times of a 20 ns transient are given in the following table. Each
@@ -315,7 +368,7 @@ switch off.
    python3 scripts/time_switch_core.py /tmp/swt/hrm8_sw_merged.spice \
        --reference merged --out /tmp/swt/merged5 --ns 5
 
-4.4 Against the plan
+5.4 Against the plan
 --------------------
 
 The plan (llaweave architecture, section 5.2) assumes 0.6 to 0.8 s of one

@@ -1,16 +1,7 @@
 # ---------------------------------------------------------------------------
 # slotmap.py  ideal-switch model of the mixer's output phases
 # ---------------------------------------------------------------------------
-"""Ideal-switch model of the switch array, from LO phases to baseband outputs.
-
-Eight LO phases drive the slot pulses Pm = LOm AND NOT LO(m+1). Switch
-S(i,j) conducts while the pulse of its slot, array.slot(i, j), is high. Path
-i carries the RF current times its signed weight, the sign being that of
-sin(2 pi i / N + phi0). Each output is the difference of two buffer currents.
-The IF phasor A of an output is defined by IF(t) = Re(A exp(j 2 pi delta t)),
-for an RF current cos(2 pi f_RF t) of unit amplitude per weight unit, with
-time in LO periods and the tone at f_RF = h + side * delta times f_LO.
-"""
+"""Ideal-switch model of the switch array, LO phases to outputs."""
 
 from dataclasses import dataclass
 from numbers import Integral, Real

@@ -1,17 +1,7 @@
 # ---------------------------------------------------------------------------
 # time_switch_core.py  run time of a switch core transient
 # ---------------------------------------------------------------------------
-"""Times one ngspice transient of a switch core netlist on one thread.
-
-    time_switch_core.py NETLIST --out DIR [--ns 20] [--step-ps 1]
-                        [--reference merged|unit]
-
-The deck is written into DIR from benches/switch_timing.sp, run there with
-the kit models at tt, and the figures are printed as "name = number". With
---reference, NETLIST is first written from the design file's switch array,
-with one multi-finger device per switch (merged) or one device per finger
-(unit).
-"""
+# Run as: python3 scripts/time_switch_core.py NETLIST --out DIR [--ns 20]
 
 import argparse
 import math
@@ -360,7 +350,7 @@ def time_core(netlist, out, ns, subckt=None, p=None, step_ps=STEP_PS):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Run time of a switch core transient.")
     parser.add_argument("netlist", help="netlist holding the switch array")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--ns", type=float, default=20.0,

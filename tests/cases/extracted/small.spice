@@ -1,4 +1,7 @@
+* hand-summed wiring capacitance case
+* ---------------------------------------------------------------------------
 * small.spice  hand-summed wiring capacitance case
+* ---------------------------------------------------------------------------
 .subckt other A B
 Cw0 A B 9f
 .ends other

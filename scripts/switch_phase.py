@@ -1,0 +1,190 @@
+# ---------------------------------------------------------------------------
+# switch_phase.py  signed output phases of the switch core
+# ---------------------------------------------------------------------------
+# Run as: python3 scripts/switch_phase.py NETLIST --out DIR
+#             [--harmonic 1] [--corner tt] [--step-ps 10]
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from llaweave.slotmap import (OUTPUT_MAP_HRM8, OutputResponse,  # noqa: E402
+                              lags_deg, phase_failures, rotation)
+
+TEMPLATE = ROOT / "benches" / "switch_phase.sp"
+KIT      = "ihp-sg13g2"
+
+F_LO_HZ     = 200e6
+IF_HZ       = 20e6
+SETTLE_NS   = 15
+WINDOW_NS   = 50            # one IF period, ten LO periods
+RBUF_OHM    = 200
+PHASE_STEP  = 45.0
+STEP_PS_MAX = 20
+CORNERS     = {"tt": ("mos_tt", 27), "ss": ("mos_ss", 85),
+               "ff": ("mos_ff", -40), "sf": ("mos_sf", 27),
+               "fs": ("mos_fs", 27)}
+ERROR_RE    = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|"
+                         r"timestep too small", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    """A run that failed or left no usable output."""
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def write_deck(netlist, folder, harmonic, corner, step_ps):
+    if harmonic not in (1, 3, 5):
+        raise BenchError(f"harmonic: {harmonic} is not 1, 3 or 5")
+    if corner not in CORNERS:
+        raise BenchError(f"corner: unknown {corner!r}")
+    if not 1 <= step_ps <= STEP_PS_MAX:
+        raise BenchError(f"step: {step_ps} ps is outside 1 to {STEP_PS_MAX}")
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: no such netlist")
+    library, temperature = CORNERS[corner]
+    fields = {
+        "NETLIST": str(netlist),
+        "CORNER":  library,
+        "TEMP":    str(temperature),
+        "FRF":     f"{harmonic * F_LO_HZ + IF_HZ:.6g}",
+        "STEP":    f"{step_ps}p",
+        "STOP":    f"{SETTLE_NS + WINDOW_NS}n",
+    }
+    text = TEMPLATE.read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in text:
+        raise BenchError("template field left unfilled")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "switch_phase.sp").write_text(text)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"{spiceinit}: the kit's .spiceinit is missing")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("\nset num_threads=1\n")
+
+
+def run_deck(folder):
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "switch_phase.sp"],
+                            cwd=folder, env=environment, capture_output=True,
+                            text=True, timeout=3600)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
+    if result.returncode != 0 or ERROR_RE.search(log):
+        raise BenchError(f"ngspice failed in {folder}, see ngspice.out")
+    match = re.search(r"^tend_ns\s*=\s*(\S+)", log, re.M)
+    if not match or float(match.group(1)) < SETTLE_NS + WINDOW_NS - 1e-3:
+        raise BenchError("the transient stopped before its end time")
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def read_buffers(path):
+    """Time and the eight buffer voltages less the reference."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot be read ({error.strerror})")
+    if not lines:
+        raise BenchError(f"{path}: empty")
+    names = lines[0].split()
+    expected = ["time"] + [f"v(buf{j})" for j in range(8)] + ["v(vref)"]
+    if [name.lower() for name in names] != expected:
+        raise BenchError(f"{path}: columns {names}, expected {expected}")
+    try:
+        table = np.array([[float(word) for word in line.split()]
+                          for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: garbled number ({error})")
+    if table.ndim != 2 or table.shape[1] != len(expected) or len(table) < 2:
+        raise BenchError(f"{path}: garbled table")
+    return table[:, 0], table[:, 1:9] - table[:, 9:10]
+
+
+def phasors(times, voltages, resistance=RBUF_OHM, output_map=OUTPUT_MAP_HRM8):
+    """Complex IF current of each output over the last IF period."""
+    start = SETTLE_NS * 1e-9
+    stop = (SETTLE_NS + WINDOW_NS) * 1e-9
+    inside = (times >= start - 1e-15) & (times < stop - 1e-15)
+    samples = int(inside.sum())
+    steps = np.diff(times[inside])
+    if samples < 64 or np.ptp(steps) > 1e-3 * steps.mean():
+        raise BenchError("the window is short or not sampled evenly")
+    basis = np.exp(-2j * np.pi * IF_HZ * (times[inside] - start))
+    responses = []
+    for k, (positive, negative) in enumerate(output_map):
+        current = (voltages[inside, positive]
+                   - voltages[inside, negative]) / resistance
+        responses.append(OutputResponse(f"BB{k}", positive, negative,
+                                        2 * np.mean(current * basis)))
+    return responses
+
+
+def report(responses):
+    """Printed figures and the failures of the output phase rule."""
+    lines = []
+    for response, lag in zip(responses, lags_deg(responses)):
+        lines.append(f"{response.name.lower()}_ua = {response.gain * 1e6:.4f}")
+        lines.append(f"{response.name.lower()}_lag_deg = {lag:.3f}")
+    sense, image_db = rotation(responses)
+    lines.append(f"rotation = {sense}")
+    lines.append(f"image_db = {image_db:.2f}")
+    failures = phase_failures(responses, PHASE_STEP)
+    if sense != 1:
+        failures.append("BB0 + j*BB2 does not rotate at +IF")
+    return lines, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--harmonic", type=int, default=1)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--step-ps", type=int, default=10)
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.out)
+    try:
+        write_deck(arguments.netlist, folder, arguments.harmonic,
+                   arguments.corner, arguments.step_ps)
+        run_deck(folder)
+        times, voltages = read_buffers(folder / "buffers.txt")
+        responses = phasors(times, voltages)
+        lines, failures = report(responses)
+    except BenchError as error:
+        print(f"switch_phase.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    if arguments.harmonic != 1:
+        return 0
+    for failure in failures:
+        print(f"switch_phase.py: FAIL {failure}", file=sys.stderr)
+    if failures:
+        return 1
+    print("switch_phase.py: PASS every BBk lags BB0 by k*45 deg at equal "
+          "gain, and I + jQ rotates at +IF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
