@@ -4,10 +4,7 @@
 # Run as: python3 scripts/switch_phase.py NETLIST --out DIR
 #             [--harmonic 1] [--corner tt] [--step-ps 10]
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,11 +13,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from llaweave.ngspice import NgspiceError, fill_template, run_batch  # noqa: E402
 from llaweave.slotmap import (OUTPUT_MAP_HRM8, OutputResponse,  # noqa: E402
                               lags_deg, phase_failures, rotation)
 
 TEMPLATE = ROOT / "benches" / "switch_phase.sp"
-KIT      = "ihp-sg13g2"
 
 F_LO_HZ     = 200e6
 IF_HZ       = 20e6
@@ -36,7 +33,7 @@ ERROR_RE    = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|"
                          r"timestep too small", re.I | re.M)
 
 
-class BenchError(RuntimeError):
+class BenchError(NgspiceError):
     """A run that failed or left no usable output."""
 
 
@@ -63,33 +60,15 @@ def write_deck(netlist, folder, harmonic, corner, step_ps):
         "STEP":    f"{step_ps}p",
         "STOP":    f"{SETTLE_NS + WINDOW_NS}n",
     }
-    text = TEMPLATE.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise BenchError("template field left unfilled")
+    text = fill_template(TEMPLATE, fields, BenchError)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "switch_phase.sp").write_text(text)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
-    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"{spiceinit}: the kit's .spiceinit is missing")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
 
 
 def run_deck(folder):
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "switch_phase.sp"],
-                            cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0 or ERROR_RE.search(log):
-        raise BenchError(f"ngspice failed in {folder}, see ngspice.out")
+    log, status, _, _ = run_batch(folder, "switch_phase.sp", BenchError)
+    if status != 0 or ERROR_RE.search(log):
+        raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
     match = re.search(r"^tend_ns\s*=\s*(\S+)", log, re.M)
     if not match or float(match.group(1)) < SETTLE_NS + WINDOW_NS - 1e-3:
         raise BenchError("the transient stopped before its end time")

@@ -5,13 +5,8 @@
 
 import argparse
 import math
-import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,11 +14,11 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from llaweave import design                                  # noqa: E402
+from llaweave.ngspice import fill_template, run_batch          # noqa: E402
 from llaweave.netlist import switch_array_devices, switch_array_ports  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "switch_timing.sp"
 DECK     = "switch_timing.sp"
-KIT      = "ihp-sg13g2"
 
 # ---------------------------------------------------------------------------
 # Stimulus
@@ -211,13 +206,7 @@ def deck_text(netlist, ports, subckt, ns, p, step_ps=STEP_PS):
         "T_FROM":  f"{t_from:g}p",
         "T_TO":    f"{t_to:g}p",
     }
-    text = TEMPLATE.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise TimingError(f"template fields left unfilled: {' '.join(left)}")
-    return text
+    return fill_template(TEMPLATE, fields, TimingError)
 
 
 # ---------------------------------------------------------------------------
@@ -275,38 +264,12 @@ def read_run(text, ns):
 # Running ngspice
 # ---------------------------------------------------------------------------
 
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TimingError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise TimingError(f"no kit .spiceinit at {path}")
-    return path
-
-
 def run_ngspice(folder, deck):
     """Runs ngspice on one thread in folder; output, wall and CPU seconds."""
-    folder = Path(folder)
-    init = kit_spiceinit().read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise TimingError("ngspice is not on the PATH")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.perf_counter()
-    done = subprocess.run([exe, "-b", deck], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    wall = time.perf_counter() - start
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = ((after.ru_utime - before.ru_utime)
-           + (after.ru_stime - before.ru_stime))
-    text = done.stdout + "\n" + done.stderr
-    (folder / "ngspice.log").write_text(text)
-    if done.returncode:
+    text, status, wall, cpu = run_batch(folder, deck, TimingError)
+    if status:
         check_errors(text)
-        raise TimingError(f"ngspice exited with status {done.returncode}")
+        raise TimingError(f"ngspice exited with status {status}")
     return text, wall, cpu
 
 
