@@ -23,7 +23,7 @@ one for each buffer. The two 7-finger rows lie at the second and fifth place,
 so the 5-unit and the 7-unit groups share the centre of the array, and every
 column holds one switch of each path. A two-finger dummy with every terminal
 on VSS closes each row at both ends, and a closed p-tap ring (0.3 µm of
-Activ under Metal1, contacts at 0.5 µm pitch) surrounds the array as its only
+Activ under Metal1, contacts at a pitch of at least 0.5 µm) surrounds the array as its only
 ground.
 
 Each path node runs along its row on Metal2, and each buffer input runs up its

@@ -4,7 +4,7 @@ llaweave is a Python library of analog layout primitives for the IHP SG13G2 1.2 
 
 ## 1 Status
 
-The switch core `hrm8_sw` is drawn. It holds 48 switches of 5 or 7 fingers (2 µm by 0.13 µm each, 272 fingers, 34 on every LO phase) with dummies at the row ends, inside one closed p-tap guard ring, with every pin labelled on metal. It passes the kit's full DRC deck, LVS with device sizes and parasitic extraction in `signoff`. Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
+The switch core `hrm8_sw` is drawn. It holds 48 switches of 5 or 7 fingers (2 µm by 0.13 µm each, 272 fingers, 34 on every LO phase) with dummies at the row ends, inside one closed p-tap guard ring, with every pin labelled on metal. It passes the kit's full DRC deck, LVS with device sizes and parasitic extraction in `signoff`. Its datasheet is `doc/switch_core.rst`, and the design review table is `doc/design_review.rst`. Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
 ## 2 Commands
 
@@ -13,7 +13,7 @@ On a machine of the `chip` kind the two commands below do all the set-up they ne
 | Command | What it does |
 |---|---|
 | `make` | draws every cell into `build/gds/` and writes every view into `build/` |
-| `make check` | runs the tests (pytest) and `signoff run signoff/hrm8.toml` |
+| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, and two own checks on the extracted switch core: the spread of the LO phase loads and the signed output phases |
 
 `make views` copies the rebuilt symbols, schematics and netlists into `xschem/` and `spice/`, where they are committed. The sign-off's rebuilt check fails when a committed view differs from the rebuilt one.
 
