@@ -120,6 +120,14 @@ def _snap(value, grid=10):
     return grid * round(value / grid)
 
 
+def _floor(value, grid=10):
+    return grid * (value // grid)
+
+
+def _ceil(value, grid=10):
+    return -grid * (-value // grid)
+
+
 # ---------------------------------------------------------------------------
 # Guard ring
 # ---------------------------------------------------------------------------
@@ -127,22 +135,21 @@ def _snap(value, grid=10):
 def guard_ring(cell, ring, inner):
     """Closed tap ring around the inner box; returns its outer box."""
     width = ring.width_nm
-    inner = pya.Box(_snap(inner.left - 5), _snap(inner.bottom - 5),
-                    _snap(inner.right + 5), _snap(inner.top + 5))
+    inner = pya.Box(_floor(inner.left), _floor(inner.bottom),
+                    _ceil(inner.right), _ceil(inner.top))
     outer = inner.enlarged(width, width)
     tap = pya.Region(outer) - pya.Region(inner)
     implant = (pya.Region(outer.enlarged(kit.PSD_ENC_ACTIV,
                                          kit.PSD_ENC_ACTIV))
                - pya.Region(inner.enlarged(-kit.PSD_ENC_ACTIV,
                                            -kit.PSD_ENC_ACTIV)))
+    if ring.kind != "ptap":
+        raise ParamError("GuardRing.kind",
+                         f"{ring.kind} rings are not drawn yet")
     layout = cell.layout()
     cell.shapes(layout.layer(*kit.ACTIV)).insert(tap)
     cell.shapes(layout.layer(*kit.METAL1)).insert(tap)
-    if ring.kind == "ptap":
-        cell.shapes(layout.layer(*kit.PSD)).insert(implant)
-    else:
-        well = outer.enlarged(kit.NWELL_ENC_TAP, kit.NWELL_ENC_TAP)
-        rect(cell, kit.NWELL, well.left, well.bottom, well.right, well.top)
+    cell.shapes(layout.layer(*kit.PSD)).insert(implant)
 
     # contacts along the centre line, corners first
     half = kit.CONT_W // 2
@@ -169,7 +176,10 @@ def guard_ring(cell, ring, inner):
 # Weighted switch array
 # ---------------------------------------------------------------------------
 
-COLUMN_PITCH  = 4400          # the widest 7-finger switch plus 0.53 um
+COLUMN_MIN    = 4400          # a 7-finger switch plus 0.53 um
+COLUMN_GAP    = 530
+FINGER_PITCH  = 510           # of the kit's PCell at 0.13 um
+FINGERS_MIN   = 5             # room for the gate stack and the bus via
 TRACK_PITCH   = 420           # Metal4 and Metal5 at minimum width and space
 GATE_STACK_DX = -750          # gate via stack left of the column centre
 BUS_DX        = 750           # buffer bus right of the column centre
@@ -200,8 +210,11 @@ def _strip_pad(cell, x, y):
     via(cell, kit.VIA1, x, y)
 
 
-def _column_x(column):
-    return column * COLUMN_PITCH
+def _column_pitch(p):
+    """Widest switch plus the gap, on a 20 nm grid."""
+    widest = max(weight for _, weight in p.paths) * p.fingers
+    pitch = max(COLUMN_MIN, widest * FINGER_PITCH + 300 + COLUMN_GAP)
+    return -(-pitch // 20) * 20
 
 
 def _row_pitch(p):
@@ -222,6 +235,13 @@ def draw_switch_array(layout, p):
         raise ParamError("SwitchArray.unit_w_nm",
                          f"{p.unit_w_nm} nm leaves no room for two strap "
                          f"rows (at least 1000 nm)")
+    for i, weight in p.paths:
+        if weight * p.fingers < FINGERS_MIN:
+            raise ParamError(f"SwitchArray.weights[{i}]",
+                             f"a switch of {weight * p.fingers} fingers "
+                             f"leaves no room for its gate stack and bus "
+                             f"(at least {FINGERS_MIN})")
+    column_pitch = _column_pitch(p)
     top = layout.create_cell(p.name)
     height = p.unit_w_nm
     y_source = height // 4
@@ -230,8 +250,8 @@ def draw_switch_array(layout, p):
     pitch = _row_pitch(p)
     first = -p.dummies
     last = p.phases - 1 + p.dummies
-    x_left = _column_x(first) - COLUMN_PITCH // 2
-    x_right = _column_x(last) + COLUMN_PITCH // 2
+    x_left = first * column_pitch - column_pitch // 2
+    x_right = last * column_pitch + column_pitch // 2
     gate_y = height + 330
     stub_low = min(_phase_y(0), gate_y) - 145
     stub_high = max(_phase_y(p.phases - 1), gate_y) + 145
@@ -246,7 +266,7 @@ def draw_switch_array(layout, p):
             device = mos(layout, p.device, count * p.unit_w_nm,
                          p.unit_l_nm, count)
             activ = device["activ"]
-            cx = _column_x(column)
+            cx = column * column_pitch
             dx = cx - activ.center().x
             dy = y0 - activ.bottom
             top.insert(pya.CellInstArray(device["cell"].cell_index(),
@@ -321,7 +341,7 @@ def draw_switch_array(layout, p):
 
     # buffer buses on Metal3 up to the top edge
     for j in range(p.phases):
-        x = _column_x(j) + BUS_DX
+        x = j * column_pitch + BUS_DX
         rect(top, kit.METAL3, x - BUS_W // 2, y_drain - 150,
              x + BUS_W // 2, outer.top)
         pin(top, "Metal3", buffer_net(j), x - BUS_W // 2, outer.top - 400,

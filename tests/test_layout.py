@@ -114,15 +114,21 @@ def test_draw_refuses_short_finger(tmp_path):
 # Drawn switch array
 # ---------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    result = klayout("scripts/draw.py", "-rd", f"out={out}")
+def _draw_and_read(out, design_file=None):
+    arguments = ["scripts/draw.py", "-rd", f"out={out}"]
+    if design_file:
+        arguments += ["-rd", f"design_file={design_file}"]
+    result = klayout(*arguments)
     assert result.returncode == 0, result.stderr
     report = klayout(str(CASES / "pcell" / "read_pins.py"),
                      "-rd", f"gds={out / 'hrm8_sw.gds'}")
     assert report.returncode == 0, report.stderr
     return json.loads(report.stdout.splitlines()[-1])
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return _draw_and_read(tmp_path_factory.mktemp("gds"))
 
 
 def test_pins_on_metal(drawn):
@@ -140,3 +146,45 @@ def test_device_count(drawn):
     # 48 switches and one dummy at each end of the six rows
     assert drawn["devices"] == 60
     assert drawn["gates"] == 272 + 12 * 2
+
+
+def test_dummies_tied_to_ring(drawn):
+    assert drawn["dummies"] == 12
+    assert drawn["tied"] == 12
+
+
+def test_wider_switch_keeps_dummies_tied(tmp_path):
+    # a 9-finger middle weight widens the columns to 5.42 um, whose half is
+    # off the 10 nm grid of the ring; the dummy ties must still reach it
+    case = tmp_path / "wide.toml"
+    case.write_text((ROOT / "design" / "hrm8.toml").read_text().replace(
+        "weights   = [0, 5, 7, 5, 0, 5, 7, 5]",
+        "weights   = [0, 5, 9, 5, 0, 5, 9, 5]"))
+    wide = _draw_and_read(tmp_path, case)
+    assert wide["devices"] == 60
+    assert wide["gates"] == 8 * (5 + 9 + 5) * 2 + 12 * 2
+    assert (wide["dummies"], wide["tied"]) == (12, 12)
+
+
+def test_draw_refuses_switch_under_five_fingers(tmp_path):
+    case = tmp_path / "narrow.toml"
+    case.write_text((ROOT / "design" / "hrm8.toml").read_text().replace(
+        "weights   = [0, 5, 7, 5, 0, 5, 7, 5]",
+        "weights   = [0, 4, 7, 4, 0, 4, 7, 4]"))
+    result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
+                     "-rd", f"design_file={case}")
+    assert result.returncode != 0
+    assert "SwitchArray.weights[1]" in result.stderr
+
+
+def test_draw_refuses_ntap_ring(tmp_path):
+    case = tmp_path / "ntap.toml"
+    text = (ROOT / "design" / "hrm8.toml").read_text()
+    case.write_text(text.replace('device    = "sg13_lv_nmos"',
+                                 'device    = "sg13_lv_pmos"')
+                        .replace('kind             = "ptap"',
+                                 'kind             = "ntap"'))
+    result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
+                     "-rd", f"design_file={case}")
+    assert result.returncode != 0
+    assert "GuardRing.kind" in result.stderr

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# read_pins.py  lists pin labels and devices of a GDS
+# read_pins.py  lists pins, devices and dummy ties of a GDS
 # ---------------------------------------------------------------------------
 # Run as: klayout -zz -r read_pins.py -rd gds=FILE; prints one JSON line.
 import json
@@ -18,9 +18,21 @@ for index in sheet.layer_indexes():
     for shape in top.shapes(index).each():
         if shape.is_text():
             pins[shape.text.string] = info.layer
-activ = pya.Region(top.begin_shapes_rec(sheet.layer(1, 0)))
-poly = pya.Region(top.begin_shapes_rec(sheet.layer(5, 0)))
+
+
+def region(layer):
+    return pya.Region(top.begin_shapes_rec(sheet.layer(layer, 0))).merged()
+
+
+activ, poly, metal1, via1, implant = (region(n) for n in (1, 5, 8, 19, 14))
 devices = sum(1 for instance in top.each_inst())
 gates = (activ & poly).merged().count()
-print(json.dumps({"pins": pins, "devices": devices, "gates": gates}))
+
+# dummies: device activ with no Via1 over it; tied when its Metal1 is the
+# ring's own merged polygon
+ring = activ.interacting(implant)
+dummies = activ.not_interacting(implant).not_interacting(via1)
+tied = dummies.interacting(metal1.interacting(ring))
+print(json.dumps({"pins": pins, "devices": devices, "gates": gates,
+                  "dummies": dummies.count(), "tied": tied.count()}))
 os._exit(0)
