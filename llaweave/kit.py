@@ -49,7 +49,6 @@ MX_AREA         = 144000      # nm^2, Metal2 to Metal5
 M1_AREA         = 90000       # nm^2
 PSD_ENC_ACTIV   = 30
 PSD_GATE_SPACE  = 300
-NWELL_ENC_TAP   = 240
 
 
 def pcell_size(nm):

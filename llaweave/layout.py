@@ -134,6 +134,9 @@ def _ceil(value, grid=10):
 
 def guard_ring(cell, ring, inner):
     """Closed tap ring around the inner box; returns its outer box."""
+    if ring.kind != "ptap":
+        raise ParamError("GuardRing.kind",
+                         f"{ring.kind} rings are not drawn yet")
     width = ring.width_nm
     inner = pya.Box(_floor(inner.left), _floor(inner.bottom),
                     _ceil(inner.right), _ceil(inner.top))
@@ -143,9 +146,6 @@ def guard_ring(cell, ring, inner):
                                          kit.PSD_ENC_ACTIV))
                - pya.Region(inner.enlarged(-kit.PSD_ENC_ACTIV,
                                            -kit.PSD_ENC_ACTIV)))
-    if ring.kind != "ptap":
-        raise ParamError("GuardRing.kind",
-                         f"{ring.kind} rings are not drawn yet")
     layout = cell.layout()
     cell.shapes(layout.layer(*kit.ACTIV)).insert(tap)
     cell.shapes(layout.layer(*kit.METAL1)).insert(tap)

@@ -12,8 +12,19 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 
+ERROR_RE = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|"
+                      r"timestep too small|simulation interrupted", re.I)
+
+
 class NgspiceError(RuntimeError):
     """A deck that cannot be written, run or read."""
+
+
+def check_errors(text, error=NgspiceError):
+    """Raises on the first line of ngspice output that reports an error."""
+    for line in text.splitlines():
+        if ERROR_RE.search(line):
+            raise error(f"ngspice reported: {line.strip()}")
 
 
 def fill_template(template, fields, error=NgspiceError):

@@ -36,6 +36,9 @@ class SlotMapError(ValueError):
 
 @dataclass(frozen=True)
 class OutputResponse:
+    """IF phasor A of one output, IF(t) = Re(A exp(j 2 pi delta t)), for an
+    RF current cos(2 pi f_RF t) of unit amplitude per weight unit."""
+
     name: str
     positive: int
     negative: int

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from llaweave.ngspice import NgspiceError, fill_template, run_batch  # noqa: E402
+from llaweave.ngspice import (NgspiceError, check_errors,  # noqa: E402
+                              fill_template, run_batch)
 from llaweave.slotmap import (OUTPUT_MAP_HRM8, OutputResponse,  # noqa: E402
                               lags_deg, phase_failures, rotation)
 
@@ -29,8 +30,6 @@ STEP_PS_MAX = 20
 CORNERS     = {"tt": ("mos_tt", 27), "ss": ("mos_ss", 85),
                "ff": ("mos_ff", -40), "sf": ("mos_sf", 27),
                "fs": ("mos_fs", 27)}
-ERROR_RE    = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|"
-                         r"timestep too small", re.I | re.M)
 
 
 class BenchError(NgspiceError):
@@ -67,7 +66,8 @@ def write_deck(netlist, folder, harmonic, corner, step_ps):
 
 def run_deck(folder):
     log, status, _, _ = run_batch(folder, "switch_phase.sp", BenchError)
-    if status != 0 or ERROR_RE.search(log):
+    check_errors(log, BenchError)
+    if status != 0:
         raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
     match = re.search(r"^tend_ns\s*=\s*(\S+)", log, re.M)
     if not match or float(match.group(1)) < SETTLE_NS + WINDOW_NS - 1e-3:

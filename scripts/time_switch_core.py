@@ -14,6 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from llaweave import design                                  # noqa: E402
+from llaweave.ngspice import check_errors as ngspice_errors  # noqa: E402
 from llaweave.ngspice import fill_template, run_batch          # noqa: E402
 from llaweave.netlist import switch_array_devices, switch_array_ports  # noqa: E402
 
@@ -39,8 +40,6 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 FIGURES = ("ibuf_ua", "tend_ns")
 
-ERROR_RE = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|"
-                      r"timestep too small|simulation interrupted", re.I)
 ANALYSIS_RE = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$",
                          re.M)
 POINTS_RE   = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\S+)\s*$", re.M)
@@ -241,9 +240,7 @@ def parse_figures(text, names):
 
 
 def check_errors(text):
-    for line in text.splitlines():
-        if ERROR_RE.search(line):
-            raise TimingError(f"ngspice reported: {line.strip()}")
+    ngspice_errors(text, TimingError)
 
 
 def read_run(text, ns):
@@ -313,7 +310,8 @@ def time_core(netlist, out, ns, subckt=None, p=None, step_ps=STEP_PS):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run time of a switch core transient.")
+    parser = argparse.ArgumentParser(
+        description="Run time of a switch core transient.")
     parser.add_argument("netlist", help="netlist holding the switch array")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--ns", type=float, default=20.0,
