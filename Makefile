@@ -16,13 +16,18 @@ VIEWS    := $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
             $(CELLS:%=build/spice/%.spice)
 SETUP    := build/.setup
 
-.PHONY: all gds views check test signoff pending clean
+# switch-array sweep: every set as a top cell of one GDS
+SWEEP       := tests/cases/sweep/switch_array.toml
+SWEEP_GDS   := build/gds/sweep_switch_array.gds
+SWEEP_VIEWS := build/sweep/.views
+
+.PHONY: all gds sweep views check test signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 
-all: $(GDS) $(VIEWS)
+all: $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS)
 
 $(SETUP): pyproject.toml
 	mkdir -p build
@@ -32,11 +37,21 @@ $(SETUP): pyproject.toml
 
 gds: $(GDS)
 
+sweep: $(SWEEP_GDS) $(SWEEP_VIEWS)
+
 $(GDS) &: $(SETUP) $(SOURCES) scripts/draw.py
 	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds
 
 $(VIEWS) &: $(SETUP) $(SOURCES) scripts/views.py
 	$(PYTHON) scripts/views.py --out build
+
+$(SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(SWEEP) scripts/draw.py
+	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(SWEEP)
+
+$(SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(SWEEP) scripts/views.py
+	rm -rf build/sweep
+	$(PYTHON) scripts/views.py --out build/sweep --sweep $(SWEEP)
+	touch $@
 
 # copy the rebuilt views to their committed folders
 views: $(VIEWS)

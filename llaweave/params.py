@@ -29,6 +29,8 @@ PITCH_MAX_NM     = 2000
 WEIGHT_MAX       = 64
 PHASES_MAX       = 32
 DUMMIES_MAX      = 4
+SWITCH_W_MIN_NM  = 880
+AREA_MAX_UM2     = 40000
 
 
 class ParamError(ValueError):
@@ -70,7 +72,7 @@ def _choice(owner, name, value, allowed):
     return value
 
 
-def _finger_width(owner, name, value, device):
+def finger_width(owner, name, value, device):
     value = _size(owner, name, value, DEVICES[device]["w_min_nm"],
                   FINGER_W_MAX_NM)
     # the PCells draw no contacts on such a finger and do not complain
@@ -93,6 +95,10 @@ class GuardRing:
 
     def __post_init__(self):
         _choice("GuardRing", "kind", self.kind, {"ptap", "ntap"})
+        if self.kind == "ntap":
+            raise ParamError("GuardRing.kind",
+                             "the n-tap ring is not drawn yet (it needs an "
+                             "NWell and comes with the first pMOS cell)")
         _size("GuardRing", "width_nm", self.width_nm,
               RING_W_MIN_NM, RING_W_MAX_NM)
         _size("GuardRing", "contact_pitch_nm", self.contact_pitch_nm,
@@ -118,7 +124,17 @@ class SwitchArray:
             raise ParamError(f"{owner}.name",
                              f"must be a cell name, got {self.name!r}")
         _choice(owner, "device", self.device, set(DEVICES))
-        _finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
+        if DEVICES[self.device]["ring"] != "ptap":
+            raise ParamError(f"{owner}.device",
+                             f"{self.device} switches need an n-tap ring, "
+                             f"which is not drawn yet")
+        finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
+        if self.unit_w_nm < SWITCH_W_MIN_NM:
+            raise ParamError(f"{owner}.unit_w_nm",
+                             f"{self.unit_w_nm} nm is under "
+                             f"{SWITCH_W_MIN_NM} nm, the least finger that "
+                             f"keeps its source and drain Metal2 straps and "
+                             f"the gate pad 210 nm apart (M2.b)")
         _size(owner, "unit_l_nm", self.unit_l_nm,
               DEVICES[self.device]["l_min_nm"], LENGTH_MAX_NM)
         _integer(owner, "fingers", self.fingers, 1, 8)
@@ -146,6 +162,19 @@ class SwitchArray:
             raise ParamError(f"{owner}.guard",
                              f"{self.guard.kind} ring does not fit "
                              f"{self.device}")
+        self._check_area(owner)
+
+    def _check_area(self, owner):
+        from .switch_plan import outline_nm
+        width, height = outline_nm(self)
+        area = width * height / 1e6
+        if area > AREA_MAX_UM2:
+            raise ParamError(f"{owner}.phases, weights, fingers, unit_w_nm, "
+                             f"unit_l_nm",
+                             f"the array would measure {width / 1000:.2f} x "
+                             f"{height / 1000:.2f} um ({area:,.0f} um2), over "
+                             f"the {AREA_MAX_UM2:,} um2 that its sweep can "
+                             f"sign off within CI's time")
 
     @property
     def paths(self):

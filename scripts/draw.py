@@ -2,27 +2,49 @@
 # draw.py  draws every cell of the design into GDS
 # ---------------------------------------------------------------------------
 # Run as: klayout -zz -r scripts/draw.py -rd out=build/gds [-rd design_file=FILE]
+#         klayout -zz -r scripts/draw.py -rd out=build/gds -rd sweep=FILE
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from llaweave import design, layout  # noqa: E402
+from llaweave import design, layout, switch_array  # noqa: E402
+
+
+def _report(top, path):
+    box = top.dbbox()
+    print(f"{top.name}: {box.width():.3f} x {box.height():.3f} um, "
+          f"{box.width() * box.height():.0f} um2 -> {path}")
+
+
+def draw_design(out, design_file):
+    cells = design.load(design_file)
+    sheet = layout.new_layout()
+    top = switch_array.draw(sheet, cells["switch_array"])
+    path = os.path.join(out, f"{top.name}.gds")
+    sheet.write(path)
+    _report(top, path)
+
+
+def draw_sweep(out, sweep_file):
+    """Every set of a sweep file as a top cell of one GDS."""
+    sets = design.load_sweep(sweep_file)
+    sheet = layout.new_layout()
+    tops = [switch_array.draw(sheet, p) for p in sets]
+    name = os.path.splitext(os.path.basename(sweep_file))[0]
+    path = os.path.join(out, f"sweep_{name}.gds")
+    sheet.write(path)
+    for top in tops:
+        _report(top, path)
 
 
 def main():
     out = globals().get("out", "build/gds")
-    design_file = globals().get("design_file", design.DESIGN_FILE)
-    cells = design.load(design_file)
     os.makedirs(out, exist_ok=True)
-
-    sheet = layout.new_layout()
-    top = layout.draw_switch_array(sheet, cells["switch_array"])
-    path = os.path.join(out, f"{top.name}.gds")
-    sheet.write(path)
-    box = top.dbbox()
-    print(f"{top.name}: {box.width():.3f} x {box.height():.3f} um, "
-          f"{box.width() * box.height():.0f} um2 -> {path}")
+    if "sweep" in globals():
+        draw_sweep(out, globals()["sweep"])
+    else:
+        draw_design(out, globals().get("design_file", design.DESIGN_FILE))
 
 
 try:

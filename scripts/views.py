@@ -80,11 +80,9 @@ def clean(path, generator):
 # Views of each cell
 # ---------------------------------------------------------------------------
 
-def write_views(out, program="xschem"):
-    """Symbol, schematic and netlist of every cell, below out."""
+def write_cell_views(switch, out, program="xschem"):
+    """Symbol, schematic and netlist of one switch array, below out."""
     out = Path(out)
-    cells = design.load()
-    switch = cells["switch_array"]
     ports = switch_array_ports(switch)
     devices = switch_array_devices(switch)
 
@@ -109,14 +107,33 @@ def write_views(out, program="xschem"):
     return [symbol, schematic, spice]
 
 
+def write_views(out, program="xschem"):
+    """Views of every cell of the design, below out."""
+    cells = design.load()
+    return write_cell_views(cells["switch_array"], out, program)
+
+
+def write_sweep_views(out, sweep_file, program="xschem"):
+    """Views of every set of a sweep file, below out."""
+    written = []
+    for switch in design.load_sweep(sweep_file):
+        written += write_cell_views(switch, out, program)
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Writes the xschem views and SPICE netlists.")
     parser.add_argument("--out", default="build", type=Path)
     parser.add_argument("--xschem", default="xschem")
+    parser.add_argument("--sweep", type=Path,
+                        help="a sweep file whose sets are written instead")
     args = parser.parse_args(argv)
     try:
-        written = write_views(args.out, args.xschem)
+        if args.sweep:
+            written = write_sweep_views(args.out, args.sweep, args.xschem)
+        else:
+            written = write_views(args.out, args.xschem)
     except (ViewError, ParamError) as error:
         print(f"views.py: {error}", file=sys.stderr)
         return 1

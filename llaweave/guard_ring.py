@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# guard_ring.py  closed substrate tap ring around a cell
+# ---------------------------------------------------------------------------
+"""Runs inside `klayout -zz -r`; every size is an integer in nm."""
+
+import pya
+
+from . import kit
+from .layout import ceil_grid, floor_grid, rect
+from .params import ParamError
+
+
+def contact_centres(start, end, pitch):
+    """Centres from start to end, both included, at least pitch apart.
+
+    Every centre lies on the 5 nm grid when start and end do.
+    """
+    length = end - start
+    intervals = max(1, length // pitch)
+    step = floor_grid(length // intervals, 5)
+    return [start + k * step for k in range(intervals)] + [end]
+
+
+def draw(cell, ring, inner):
+    """Closed tap ring around the inner box; returns its outer box."""
+    if ring.kind != "ptap":
+        raise ParamError("GuardRing.kind",
+                         f"{ring.kind} rings are not drawn yet")
+    width = ring.width_nm
+    inner = pya.Box(floor_grid(inner.left), floor_grid(inner.bottom),
+                    ceil_grid(inner.right), ceil_grid(inner.top))
+    outer = inner.enlarged(width, width)
+    tap = pya.Region(outer) - pya.Region(inner)
+    implant = (pya.Region(outer.enlarged(kit.PSD_ENC_ACTIV,
+                                         kit.PSD_ENC_ACTIV))
+               - pya.Region(inner.enlarged(-kit.PSD_ENC_ACTIV,
+                                           -kit.PSD_ENC_ACTIV)))
+    layout = cell.layout()
+    cell.shapes(layout.layer(*kit.ACTIV)).insert(tap)
+    cell.shapes(layout.layer(*kit.METAL1)).insert(tap)
+    cell.shapes(layout.layer(*kit.PSD)).insert(implant)
+
+    # contacts along the centre line, corners first
+    offset = floor_grid(width // 2, 5)
+    left, right = outer.left + offset, outer.right - offset
+    bottom, top = outer.bottom + offset, outer.top - offset
+    points = set()
+    for x in contact_centres(left, right, ring.contact_pitch_nm):
+        points.update({(x, bottom), (x, top)})
+    for y in contact_centres(bottom, top, ring.contact_pitch_nm):
+        points.update({(left, y), (right, y)})
+    half = kit.CONT_W // 2
+    for x, y in sorted(points):
+        rect(cell, kit.CONT, x - half, y - half, x + half, y + half)
+    return outer
+
+
+def tap_bar(cell, x1, x2, y, pitch):
+    """Contacted tap strip from x1 to x2, centred on y; both ends on grid."""
+    half = kit.TAP_BAR_H // 2
+    rect(cell, kit.ACTIV, x1, y - half, x2, y + half)
+    rect(cell, kit.METAL1, x1, y - half, x2, y + half)
+    rect(cell, kit.PSD, x1 - kit.PSD_ENC_ACTIV, y - half - kit.PSD_ENC_ACTIV,
+         x2 + kit.PSD_ENC_ACTIV, y + half + kit.PSD_ENC_ACTIV)
+    end = kit.ACTIV_ENC_CONT + kit.CONT_W // 2
+    contact = kit.CONT_W // 2
+    for x in contact_centres(x1 + end, x2 - end, pitch):
+        rect(cell, kit.CONT, x - contact, y - contact, x + contact,
+             y + contact)
