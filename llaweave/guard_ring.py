@@ -6,19 +6,9 @@
 import pya
 
 from . import kit
-from .layout import ceil_grid, floor_grid, rect
+from .grid import ceil_grid, contact_centres, floor_grid
+from .layout import rect
 from .params import ParamError
-
-
-def contact_centres(start, end, pitch):
-    """Centres from start to end, both included, at least pitch apart.
-
-    Every centre lies on the 5 nm grid when start and end do.
-    """
-    length = end - start
-    intervals = max(1, length // pitch)
-    step = floor_grid(length // intervals, 5)
-    return [start + k * step for k in range(intervals)] + [end]
 
 
 def draw(cell, ring, inner):

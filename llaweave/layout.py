@@ -115,15 +115,3 @@ def check_mos(cell, model, w_nm, l_nm, ng):
         "fingers": [g.bbox().center().x for g in gates],
         "gates":   [(g.bbox().left, g.bbox().right) for g in gates],
     }
-
-
-# ---------------------------------------------------------------------------
-# Grid
-# ---------------------------------------------------------------------------
-
-def floor_grid(value, grid=10):
-    return grid * (value // grid)
-
-
-def ceil_grid(value, grid=10):
-    return -grid * (-value // grid)

@@ -31,6 +31,8 @@ PHASES_MAX       = 32
 DUMMIES_MAX      = 4
 SWITCH_W_MIN_NM  = 880
 AREA_MAX_UM2     = 40000
+AREA_FIELDS      = ("SwitchArray.phases, weights, fingers, unit_w_nm, "
+                    "unit_l_nm, dummies, guard")
 
 
 class ParamError(ValueError):
@@ -169,10 +171,9 @@ class SwitchArray:
         width, height = outline_nm(self)
         area = width * height / 1e6
         if area > AREA_MAX_UM2:
-            raise ParamError(f"{owner}.phases, weights, fingers, unit_w_nm, "
-                             f"unit_l_nm",
+            raise ParamError(AREA_FIELDS,
                              f"the array would measure {width / 1000:.2f} x "
-                             f"{height / 1000:.2f} um ({area:,.0f} um2), over "
+                             f"{height / 1000:.2f} um ({area:,.1f} um2), over "
                              f"the {AREA_MAX_UM2:,} um2 that its sweep can "
                              f"sign off within CI's time")
 

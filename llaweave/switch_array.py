@@ -6,10 +6,12 @@
 import pya
 
 from . import guard_ring, kit
-from .layout import DrawError, floor_grid, mos, pin, rect, via
+from .grid import floor_grid
+from .layout import DrawError, mos, pin, rect, via
 from .netlist import buffer_net, path_net, phase_net
 from .switch_plan import (BAR_H, BUS_DX, BUS_W, DUMMY_FINGERS, GATE_PAD_L,
-                          POLY_BAR_TOP, STRAP_MARGIN, STUB_W, TRACK_PITCH,
+                          POLY_BAR_TOP, STRAP_MARGIN, STUB_DX, STUB_W,
+                          TRACK_PITCH, VIA_ENC_M1, VIA_HALF,
                           centre_offset, column, column_pitch, drain_bar,
                           inner_box,
                           pcell_strips, phase_y, row_pitch, shields_y,
@@ -43,8 +45,11 @@ def _device(layout, p, ng, dummy):
     return device, column(activ.width(), strips, dummy)
 
 
-def _gate_strap(cell, gates, centre, top):
-    """Poly bar over the finger ends, contacted, with a Metal1 bar."""
+def _gate_strap(cell, gates, centre, top, stub=True):
+    """Poly bar over the finger ends, contacted, with a Metal1 bar.
+
+    The Metal1 bar reaches the gate stub left of the column centre.
+    """
     rect(cell, kit.GATPOLY, gates[0][0] - 100, top + POLY_BAR_Y0,
          gates[-1][1] + 100, top + POLY_BAR_TOP)
 
@@ -55,6 +60,8 @@ def _gate_strap(cell, gates, centre, top):
         rect(cell, kit.CONT, x - cont_half, top + GATE_CONT_Y - cont_half,
              x + cont_half, top + GATE_CONT_Y + cont_half)
     left = min(contacts[0] - cont_half - 50, centre - GATE_BAR_MIN // 2)
+    if stub:
+        left = min(left, centre + STUB_DX - VIA_HALF - VIA_ENC_M1)
     right = max(contacts[-1] + cont_half + 50, centre + GATE_BAR_MIN // 2)
     rect(cell, kit.METAL1, left, top + M1_BAR_Y0, right, top + M1_BAR_Y1)
 
@@ -135,7 +142,7 @@ def draw(layout, p):
             cx = column_index * pitch_x
             strips, gates = _place(top, dummy if is_dummy else devices[row],
                                      cx, y0)
-            _gate_strap(top, gates, cx, y0 + height)
+            _gate_strap(top, gates, cx, y0 + height, not is_dummy)
 
             if is_dummy:
                 _tie_dummy(top, strips, y0, height, column_index < 0,
@@ -153,15 +160,16 @@ def draw(layout, p):
                  bar_right, y0 + y_drain + BAR_H // 2)
             via(top, kit.VIA2, cx + BUS_DX, y0 + y_drain)
 
-            # gate stack; every stub spans all tracks, so each phase sees
-            # the same Metal3 whatever its track
-            via(top, kit.VIA1, cx, y0 + gate_y)
-            rect(top, kit.METAL2, cx - GATE_PAD_L // 2, y0 + gate_y - 145,
-                 cx + GATE_PAD_L // 2, y0 + gate_y + 145)
-            via(top, kit.VIA2, cx, y0 + gate_y)
-            rect(top, kit.METAL3, cx - STUB_W // 2, y0 + stub_low,
-                 cx + STUB_W // 2, y0 + stub_high)
-            via(top, kit.VIA3, cx, y0 + phase_y(p.slot(i, column_index)))
+            # gate stack 1.5 um from the bus, to keep the LO off it; every
+            # stub spans all tracks, so each phase sees the same Metal3
+            xg = cx + STUB_DX
+            via(top, kit.VIA1, xg, y0 + gate_y)
+            rect(top, kit.METAL2, xg - GATE_PAD_L // 2, y0 + gate_y - 145,
+                 xg + GATE_PAD_L // 2, y0 + gate_y + 145)
+            via(top, kit.VIA2, xg, y0 + gate_y)
+            rect(top, kit.METAL3, xg - STUB_W // 2, y0 + stub_low,
+                 xg + STUB_W // 2, y0 + stub_high)
+            via(top, kit.VIA3, xg, y0 + phase_y(p.slot(i, column_index)))
 
         # path bar along the row, and a tap strip above the gate straps
         rect(top, kit.METAL2, path_start, y0 + y_source - BAR_H // 2,

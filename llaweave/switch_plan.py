@@ -5,14 +5,19 @@
 
 from dataclasses import dataclass
 
+from .grid import ceil_grid, floor_grid
+
 # ---------------------------------------------------------------------------
 # Wiring geometry, nm
 # ---------------------------------------------------------------------------
 
 TRACK_PITCH   = 420          # Metal4 and Metal5 at minimum width and space
-BUS_DX        = 480          # buffer bus right of the column centre
+BUS_DX        = 750          # buffer bus right of the column centre
 BUS_W         = 300
-STUB_W        = 200          # Metal3 gate stub at the column centre
+STUB_DX       = -750         # Metal3 gate stub left of the column centre
+STUB_W        = 200
+VIA_HALF      = 95
+VIA_ENC_M1    = 10
 BAR_H         = 300          # Metal2 source and drain straps
 BAR_L_MIN     = 480          # Metal2 strap long enough for M2.d
 STRAP_GAP     = 520          # least distance between the two strap centres
@@ -25,6 +30,7 @@ POLY_BELOW    = 180          # PCell poly below the finger
 POLY_BAR_TOP  = 485          # gate strap poly above the finger top
 IMPLANT_OVER  = 30           # ring implant beyond the ring
 ACTIV_SPACE   = 210
+METAL1_SPACE  = 180
 METAL_SPACE   = 210
 DUMMY_FINGERS = 2
 
@@ -39,13 +45,14 @@ STRIP_INSET   = 150
 class Column:
     """Extents of one column's shapes about its centre, per layer."""
     activ: tuple
+    metal1: tuple
     metal2: tuple
     metal3: tuple
 
 
 def centre_offset(activ_width):
     """Column centre from the activ's left edge, on the 5 nm grid."""
-    return 5 * (activ_width // 2 // 5)
+    return floor_grid(activ_width // 2, 5)
 
 
 def column(activ_width, strips, dummy):
@@ -53,11 +60,13 @@ def column(activ_width, strips, dummy):
     centre = centre_offset(activ_width)
     activ = (-centre, activ_width - centre)
     if dummy:
-        return Column(activ, None, None)
+        return Column(activ, activ, None, None)
     bar = drain_bar([x - centre for x in strips[1::2]], 0)
-    metal2 = (min(bar[0], -GATE_PAD_L // 2), max(bar[1], GATE_PAD_L // 2))
-    metal3 = (-STUB_W // 2, BUS_DX + BUS_W // 2)
-    return Column(activ, metal2, metal3)
+    metal1 = (min(activ[0], STUB_DX - VIA_HALF - VIA_ENC_M1), activ[1])
+    metal2 = (min(bar[0], STUB_DX - GATE_PAD_L // 2),
+              max(bar[1], STUB_DX + GATE_PAD_L // 2))
+    metal3 = (STUB_DX - STUB_W // 2, BUS_DX + BUS_W // 2)
+    return Column(activ, metal1, metal2, metal3)
 
 
 def drain_bar(drains, centre):
@@ -83,17 +92,10 @@ def model_column(ng, l_nm, dummy=False):
 # Pitches
 # ---------------------------------------------------------------------------
 
-def ceil_grid(value, grid=10):
-    return -grid * (-value // grid)
-
-
-def floor_grid(value, grid=10):
-    return grid * (value // grid)
-
-
 def _pitch(left, right):
     """Least centre distance between a left and a right column."""
-    need = left.activ[1] - right.activ[0] + ACTIV_SPACE
+    need = max(left.activ[1] - right.activ[0] + ACTIV_SPACE,
+               left.metal1[1] - right.metal1[0] + METAL1_SPACE)
     if left.metal2 and right.metal2:
         need = max(need, left.metal2[1] - right.metal2[0] + METAL_SPACE,
                    left.metal3[1] - right.metal3[0] + METAL_SPACE)
@@ -155,14 +157,17 @@ def inner_box(p, rows, dummy, pitch_x, pitch_y):
             ceil_grid(top))
 
 
+def _edges(kind):
+    return [edge for edge in (kind.activ, kind.metal1, kind.metal2,
+                              kind.metal3) if edge]
+
+
 def _lowest(kind):
-    return min(edge[0] for edge in (kind.activ, kind.metal2, kind.metal3)
-               if edge)
+    return min(edge[0] for edge in _edges(kind))
 
 
 def _highest(kind):
-    return max(edge[1] for edge in (kind.activ, kind.metal2, kind.metal3)
-               if edge)
+    return max(edge[1] for edge in _edges(kind))
 
 
 def outline_nm(p):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_layout.py  drawing, PCell checks and pins of hrm8_sw
+# test_layout.py  drawing, PCell checks and pins of switch arrays
 # ---------------------------------------------------------------------------
 import json
 import os
@@ -103,7 +103,7 @@ def test_draw_refuses_missing_design(tmp_path):
 def test_draw_refuses_short_finger(tmp_path):
     text = (ROOT / "design" / "hrm8.toml").read_text()
     case = tmp_path / "short.toml"
-    case.write_text(text.replace("unit_w_nm = 2000", "unit_w_nm = 995"))
+    case.write_text(text.replace("unit_w_nm = 2000", "unit_w_nm = 875"))
     result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
                      "-rd", f"design_file={case}")
     assert result.returncode != 0
@@ -166,15 +166,25 @@ def test_wider_switch_keeps_dummies_tied(tmp_path):
     assert (wide["dummies"], wide["tied"]) == (12, 12)
 
 
-def test_draw_refuses_switch_under_five_fingers(tmp_path):
-    case = tmp_path / "narrow.toml"
+def test_one_finger_switches_drawn(tmp_path):
+    # a one-finger switch leaves no room under its gate bar for a stack
+    # beside the bus, so the stack stands at the column centre
+    case = tmp_path / "single.toml"
     case.write_text((ROOT / "design" / "hrm8.toml").read_text().replace(
         "weights   = [0, 5, 7, 5, 0, 5, 7, 5]",
-        "weights   = [0, 4, 7, 4, 0, 4, 7, 4]"))
-    result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
-                     "-rd", f"design_file={case}")
-    assert result.returncode != 0
-    assert "SwitchArray.weights[1]" in result.stderr
+        "weights   = [0, 1, 1, 1, 0, 1, 1, 1]"))
+    single = _draw_and_read(tmp_path, case)
+    assert single["devices"] == 60
+    assert single["gates"] == 48 + 12 * 2
+    assert (single["dummies"], single["tied"]) == (12, 12)
+
+
+def test_pcell_off_the_plan_refused(tmp_path):
+    result = klayout(str(CASES / "pcell" / "off_plan.py"), "-rd",
+                     f"root={ROOT}")
+    assert result.returncode == 0, result.stderr
+    assert "refused: the 2-finger PCell at l=130 nm" in result.stdout
+    assert "as planned" in result.stdout
 
 
 def test_draw_refuses_ntap_ring(tmp_path):

@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from llaweave import design
-from llaweave.params import (GuardRing, ParamError, SwitchArray,
-                             guard_ring_from, switch_array_from)
+from llaweave.params import (AREA_FIELDS, GuardRing, ParamError, SwitchArray,
+                             finger_width, guard_ring_from, switch_array_from)
 
 CASES = Path(__file__).resolve().parent / "cases" / "params"
 
@@ -89,10 +89,8 @@ def test_array_frozen():
 # ---------------------------------------------------------------------------
 
 ARRAY_ACCEPTED = [
-    ("unit_w_nm", 150),
-    ("unit_w_nm", 290),
-    ("unit_w_nm", 300),
-    ("unit_w_nm", 305),
+    ("unit_w_nm", 880),
+    ("unit_w_nm", 885),
     ("unit_w_nm", 20000),
     ("unit_l_nm", 130),
     ("unit_l_nm", 10000),
@@ -115,6 +113,8 @@ def test_array_value_accepted(name, value):
 
 
 ARRAY_REFUSED = [
+    ("unit_w_nm", 875),
+    ("unit_w_nm", 300),
     ("unit_w_nm", 145),
     ("unit_w_nm", 20005),
     ("unit_w_nm", 2001),
@@ -145,6 +145,7 @@ ARRAY_REFUSED = [
     ("device",    ""),
     ("device",    5),
     ("device",    True),
+    ("device",    "sg13_lv_pmos"),
 ]
 
 
@@ -182,9 +183,11 @@ def test_array_wrong_type_refused(name, value):
 
 
 # ---------------------------------------------------------------------------
-# Width rule for narrow fingers
+# Finger width rules
 # ---------------------------------------------------------------------------
 
+# R5: the PCell draws no contacts on such a finger; the rule is shared by
+# every primitive, though the switch array refuses these widths anyway
 @pytest.mark.parametrize("width, accepted", [
     (150, True),
     (155, False),
@@ -197,13 +200,57 @@ def test_array_wrong_type_refused(name, value):
     (315, True),
 ])
 def test_narrow_finger_rule(width, accepted):
+    if accepted:
+        assert finger_width("Unit", "w_nm", width, "sg13_lv_nmos") == width
+    else:
+        error = refused("Unit.w_nm", finger_width, "Unit", "w_nm", width,
+                        "sg13_lv_nmos")
+        assert "10 nm" in str(error)
+
+
+@pytest.mark.parametrize("width, accepted", [(875, False), (880, True)])
+def test_switch_finger_holds_two_straps(width, accepted):
     table = array_table(unit_w_nm=width)
 
     if accepted:
         assert switch_array_from(table).unit_w_nm == width
     else:
         error = refused("SwitchArray.unit_w_nm", switch_array_from, table)
-        assert "10 nm" in str(error)
+        assert "880 nm" in str(error) and "M2.b" in str(error)
+
+
+# ---------------------------------------------------------------------------
+# Area limit
+# ---------------------------------------------------------------------------
+
+# 16 phases at the sine law of scale 24; the ring width moves the area
+# across the limit in one 5 nm step
+WIDE_RING = array_table(
+    phases=16, dummies=0,
+    weights=[0, 9, 17, 22, 24, 22, 17, 9, 0, 9, 17, 22, 24, 22, 17, 9])
+
+
+def test_array_just_under_area_limit_accepted():
+    table = copy.deepcopy(WIDE_RING)
+    table["guard"]["width_nm"] = 1470
+
+    assert switch_array_from(table).guard.width_nm == 1470
+
+
+def test_array_just_over_area_limit_refused():
+    table = copy.deepcopy(WIDE_RING)
+    table["guard"]["width_nm"] = 1475
+
+    error = refused(AREA_FIELDS, switch_array_from, table)
+    assert "(40,002.3 um2)" in str(error) and "CI's time" in str(error)
+
+
+@pytest.mark.parametrize("change", [
+    {"unit_l_nm": 10000, "fingers": 2},
+    {"fingers": 8, "weights": [0, 64, 0, 64, 0, 64, 0, 64]},
+])
+def test_array_far_over_area_limit_refused(change):
+    refused(AREA_FIELDS, switch_array_from, array_table(**change))
 
 
 # ---------------------------------------------------------------------------
@@ -212,7 +259,7 @@ def test_narrow_finger_rule(width, accepted):
 
 @pytest.mark.parametrize("phases", [4, 6, 8, 16, 32])
 def test_even_phases_accepted(phases):
-    weights = [1] * phases
+    weights = [1] + [0] * (phases - 1)
     array = switch_array_from(array_table(phases=phases, weights=weights))
 
     assert array.phases == phases
@@ -286,30 +333,19 @@ def test_weights_list_refused_by_constructor():
 # Guard ring of the array
 # ---------------------------------------------------------------------------
 
-def test_ptap_ring_around_pmos_refused():
+def test_pmos_switches_refused_until_ntap_ring_drawn():
     table = array_table(device="sg13_lv_pmos")
 
-    error = refused("SwitchArray.guard", switch_array_from, table)
-    assert "ptap" in str(error)
+    error = refused("SwitchArray.device", switch_array_from, table)
+    assert "n-tap ring" in str(error)
 
 
-def test_ntap_ring_around_nmos_refused():
-    table = array_table(guard=guard_table(kind="ntap"))
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_ntap_ring_refused_until_drawn(device):
+    table = array_table(device=device, guard=guard_table(kind="ntap"))
 
-    refused("SwitchArray.guard", switch_array_from, table)
-
-
-def test_ntap_ring_around_pmos_accepted():
-    table = array_table(device="sg13_lv_pmos", guard=guard_table(kind="ntap"))
-
-    assert switch_array_from(table).guard.kind == "ntap"
-
-
-def test_pmos_minimum_width_accepted():
-    table = array_table(device="sg13_lv_pmos", unit_w_nm=150,
-                        guard=guard_table(kind="ntap"))
-
-    assert switch_array_from(table).unit_w_nm == 150
+    error = refused("GuardRing.kind", switch_array_from, table)
+    assert "not drawn yet" in str(error)
 
 
 def test_guard_dict_refused_by_constructor():
@@ -373,7 +409,6 @@ def test_array_fields_all_tested():
 
 @pytest.mark.parametrize("name, value", [
     ("kind",             "ptap"),
-    ("kind",             "ntap"),
     ("width_nm",         300),
     ("width_nm",         5000),
     ("contact_pitch_nm", 340),
@@ -386,6 +421,7 @@ def test_guard_value_accepted(name, value):
 
 
 GUARD_REFUSED = [
+    ("kind",             "ntap"),
     ("kind",             "nokit"),
     ("kind",             "PTAP"),
     ("kind",             ""),

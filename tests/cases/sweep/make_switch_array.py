@@ -52,9 +52,11 @@ SETS = [
     ("sw_p12_s3",  dict(phases=12, phi0_deg=15, weights=sine(12, 15, 3))),
     ("sw_p12_s12", dict(phases=12, weights=sine(12, 0, 12), dummies=0)),
     ("sw_p16_s3",  dict(phases=16, weights=sine(16, 0, 3))),
-    ("sw_p16_s8",  dict(phases=16, weights=sine(16, 0, 8), width_nm=340)),
-    ("sw_p32_s2",  dict(phases=32, weights=sine(32, 0, 2), unit_w_nm=880,
-                        dummies=0)),
+    # the widest ring that keeps this set within the area limit
+    ("sw_p16_cap", dict(phases=16, weights=sine(16, 0, 24), dummies=0,
+                        width_nm=1470)),
+    ("sw_p32",     dict(phases=32, weights=[0, 1] + [0] * 14 + [1, 2]
+                        + [0] * 14, unit_w_nm=880, width_nm=340)),
 
     # finger size, length and count at their ends and between
     ("sw_w880",    dict(unit_w_nm=880)),

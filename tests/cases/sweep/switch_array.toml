@@ -163,28 +163,28 @@ dummies   = 1
 guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
 
 [[set]]
-name      = "sw_p16_s8"
+name      = "sw_p16_cap"
 device    = "sg13_lv_nmos"
 unit_w_nm = 2000
 unit_l_nm = 130
 fingers   = 1
 phases    = 16
 phi0_deg  = 0
-weights   = [0, 3, 6, 7, 8, 7, 6, 3, 0, 3, 6, 7, 8, 7, 6, 3]
-dummies   = 1
-guard     = { kind = "ptap", width_nm = 340, contact_pitch_nm = 500 }
+weights   = [0, 9, 17, 22, 24, 22, 17, 9, 0, 9, 17, 22, 24, 22, 17, 9]
+dummies   = 0
+guard     = { kind = "ptap", width_nm = 1470, contact_pitch_nm = 500 }
 
 [[set]]
-name      = "sw_p32_s2"
+name      = "sw_p32"
 device    = "sg13_lv_nmos"
 unit_w_nm = 880
 unit_l_nm = 130
 fingers   = 1
 phases    = 32
 phi0_deg  = 0
-weights   = [0, 0, 1, 1, 1, 2, 2, 2, 2, 2, 2, 2, 1, 1, 1, 0, 0, 0, 1, 1, 1, 2, 2, 2, 2, 2, 2, 2, 1, 1, 1, 0]
-dummies   = 0
-guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
+weights   = [0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 2, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+dummies   = 1
+guard     = { kind = "ptap", width_nm = 340, contact_pitch_nm = 500 }
 
 [[set]]
 name      = "sw_w880"
