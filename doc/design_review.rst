@@ -19,17 +19,26 @@ S2, and no severity is entered for them. For each case the shortest
 simulation that shows it was run where the part exists. Case S1 concerns the
 transconductor, which is not drawn yet, so nothing was simulated for it.
 
+Four parameter sets that the switch-array check accepted were then drawn at
+random and run through drc and lvs (finding H1). The changes made for S1, S2,
+H1 and R1 went to one more reviewer (findings V1 to V3), and a prototype of
+the signal path was run outside the project at the review after the first cell
+(findings P1 to P6 and W1). No severity is entered for these findings.
+
 2 Findings
 ==========
 
 The status column gives the state of this repository today. The only cell
-drawn so far is the switch core hrm8_sw. It holds 48 multi-finger sg13_lv_nmos
-switches of 5 or 7 fingers of 2 µm × 0.13 µm (272 fingers, 34 on each LO
-phase), 12 dummies and a closed p-tap guard ring, with its pins on metal. It is
-drawn by KLayout from design/hrm8.toml and passes the drc (the kit's full
-deck), lvs (Magic and netgen with device sizes) and pex checks of signoff. Its
-xschem symbol, schematic and SPICE netlist are written from the same parameter
-set by scripts/views.py. A bad parameter set is refused field by field
+of hrm8 drawn so far is the switch core hrm8_sw. It holds 48 multi-finger
+sg13_lv_nmos switches of 5 or 7 fingers of 2 µm × 0.13 µm (272 fingers, 34 on
+each LO phase), 12 dummies, a p-tap strip along every row and a closed p-tap
+guard ring, with its pins on metal. It is drawn by KLayout from
+design/hrm8.toml and passes the drc (the kit's main and extra rule decks,
+without the antenna rules and without density), lvs (Magic and netgen with
+device sizes) and pex checks of signoff. The same checks pass on the 31 cells
+of the switch-array sweep (finding H1 below). The xschem symbol, schematic
+and SPICE netlist of hrm8_sw are written from the same parameter set by
+scripts/views.py. A bad parameter set is refused field by field
 (tests/test_params.py). A part that is not built yet is held as a pending row of
 signoff, and the rows are named in the tables.
 
@@ -198,6 +207,150 @@ The findings of the second review are given in the following table.
        mixer's output pins needs the conv bench.
      - Fixed for the plan and checked at the switch core. The check at the
        mixer's outputs is not built yet (pending row
+
+The finding of the random draw is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - Of four parameter sets that the switch-array check accepted, three
+       failed the kit's DRC and two had shorted ports (a path shorted to VSS
+       among them), because the pitches were fixed for 0.13 µm fingers.
+     - Every pitch and offset that depends on the device comes from the
+       PCell drawn for the set (llaweave/switch_array.py), and the outline is
+       planned from the same extents in plain Python (llaweave/switch_plan.py),
+       which a drawn PCell must match or the drawing stops. A p-tap strip runs
+       along every row, so large arrays keep every diffusion within 20 µm of a
+       tap (rule LU.b). The check refuses, with the field and the reason, a
+       finger under 880 nm (its two Metal2 straps and the gate pad would break
+       M2.b), a pMOS switch and an n-tap ring (not drawn yet), and an array
+       over 40,000 µm², which its sweep could not sign off within CI's time.
+     - The 31 sets of tests/cases/sweep/switch_array.toml, the four sets of
+       the draw among them, are drawn as cells of one GDS by ``make`` and
+       signed off with drc, lvs and pex in ``signoff run
+       signoff/hrm8.toml``. tests/test_sweep.py checks that the list spans
+       every field's range and that each drawn outline equals the planned
+       one, and tests/test_params.py holds a case just past each refusal.
+     - Fixed. All 31 sets pass drc, lvs and pex (``signoff run
+       signoff/hrm8.toml --only drc,lvs,pex``, 76 s on two cores). The
+       n-tap ring and pMOS switch arrays are pending row
+       ``own:ring_ntap``.
+
+The findings of the review of the change are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The CI budget left out the primitive sweep, the rebuilds in each
+       fault's copy and the serial build-to-extraction chain, so it passed
+       60 minutes on two cores before any conv run was timed.
+     - As in the plan. Every part gets a budget line, timed as it is built,
+       the sweep is held to 5 minutes on two cores, each fault rebuilds only
+       what its patch touches (llaweave architecture, section 7).
+     - The time of each part and of each whole CI run, in the CI budget.
+     - The sweep is timed (CI budget, section 2). The whole budget is
+       pending row ``own:ci_time_budget``.
+   * - V2
+     - Self-bias behind series MIM capacitors does not fit the area, and a
+       one-unit replica against a five-unit side has no margin at the
+       transconductor output.
+     - As in the plan. A seven-unit replica side in the common-centroid
+       array, and no series capacitor at the RF gates (llaweave
+       architecture, section 2.3).
+     - The operating-point bench at every corner, crossing and mismatch
+       sample.
+     - Not built yet. Pending rows ``own:cell_gm`` and ``own:op_bench``.
+   * - V3
+     - A switch-weight fault entry on the typical HRR3 row is never caught,
+       so it would hold the sign-off open for ever.
+     - As in the plan. The fault entry names the sine-law check, and the
+       HRR3 under the same patch is measured at tt in every CI run and held
+       as a listed miss with the bound of R7.
+     - The fault entry in every sign-off run, the own HRR3 step and the
+       bound's unit test.
+     - Not built yet. Pending rows ``own:fault_switch_weight`` and
+       ``own:bound_r7``.
+
+The findings of the prototype of the signal path are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - With nothing at each side's pMOS source node, the unit gives
+       0.317 mS at 220 MHz and the mixer 3.3 dB of gain at tt.
+     - As in the plan. The two sides of each transconductor share one pMOS
+       source node (llaweave architecture, section 2.3).
+     - The sizing study's unit transconductance at 220, 620 and 1,020 MHz,
+       and the conv bench's gain at every corner.
+     - Not built yet. Pending rows ``own:sizing_study``, ``own:cell_gm``
+       and ``hrm8:spec:conversion_gain``.
+   * - P2
+     - The unit transconductance rises with frequency, which costs about
+       0.9 dB of HRR3 and 1.7 dB of HRR5.
+     - As in the plan. The sizing study reports the tilt with the shared
+       source.
+     - The same sweep.
+     - Not built yet. Pending row ``own:sizing_study``.
+   * - P3
+     - The 15 ns of settling is shorter than the coupling time constant, so
+       a cosine start leaves a DC step behind the coupling capacitors.
+     - As in the plan. Tones start at zero phase, or the bench settles for
+       five time constants.
+     - The conv bench's unused bins 20 dB under the smallest response.
+     - Not built yet. Pending row ``own:bench_conv``.
+   * - P4
+     - With every slot pulse low at t = 0, the path nodes float in the
+       operating point.
+     - As in the plan. One slot pulse is high at t = 0.
+     - The conv bench's operating point.
+     - Not built yet. Pending row ``own:bench_conv``.
+   * - P5
+     - Magic's unmerged netlist and the merged one differ by more than
+       0.2 dB in HRR3 and HRR5 at the default tolerance.
+     - None in the plan yet. The merged-netlist comparison records it at
+       tighter tolerances.
+     - The merged-netlist comparison.
+     - Not built yet. Pending row ``own:ci_time_budget``.
+   * - P6
+     - The shared pMOS source restores the gain, but keeps only 35 mV above
+       V_dsat at ss and 85 °C.
+     - As in the plan. The source is sized for ss at 85 °C.
+     - The transconductor operating-point bench at every corner, crossing
+       and sample.
+     - Not built yet. Pending rows ``own:op_bench`` and ``own:cell_gm``.
+   * - W1
+     - Capacitance-only extraction hides the resistance of the phase tracks
+       (HRR3 43.0 to 41.1 dB and image rejection 98.8 to 61.7 dB on the first
+       layout).
+     - As in the plan. A cell is signed off capacitance-only only where RC
+       extraction agrees within 0.3 dB in HRR3 and HRR5, and the phase
+       distribution is changed first.
+     - The same comparison on every layout change of the core and on the
+       mixer top.
+     - RC_STATUS
+
        ``own:check_output_phase``).
 
 3 LO order and output map

@@ -23,9 +23,10 @@ one for each buffer. The two 7-finger rows lie at the second and fifth place,
 so the 5-unit and the 7-unit groups share the centre of the array, and every
 column holds one switch of each path. The column pitch of 4.08 µm is planned
 from the kit's PCell as the Activ width of the 7-finger switch (3.87 µm) plus
-the least Activ space (0.21 µm). The drawing stops with an error when the
-PCell it places differs from the one the pitch was planned from. A two-finger
-dummy with every terminal on VSS closes each row at both ends.
+the least Activ space (0.21 µm). The Metal1, Metal2 and Metal3 of a column
+are planned in the same way and need less. The drawing stops with an error
+when the PCell it places differs from the one the pitch was planned from. A
+two-finger dummy with every terminal on VSS closes each row at both ends.
 
 A closed p-tap ring (0.3 µm of Activ under Metal1, contacts at a pitch of at
 least 0.5 µm) surrounds the array. Above the gate straps of every row runs a
@@ -34,17 +35,18 @@ sides, while its Activ stops 0.3 µm short of the ring. The strips keep every
 n+ diffusion within 20 µm of a tap (the kit's rule LU.b) for arrays of any
 size.
 
-Each path node runs along its row on Metal2. The gate of every switch rises at
-the column centre through a Via1 and Via2 stack to a Metal3 stub, and each
-buffer input runs up its column on a Metal3 bus 0.48 µm right of the centre.
-Every row carries all eight phases on Metal4 tracks that span the full width
-of the array, with a grounded Metal4 shield below, between and above them, and
-every phase rises to the top edge on a Metal5 strap between grounded Metal5
-straps. The gate of every switch reaches the tracks through one Metal3 stub of
-the same length, so the wiring of each phase is the same whatever its track.
-Each shield is tied to the left side of the ring through a via stack whose
-Metal2 and Metal3 pads (0.29 µm wide and 0.6 µm high) lie within the width of
-the ring.
+Each path node runs along its row on Metal2. The gate of every switch rises
+through a Via1 and Via2 stack to a Metal3 stub 0.75 µm left of the column
+centre, and the Metal1 gate bar of the switch reaches the stack. Each buffer
+input runs up its column on a Metal3 bus 0.75 µm right of the centre, which
+leaves 1.25 µm between the stub and the bus. Every row carries all eight
+phases on Metal4 tracks that span the full width of the array, with a grounded
+Metal4 shield below, between and above them, and every phase rises to the top
+edge on a Metal5 strap between grounded Metal5 straps. The gate of every
+switch reaches the tracks through one Metal3 stub of the same length, so the
+wiring of each phase is the same whatever its track. Each shield is tied to
+the left side of the ring through a via stack whose Metal2 and Metal3 pads
+(0.29 µm wide and 0.6 µm high) lie within the width of the ring.
 
 The pins are given in the following table. Every pin is labelled on metal in
 the top cell.
@@ -61,7 +63,7 @@ VSS                     Metal1     the guard ring
 
 The cell measures 39.50 µm by 42.36 µm (1,673.2 µm², figure
 ``hrm8_sw.area_um2`` of ``signoff run signoff/hrm8.toml --only drc,lvs,pex``).
-The earlier layout, whose column pitch was not taken from the PCell, measured
+The first layout, whose column pitch was not taken from the PCell, measured
 44.78 µm by 42.36 µm (1,897 µm²). The phase tracks and their shields set the
 row pitch of 6.72 µm. In the same run the cell passed DRC with the kit's deck,
 LVS (48 devices and 23 ports match) and extraction. That run leaves out the
@@ -149,7 +151,7 @@ of these figures.
 
 The plan budgets about 150 fF per phase. The 34 unit gates of a phase take
 101 fF at tt and 106 fF at ff and −40 °C. The extracted wiring of section 3
-adds 147 fF, so a phase presents about 248 fF at tt to its driver, which is
+adds 142 fF, so a phase presents about 243 fF at tt to its driver, which is
 over the plan's figure. The LO driver must be sized for this load.
 
 3 Extracted wiring
@@ -169,34 +171,36 @@ from the same netlist with the function ``wiring_capacitance`` of
 ================  ====================  ====================================
 Nets              Wiring capacitance    Note
 ================  ====================  ====================================
-P0 to P7          146.70 to 147.24 fF   spread 0.37% of the mean
-BUF0 to BUF7      22.72 to 23.21 fF
-PATH1, 3, 5, 7    15.64 to 15.88 fF     5-unit paths
-PATH2, PATH6      21.33 fF              7-unit paths
+P0 to P7          141.55 to 142.01 fF   spread 0.32% of the mean
+BUF0 to BUF7      17.20 to 17.74 fF
+PATH1, 3, 5, 7    15.64 to 15.97 fF     5-unit paths
+PATH2, PATH6      21.45 fF              7-unit paths
 ================  ====================  ====================================
 
-The coupling between any two phases is under 0.6 fF (0.57 fF at most).
-Because the gate stub now lies 0.23 µm from the buffer bus of its column over
-about 6.2 µm, each phase couples 1.40 to 1.89 fF into each of the six buses
-whose switches it drives, and 0.11 to 0.25 fF into the two buses it only
-crosses. This adds about 10 fF to each phase and to each buffer input. The
-Metal3 sidewall coefficient of the kit's Magic extraction rules (37.7 aF/µm
-divided by the spacing in µm less 0.045) gives 1.26 fF for the stub's length
-beside the bus. In
-the earlier layout the stub lay 0.75 µm left and the bus 0.75 µm right of the
-column centre, and each phase read 153 fF and each buffer input about 17 fF.
+The largest coupling between two phases is 0.61 fF (P2 and P3). Each phase
+couples 0.56 to 0.93 fF into each of the six buses whose switches it drives
+and 0.13 to 0.30 fF into the two buses it only crosses. This puts 4.6 to
+5.0 fF of LO coupling on each phase and 4.1 to 5.0 fF on each buffer input.
+The Metal3 sidewall coefficient of the kit's Magic extraction rules
+(37.7 aF/µm divided by the spacing in µm less 0.045) gives 0.19 fF for the
+6.2 µm of the stub beside the bus at 1.25 µm. The rest comes mainly from the
+crossings of the phase wiring with the bus and with the Metal2 drain bar of
+the switch. The largest coupling between a phase and a buffer input is
+0.93 fF, from P6 into BUF0, whose bus runs under the Metal5 strap of P6.
 
-In the first committed layout of hrm8_sw, which had no shields, the same two
-commands showed that the outer tracks P0 and P7 had one phase neighbour fewer
-than the others and read 95 fF against 140 fF, and each pair of neighbouring
-phases shared about 45 fF.
+The first layout had the same stub and bus positions and longer phase tracks
+(43.6 µm), and each phase read 153 fF and each buffer input about 17 fF. In
+the version of the first layout that had no shields, the same two commands
+showed that the outer tracks P0 and P7 had one phase neighbour fewer than the
+others and read 95 fF against 140 fF, and each pair of neighbouring phases
+shared about 45 fF.
 
 The phase figure can be estimated by hand from the Metal4 and Metal5 sidewall
 coefficients of the kit's Magic extraction rules (49.5 aF/µm and 53.1 aF/µm,
 each divided by the spacing in µm plus its offset). A phase has six tracks of
 38.44 µm (230.6 µm) and one strap of about 41.2 µm, each at 0.22 µm from a
 shield on both sides, which gives 2 · 230.6 · 221.1 aF/µm + 2 · 41.2 ·
-220.5 aF/µm = 120 fF. The extracted 147 fF adds the coupling to the buses
+220.5 aF/µm = 120 fF. The extracted 142 fF adds the coupling to the buses
 described above, the crossings with the Metal3 stubs and buses and the fringe
 to the layers below.
 
@@ -228,26 +232,26 @@ They come from one run each of the following commands, with the RF tone at
 .. code-block:: sh
 
    python3 scripts/switch_phase.py build/signoff/hrm8/netlists/hrm8_sw.spice \
-       --out /tmp/hd/sp1 --harmonic 1
+       --out /tmp/hd2/sp1 --harmonic 1
    python3 scripts/switch_phase.py build/signoff/hrm8/netlists/hrm8_sw.spice \
-       --out /tmp/hd/sp3 --harmonic 3
+       --out /tmp/hd2/sp3 --harmonic 3
    python3 scripts/switch_phase.py build/signoff/hrm8/netlists/hrm8_sw.spice \
-       --out /tmp/hd/sp5 --harmonic 5
+       --out /tmp/hd2/sp5 --harmonic 5
 
 ======  ==============  ==============  ==============  ==============
 Output  IF current      Lag behind BB0  3rd harmonic    5th harmonic
 ======  ==============  ==============  ==============  ==============
-BB0     63.93 µA        0°              0.446 µA        0.232 µA
-BB1     63.93 µA        45.00°          0.441 µA        0.233 µA
-BB2     63.93 µA        90.00°          0.446 µA        0.233 µA
-BB3     63.93 µA        135.00°         0.442 µA        0.232 µA
+BB0     63.93 µA        0°              0.449 µA        0.229 µA
+BB1     63.93 µA        45.00°          0.442 µA        0.233 µA
+BB2     63.93 µA        90.00°          0.446 µA        0.232 µA
+BB3     63.93 µA        135.00°         0.440 µA        0.235 µA
 ======  ==============  ==============  ==============  ==============
 
-The image of the fundamental lies 103.8 dB below it, against 98.8 dB in the
-earlier layout. Both figures correspond to gain and phase differences between
-BB0 and BB2 of the order of 10⁻⁵ (0.0001 dB and 0.0004° in this run). The
+The image of the fundamental lies 95.8 dB below it, against 98.8 dB in the
+first layout. Both figures correspond to gain and phase differences between
+BB0 and BB2 of the order of 10⁻⁵ (0.0001 dB and 0.002° in this run). The
 worst of BB0 and BB2 gives 43.1 dB of third-harmonic rejection and 48.8 dB of
-fifth (43.0 and 49.0 dB in the earlier layout), against 47.8 and 52.3 dB for
+fifth (43.0 and 49.0 dB in the first layout), against 47.8 and 52.3 dB for
 the 5:7:5 staircase with ideal paths. Most of the difference
 comes from the stand-ins. Against 40 kΩ per unit, a 7-unit path loses 5.1% of
 its current and a 5-unit path 4.2%, because the 200 Ω buffer input is shared
@@ -371,26 +375,26 @@ range spans two runs of the same command on the shared machine of section 1.
      - 296
      - 1 ps
      - 20,293
-     - 86.8
-     - 4.34
+     - 85.6
+     - 4.28
    * - extracted core, hrm8_sw
      - 296
      - 296
      - 10 ps
-     - 2,403
-     - 12.5
-     - 0.63
+     - 2,495
+     - 13.8
+     - 0.69
 
 The extracted rows come from one run each of the following commands on the
 netlist of the sign-off run of section 1, made side by side on the machine of
-section 1. They read ``ibuf_ua`` as 68.75 and 68.72 µA.
+section 1. They read ``ibuf_ua`` as 68.74 and 68.71 µA.
 
 .. code-block:: sh
 
    python3 scripts/time_switch_core.py build/signoff/hrm8/netlists/hrm8_sw.spice \
-       --out /tmp/hd/ext1 --ns 20
+       --out /tmp/hd2/ext1 --ns 20
    python3 scripts/time_switch_core.py build/signoff/hrm8/netlists/hrm8_sw.spice \
-       --out /tmp/hd/ext10 --ns 20 --step-ps 10
+       --out /tmp/hd2/ext10 --ns 20 --step-ps 10
 
 Magic extracts every finger as a device of its own, so the extracted core has
 296 devices (272 switch fingers and 24 dummy fingers) and 222 wiring
@@ -422,12 +426,12 @@ At 10 ps the figures are 0.09 to 0.13 and 0.49 to 0.71 s per ns, so a
 tenfold step cuts the run time about as much as merging the fingers does.
 
 The conv bench simulates two transients of 65 ns. On the extracted core at a
-1 ps step the switches alone take 4.34 s per ns, or 564 s for the two
+1 ps step the switches alone take 4.28 s per ns, or 556 s for the two
 transients, against the 90 s that the plan allows for the whole conv bench.
-At a 10 ps step they take 81 s. The plan's saving from multi-finger switches
-is therefore not reached with signoff's extraction as it stands. Before the
-conv bench is frozen, its largest step has to be chosen from these figures,
-or the benches have to run on an extracted netlist of the project's own in
-which the parallel fingers are merged (signoff accepts one that matches the
-schematic and holds at least half of Magic's capacitance). This is held open
-as a row of the pending list.
+At a 10 ps step they take 90 s, the whole of that allowance. The plan's
+saving from multi-finger switches is therefore not reached with signoff's
+extraction as it stands. Before the conv bench is frozen, its largest step has
+to be chosen from these figures, or the benches have to run on an extracted
+netlist of the project's own in which the parallel fingers are merged
+(signoff accepts one that matches the schematic and holds at least half of
+Magic's capacitance). This is held open as a row of the pending list.

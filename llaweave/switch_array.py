@@ -86,7 +86,7 @@ def _tie_dummy(cell, strips, y0, height, left_side, edge_x):
     rect(cell, kit.METAL1, strips[0] - 80, y0 + height, strips[-1] + 80,
          y0 + height + M1_BAR_Y1)
     outer_strip = strips[0] if left_side else strips[-1]
-    y = y0 + height // 2
+    y = y0 + floor_grid(height // 2, 5)
     rect(cell, kit.METAL1, edge_x, y - 150, outer_strip, y + 150)
 
 

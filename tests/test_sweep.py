@@ -192,4 +192,5 @@ def test_drawn_outline_is_planned(tmp_path, sets):
     drawn = json.loads(report.stdout.splitlines()[-1])
     assert set(drawn) == {p.name for p in sets}
     for p in sets:
-        assert tuple(drawn[p.name]) == outline_nm(p), p.name
+        assert tuple(drawn[p.name][:2]) == outline_nm(p), p.name
+        assert drawn[p.name][2] == 0, f"{p.name}: shapes off the 5 nm grid"

@@ -61,6 +61,9 @@ SETS = [
     # finger size, length and count at their ends and between
     ("sw_w880",    dict(unit_w_nm=880)),
     ("sw_w3500",   dict(unit_w_nm=3500, fingers=2)),
+    # a finger of an odd multiple of 5 nm, whose half is off the grid
+    ("sw_w2005",   dict(unit_w_nm=2005, phases=4, weights=sine(4, 0, 3),
+                        dummies=2)),
     ("sw_w20000",  dict(unit_w_nm=20000, phases=4, weights=sine(4, 0, 2))),
     ("sw_l135",    dict(unit_l_nm=135, weights=sine(8, 0, 3))),
     ("sw_l500",    dict(unit_l_nm=500, fingers=4, phases=4,

@@ -211,6 +211,18 @@ dummies   = 1
 guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
 
 [[set]]
+name      = "sw_w2005"
+device    = "sg13_lv_nmos"
+unit_w_nm = 2005
+unit_l_nm = 130
+fingers   = 1
+phases    = 4
+phi0_deg  = 0
+weights   = [0, 3, 0, 3]
+dummies   = 2
+guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
+
+[[set]]
 name      = "sw_w20000"
 device    = "sg13_lv_nmos"
 unit_w_nm = 20000

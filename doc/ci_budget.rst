@@ -1,0 +1,56 @@
+.. ---------------------------------------------------------------------------
+.. ci_budget.rst  measured time of each part of CI
+.. ---------------------------------------------------------------------------
+
+=====================
+llaweave CI budget
+=====================
+
+1 Budget
+========
+
+CI must end within 60 minutes on a machine of two cores. The plan gives a
+line for every part (llaweave architecture, section 7), and each line is
+measured as soon as its part exists. A part that is not built yet has no
+measured line, and the whole budget stays open as the pending row
+``own:ci_time_budget`` until the conv bench is timed on the whole block.
+
+2 Measured lines
+================
+
+The measured lines are given in the following table. The two-core figures
+were taken on the eight-core development machine with the command pinned to
+two cores by ``taskset -c 0,1``, while other work shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 15 20
+
+   * - Part
+     - Command
+     - Wall time
+     - Note
+   * - Drawing of the 31 sweep cells into one GDS
+     - ``klayout -zz -r scripts/draw.py -rd out=DIR -rd
+       sweep=tests/cases/sweep/switch_array.toml``
+     - 5.8 s
+     - one core
+   * - Views of the 31 sweep cells
+     - ``python3 scripts/views.py --out DIR --sweep
+       tests/cases/sweep/switch_array.toml``
+     - 2.2 s
+     - one core, xschem run once per cell
+   * - drc, lvs and pex of the 31 sweep cells
+     - ``signoff run`` on a configuration that holds only the sweep's
+       ``[library]`` table, ``--only drc,lvs,pex``
+     - 71 s
+     - two cores, 134 core-seconds, under the 5 minutes that the plan
+       allows
+   * - drc, lvs and pex of the sweep and hrm8_sw
+     - ``signoff run signoff/hrm8.toml --only drc,lvs,pex``
+     - 77 s
+     - two cores
+
+The largest sweep cell (sw_p16_cap) lies at the area limit of the
+switch-array check, 40,000 µm², so no accepted set is larger than what was
+timed here.
