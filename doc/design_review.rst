@@ -349,7 +349,10 @@ table.
        distribution is changed first.
      - The same comparison on every layout change of the core and on the
        mixer top.
-     - RC_STATUS
+     - Not met. On the redrawn core, RC extraction moves HRR3 by −1.76 dB and
+       HRR5 by −0.98 dB and the image rejection from 95.85 to 61.56 dB
+       (hrm8 switch core datasheet, section 4). Pending row
+       ``own:rc_extraction``.
 
        ``own:check_output_phase``).
 

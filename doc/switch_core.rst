@@ -268,6 +268,28 @@ test ``tests/test_switch_phase.py`` holds the schematic run to the hand
 figure within 3%, and shows that reversing the LO order or swapping BB1 and
 BB3 fails the check.
 
+The same bench was run on an extraction of the same layout with wire
+resistance (``parasitics = "rc"`` on hrm8_sw in a copy of the sign-off
+configuration, ``signoff run --only lvs,pex``, 2,695 resistors), once at each
+harmonic, beside a capacitance-only extraction made in the same copy. The
+results are given in the following table. HRR is the worst of BB0 and BB2.
+
+==================  ===============  ===============  ==============
+Figure              Capacitance      With resistance  Difference
+==================  ===============  ===============  ==============
+IF current, BB0     63.93 µA         63.57 µA         −0.05 dB
+HRR3                43.08 dB         41.32 dB         −1.76 dB
+HRR5                48.81 dB         47.83 dB         −0.98 dB
+Image rejection     95.85 dB         61.56 dB         −34.29 dB
+==================  ===============  ===============  ==============
+
+Both HRR differences are over the 0.3 dB within which a cell may be signed off
+capacitance-only (llaweave architecture, section 5.1). The phase tracks are
+still long and thin Metal4, so the core is held as the pending row
+``own:rc_extraction`` until its phase distribution is moved to thick metal
+or it is signed off with resistance. The runs with resistance took 5.4 to 5.8
+times as long.
+
 5 Run time of the switch core
 =============================
 
