@@ -14,7 +14,7 @@ switch_phase signed output phases of the switch core
 .temp @TEMP@
 
 .param vb    = 0.30
-.param vlo   = 1.2
+.param vlo   = @VDD@
 .param tlo   = 5n
 .param tslot = 625p
 .param tedge = 30p

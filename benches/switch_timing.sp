@@ -2,7 +2,8 @@ switch_timing transient of the switch core for its run time
 * ---------------------------------------------------------------------------
 * switch_timing.sp  template of the switch core timing deck
 * ---------------------------------------------------------------------------
-* Template: scripts/time_switch_core.py fills the fields between at signs,
+* Template: scripts/time_switch_core.py fills the fields between at signs
+* (the corner is always the specification's tt),
 * writes the deck into its run folder and runs it. Slot m of the 5 ns LO
 * period is [m*625 ps, (m+1)*625 ps), and its pulse with both 30 ps edges
 * fits inside.
@@ -10,11 +11,11 @@ switch_timing transient of the switch core for its run time
 * middle half of slot 6, where BUF0 is joined to PATH2 only.
 
 .include @NETLIST@
-.lib cornerMOSlv.lib mos_tt
-.temp 27
+.lib cornerMOSlv.lib @CORNER@
+.temp @TEMP@
 
 .param vb    = 0.30
-.param vlo   = 1.2
+.param vlo   = @VDD@
 .param tlo   = 5n
 .param tslot = 625p
 .param tedge = 30p

@@ -233,7 +233,6 @@ def write_schematic(cell, ports, devices, path, generator=GENERATOR):
         lines.append(f"C {{{PORT_SYMBOL}}} {PORT_X} {y} 0 0 "
                      f"{{name=p{k + 1} lab={port}}}")
 
-    label = 0
     for k, device in enumerate(devices):
         row, column = divmod(k, DEVICE_COLUMNS)
         x = DEVICE_X + column * DEVICE_PITCH[0]
@@ -248,9 +247,9 @@ def write_schematic(cell, ports, devices, path, generator=GENERATOR):
             ("model",       device.model),
             ("spiceprefix", "X")]))
 
-        for terminal in "dgsb":
+        for position, terminal in enumerate("dgsb"):
             dx, dy = pins[terminal]
-            label += 1
+            label = 4 * k + position + 1
             flip = 1 if dx > 0 else 0
             lines.append(f"C {{{LABEL_SYMBOL}}} {x + dx} {y + dy} 0 {flip} "
                          f"{{name=l{label} lab={getattr(device, terminal)}}}")

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/switch_phase.py NETLIST --out DIR
 #             [--harmonic 1] [--corner tt] [--step-ps 10]
+# The corner is signoff's when it runs the script, else one of the
+# specification's [[corner]] entries.
 import argparse
 import re
 import sys
@@ -13,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from llaweave import corners  # noqa: E402
 from llaweave.ngspice import (NgspiceError, check_errors,  # noqa: E402
                               fill_template, run_batch)
 from llaweave.slotmap import (OUTPUT_MAP_HRM8, OutputResponse,  # noqa: E402
@@ -27,9 +30,6 @@ WINDOW_NS   = 50            # one IF period, ten LO periods
 RBUF_OHM    = 200
 PHASE_STEP  = 45.0
 STEP_PS_MAX = 20
-CORNERS     = {"tt": ("mos_tt", 27), "ss": ("mos_ss", 85),
-               "ff": ("mos_ff", -40), "sf": ("mos_sf", 27),
-               "fs": ("mos_fs", 27)}
 
 
 class BenchError(NgspiceError):
@@ -40,21 +40,25 @@ class BenchError(NgspiceError):
 # Deck
 # ---------------------------------------------------------------------------
 
-def write_deck(netlist, folder, harmonic, corner, step_ps):
+def write_deck(netlist, folder, harmonic, corner, step_ps,
+               limits=corners.LIMITS_FILE):
+    """The bench deck at a corner named in the limits file, or signoff's."""
     if harmonic not in (1, 3, 5):
         raise BenchError(f"harmonic: {harmonic} is not 1, 3 or 5")
-    if corner not in CORNERS:
-        raise BenchError(f"corner: unknown {corner!r}")
+    try:
+        corner = corners.select(corner, path=limits)
+    except corners.CornerError as error:
+        raise BenchError(f"corner: {error}")
     if not 1 <= step_ps <= STEP_PS_MAX:
         raise BenchError(f"step: {step_ps} ps is outside 1 to {STEP_PS_MAX}")
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no such netlist")
-    library, temperature = CORNERS[corner]
     fields = {
         "NETLIST": str(netlist),
-        "CORNER":  library,
-        "TEMP":    str(temperature),
+        "CORNER":  corner.mos_library,
+        "TEMP":    f"{corner.temp:g}",
+        "VDD":     f"{corner.vdd:g}",
         "FRF":     f"{harmonic * F_LO_HZ + IF_HZ:.6g}",
         "STEP":    f"{step_ps}p",
         "STOP":    f"{SETTLE_NS + WINDOW_NS}n",
@@ -139,7 +143,9 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--out", required=True)
     parser.add_argument("--harmonic", type=int, default=1)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=None,
+                        help="a [[corner]] name of the specification "
+                             "(default tt, or signoff's corner)")
     parser.add_argument("--step-ps", type=int, default=10)
     arguments = parser.parse_args(argv)
     folder = Path(arguments.out)

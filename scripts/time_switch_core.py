@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
 
 from llaweave import design                                  # noqa: E402
 from llaweave.ngspice import check_errors as ngspice_errors  # noqa: E402
+from llaweave import corners                                 # noqa: E402
 from llaweave.ngspice import fill_template, run_batch          # noqa: E402
 from llaweave.netlist import switch_array_devices, switch_array_ports  # noqa: E402
 
@@ -193,8 +194,15 @@ def deck_text(netlist, ports, subckt, ns, p, step_ps=STEP_PS):
     check_design(p)
     t_from, t_to = sanity_window_ps(ns, p)
     weights = " ".join(f"w{i}={w}" for i, w in p.paths)
+    try:
+        typical = corners.select("tt", environ={})
+    except corners.CornerError as error:
+        raise TimingError(f"corner: {error}")
     fields = {
         "NETLIST": str(Path(netlist).resolve()),
+        "CORNER":  typical.mos_library,
+        "TEMP":    f"{typical.temp:g}",
+        "VDD":     f"{typical.vdd:g}",
         "PORTS":   " ".join(port.lower() for port in ports),
         "SUBCKT":  subckt,
         "IUNIT":   f"{UNIT_CURRENT_A * 1e6:g}u",

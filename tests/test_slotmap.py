@@ -190,6 +190,41 @@ def test_phase_limit(error_deg, fails):
     assert bool(phase_failures(responses, 45)) == fails
 
 
+@pytest.mark.parametrize("step_error_deg, fails", [
+    (+0.66, False), (+0.67, True), (-0.66, False), (-0.67, True)])
+def test_systematic_phase_error_per_step(step_error_deg, fails):
+    # the error adds up along the outputs and BB3 reaches the limit first
+    step = 45 + step_error_deg
+    responses = phasors(*(at(0, k * step) for k in range(4)))
+
+    assert bool(phase_failures(responses, 45)) == fails
+
+
+@pytest.mark.parametrize("phases, step_deg", [(8, 45.0), (12, 30.0),
+                                              (4, 90.0)])
+def test_check_expects_one_phase_step_per_output(monkeypatch, phases,
+                                                 step_deg):
+    from llaweave import slotmap
+    taken = []
+    monkeypatch.setattr(slotmap, "phase_failures",
+                        lambda responses, step: taken.append(step) or [])
+    array = StandIn(phases, 0, tuple(round(7 * w) for w in
+                                    ideal_weights(phases, 0)),
+                    lambda path, buffer: (buffer - path) % phases)
+    output_map = tuple((k, k + phases // 2) for k in range(phases // 2))
+
+    assert check_output_phases(array, lo_order=LO_LAGS,
+                               output_map=output_map) == []
+    assert taken == [step_deg]
+
+
+def test_one_sample_a_slot_accepted(array):
+    responses = output_responses(array, samples_per_slot=1)
+
+    assert [r.name for r in responses] == ["BB0", "BB1", "BB2", "BB3"]
+    assert all(r.gain > 0 for r in responses)
+
+
 @pytest.mark.parametrize("first_db, other_db", [(0, 0.6), (0.6, 0)])
 def test_gain_compared_in_both_orders(first_db, other_db):
     responses = phasors(at(first_db, 0), at(other_db, 45), at(other_db, 90),

@@ -177,6 +177,15 @@ def test_schematic_labels_on_pins(tmp_path):
             assert labels[at] == [getattr(device, terminal)]
 
 
+def test_schematic_label_names_follow_devices(tmp_path):
+    # l1 to l4 on the first device's d, g, s and b, and so on; xschem keeps
+    # the names, so an offset would change every committed schematic
+    path = write_schematic(SWITCH.name, PORTS, DEVICES, tmp_path / "cell.sch")
+    names = re.findall(r"^C \{devices/lab_pin.sym\} .*\{name=(l\d+) lab=",
+                       path.read_text(), re.M)
+    assert names == [f"l{k}" for k in range(1, 4 * len(DEVICES) + 1)]
+
+
 def test_writers_repeat_bytes(tmp_path):
     first = write_schematic(SWITCH.name, PORTS, DEVICES,
                             tmp_path / "a" / "cell.sch")
@@ -257,6 +266,13 @@ def test_problems_found():
 # ---------------------------------------------------------------------------
 # Netlist from xschem
 # ---------------------------------------------------------------------------
+
+def test_switch_of_two_fingers_a_unit():
+    table = dataclasses.replace(SWITCH, fingers=2)
+    devices = {d.name: d for d in switch_array_devices(table)}
+    assert (devices["S2_0"].ng, devices["S2_0"].w_nm) == (14, 14 * 2000)
+    assert (devices["S1_3"].ng, devices["S1_3"].w_nm) == (10, 10 * 2000)
+
 
 def test_netlist_counts(subckt):
     assert len(subckt.devices) == 48
