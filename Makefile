@@ -39,7 +39,9 @@ gds: $(GDS)
 
 sweep: $(SWEEP_GDS) $(SWEEP_VIEWS)
 
-$(GDS) &: $(SETUP) $(SOURCES) scripts/draw.py
+# the set-up is order-only, so a copy of the project with fresh file times
+# does not install itself again
+$(GDS) &: $(SOURCES) scripts/draw.py | $(SETUP)
 	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds
 
 $(VIEWS) &: $(SETUP) $(SOURCES) scripts/views.py
@@ -68,6 +70,7 @@ EXTRACTED := build/signoff/hrm8/netlists
 check: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/hrm8.toml
+	$(PYTHON) scripts/own_checks.py
 	$(PYTHON) scripts/phase_load.py $(EXTRACTED)/hrm8_sw.spice
 	$(PYTHON) scripts/switch_phase.py $(EXTRACTED)/hrm8_sw.spice \
 	    --out build/benches/switch_phase_tt

@@ -106,7 +106,9 @@ The findings of the design review of the plan are given in the following table.
        unordered pair of their other two nets.
      - A clean array with alternately mirrored units passes, and one unit
        moved to another group fails, in both orders.
-     - Not built yet. Pending row ``own:check_ratio_centroid``.
+     - Fixed. ``tests/test_checks.py`` holds both cases on test layouts, and
+       ``scripts/own_checks.py`` judges the groups of every drawn cell in
+       ``make check`` (llaweave own layout checks, section 1).
    * - R5
      - A malformed width or length string makes the PCell of the kit draw an empty
        cell, a device without contacts or a device of the wrong size, and
@@ -148,8 +150,10 @@ The findings of the design review of the plan are given in the following table.
        the fault.
      - The fault run in each sign-off run, the sine-law check, and a unit test
        that recomputes the bound from design/hrm8.toml.
-     - Not built yet. Pending rows ``own:check_sine_law``,
-       ``own:fault_switch_weight`` and ``own:bound_r7``.
+     - The sine-law check and its fault entry are built and caught in
+       ``signoff run``, and ``tests/test_bound_r7.py`` recomputes the bound
+       (42.8 dB of HRR3 under the fault). The conv run on the faulted copy
+       is pending row ``own:fault_switch_weight``.
    * - R8
      - A divide-by-4 Johnson counter at 800 MHz gives 90° steps. Using both
        edges of the clock instead puts its duty error into each slot width,
@@ -282,8 +286,9 @@ The findings of the review of the change are given in the following table.
        as a listed miss with the bound of R7.
      - The fault entry in every sign-off run, the own HRR3 step and the
        bound's unit test.
-     - Not built yet. Pending rows ``own:fault_switch_weight`` and
-       ``own:bound_r7``.
+     - The fault entry names the sine-law check and the bound's unit test
+       is built. The own HRR3 step is pending row
+       ``own:fault_switch_weight``.
 
 The findings of the prototype of the signal path are given in the following
 table.

@@ -55,3 +55,15 @@ def switch_array_devices(p):
                 d=buffer_net(j), g=phase_net(p.slot(i, j)), s=path_net(i),
                 b="VSS"))
     return devices
+
+
+def switch_array_groups(p, dummy_fingers):
+    """Fingers expected for each (gate net, pair of other nets) of the array."""
+    groups = {}
+    for device in switch_array_devices(p):
+        pair = tuple(sorted((device.d, device.s)))
+        groups[(device.g, pair)] = device.ng
+    dummies = len(p.paths) * 2 * p.dummies * dummy_fingers
+    if dummies:
+        groups[("VSS", ("VSS", "VSS"))] = dummies
+    return groups

@@ -1,0 +1,107 @@
+.. ---------------------------------------------------------------------------
+.. own_checks.rst  guard-ring, ratio, centroid and sine-law checks
+.. ---------------------------------------------------------------------------
+
+===========================
+llaweave own layout checks
+===========================
+
+1 Checks
+========
+
+The sign-off does not judge guard rings, unit ratios, centroids or the sine
+law of the weights, so llaweave checks them on the drawn GDS with KLayout's
+database module (``llaweave/checks.py``). The command ``python3
+scripts/own_checks.py`` runs them on every cell of ``design/hrm8.toml`` and
+of the switch-array sweep, and ``make check`` runs it after the sign-off. It
+prints one PASS or FAIL line for each cell and check, and exits with status
+1 when any check fails or any input cannot be read.
+
+The checks are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Check
+     - Method
+     - Fails when
+   * - guard ring
+     - Region operations on Activ and pSD. The p-tap shapes that enclose a
+       hole are the ring, and the gates (GatPoly over Activ without pSD)
+       must lie in its hole.
+     - no p-tap encloses a hole (the ring is open or missing), more than
+       one does, the ring has more than one hole, the cell has no gate, or
+       a gate lies outside the hole
+   * - unit ratio
+     - KLayout's MOS extraction with nets joined from poly to Metal5 and
+       named by the pin labels. Devices are grouped by their gate net and
+       the unordered pair of their other two nets, so a mirrored unit stays
+       in its group (design review, finding R4).
+     - a group has another finger count than its parameter set gives, a
+       finger of another size, or a group is drawn that the set does not
+       hold
+   * - centroid
+     - The gate-area centroid of each group that a primitive matches,
+       against that of all of them.
+     - a centroid lies more than 5 nm from the array's
+   * - sine law
+     - The weight of each path is read from the units of its switches in
+       the extraction.
+     - no single scale a puts every weight within half a unit of
+       a·|sin(2πi/N + φ0)|
+
+The switch array asks for no shared centroid, because a switch's threshold
+mismatch only moves its edge (llaweave architecture, section 3). Its groups
+are judged by their counts, and the centroid check is exercised by the test
+layouts of section 2 until the first unit array is drawn. The sine law is
+hrm8's, so it judges the weighted arrays of ``design/hrm8.toml``. The sweep
+holds weights that follow no law on purpose, and its cells are judged for
+ring and ratio only.
+
+2 Tests
+=======
+
+The test ``tests/test_checks.py`` draws small unit arrays and rings with
+``tests/cases/checks/make_layout.py`` and holds each check to its limit. A
+ring with a gap of one 5 nm grid step fails, and so do a missing ring, a gate
+outside the ring and a missing or garbled GDS. A common-centroid row of
+alternately mirrored units passes. One unit moved between two groups fails
+in both directions, and unequal groups are judged in both orders. Moving two
+units of one group by 20 nm puts each centroid exactly 5 nm from the array's
+and passes, and 40 nm (10 nm) fails. Weights of 4.5 and 5.5 on a law of 1
+and 1 pass at exactly half a unit, and 4.49 with 5.52 fail, in both orders.
+
+3 Planted faults
+================
+
+Two planted faults of the plan (llaweave architecture, section 5.5) are
+entries of ``signoff/hrm8.toml``. Signoff applies each patch to a copy of the
+project, rebuilds the GDS with ``make gds`` and runs the check. The faults
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - guard_ring_open
+     - ``tests/faults/guard_ring_open.patch`` cuts a 0.2 µm gap into the
+       bottom side of every ring
+     - the guard-ring check on hrm8_sw
+   * - switch_weight_7_to_5
+     - ``tests/faults/switch_weight_7_to_5.patch`` draws the switches of
+       path 2 with 5 units instead of 7
+     - the sine-law check on hrm8_sw
+
+The same switch-weight patch cannot fail the typical HRR3 row. The test
+``tests/test_bound_r7.py`` recomputes the bound of design review finding R7
+from the design file and the patch. Narrowing the switches of path 2 from 7
+to 5 units adds at most 150 Ω × (7/5 − 1) = 60 Ω to a path of at least
+3.8 kΩ, so the path gain falls by at most 1.58%. The slot-map model then
+gives 42.8 dB of HRR3 for the worse of BB0 and BB2, against 47.8 dB without
+the fault and the 35 dB row. The plan's estimate of about 39.5 dB is lower
+and also above the row. The conv run at tt on the faulted copy, which would
+measure it, is the pending row ``own:fault_switch_weight``.

@@ -1,0 +1,300 @@
+# ---------------------------------------------------------------------------
+# checks.py  guard-ring, unit-ratio, centroid and sine-law checks
+# ---------------------------------------------------------------------------
+"""Own geometric checks on a drawn GDS, with KLayout's database module."""
+
+from collections import defaultdict
+from dataclasses import dataclass
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+
+CENTROID_TOLERANCE_NM = 5
+SINE_TOLERANCE_UNITS  = 0.5
+
+
+class CheckError(ValueError):
+    """An input that cannot be read or judged."""
+
+
+@dataclass(frozen=True)
+class Group:
+    """Devices of one gate net and one unordered pair of other nets."""
+    gate: str
+    pair: tuple
+    fingers: int
+    area_nm2: int
+    centroid: tuple
+    sizes: frozenset
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def read_cell(gds, cell):
+    """The layout of a GDS file and its named cell, or CheckError."""
+    path = Path(gds)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: cannot be read ({error})")
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{path}: no cell {cell!r}")
+    return layout, top
+
+
+def _region(layout, top, layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+# ---------------------------------------------------------------------------
+# Guard ring
+# ---------------------------------------------------------------------------
+
+def guard_ring_problems(layout, top):
+    """Why the p-tap ring is open, missing or leaves a gate outside."""
+    activ = _region(layout, top, kit.ACTIV)
+    implant = _region(layout, top, kit.PSD)
+    poly = _region(layout, top, kit.GATPOLY)
+    taps = (activ & implant).merged()
+    gates = poly & (activ - implant)
+
+    rings = [p for p in taps.each() if p.holes() > 0]
+    if not rings:
+        if taps.is_empty():
+            return ["no p-tap ring: the cell has no p-tap"]
+        return ["the p-tap ring is open: no p-tap encloses a hole"]
+    if len(rings) > 1:
+        return [f"{len(rings)} p-tap shapes enclose holes, one ring is "
+                f"expected"]
+    ring = rings[0]
+    if ring.holes() != 1:
+        return [f"the p-tap ring has {ring.holes()} holes, one is expected"]
+    if gates.is_empty():
+        return ["no gate lies inside the ring: the cell has no gate"]
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    outside = gates - hole
+    if not outside.is_empty():
+        box = outside.bbox()
+        return [f"{outside.count()} gate shapes lie outside the ring, the "
+                f"first near ({box.center().x / 1000:.3f}, "
+                f"{box.center().y / 1000:.3f}) um"]
+    return []
+
+
+# ---------------------------------------------------------------------------
+# Device groups
+# ---------------------------------------------------------------------------
+
+METALS = ((1, kit.METAL1), (2, kit.METAL2), (3, kit.METAL3), (4, kit.METAL4),
+          (5, kit.METAL5))
+VIAS   = ((1, kit.VIA1), (2, kit.VIA2), (3, kit.VIA3), (4, kit.VIA4))
+
+
+def device_groups(layout, top):
+    """nMOS gates of the cell grouped by gate net and other two nets."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    made = {}
+
+    def layer(name, number):
+        made[name] = extractor.make_layer(layout.layer(*number), name)
+        return made[name]
+
+    activ = layer("activ", kit.ACTIV)
+    poly = layer("poly", kit.GATPOLY)
+    contact = layer("cont", kit.CONT)
+    implant = layer("psd", kit.PSD)
+    metals = {k: layer(f"metal{k}", number) for k, number in METALS}
+    vias = {k: layer(f"via{k}", number) for k, number in VIAS}
+    texts = {k: extractor.make_text_layer(
+                 layout.layer(number[0], kit.TEXT_DATATYPE), f"text{k}")
+             for k, number in METALS}
+    ndiff = activ - implant
+    gate = poly & ndiff
+    source_drain = ndiff - poly
+    tap = activ & implant
+    for region, name in ((gate, "gate"), (source_drain, "sd"), (tap, "tap")):
+        extractor.register(region, name)
+
+    extractor.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"),
+                              {"SD": source_drain, "G": gate, "P": poly})
+    stack = [poly, contact, metals[1], vias[1], metals[2], vias[2],
+             metals[3], vias[3], metals[4], vias[4], metals[5]]
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(lower, upper)
+    for region in (source_drain, tap):
+        extractor.connect(region, contact)
+    for region in (source_drain, tap, *stack):
+        extractor.connect(region)
+    for k in metals:
+        extractor.connect(metals[k], texts[k])
+    extractor.extract_netlist()
+
+    netlist = extractor.netlist()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(top.name)
+    if circuit is None:
+        raise CheckError(f"{top.name}: nothing was extracted")
+    return _groups(circuit, layout.dbu)
+
+
+def _net_name(net):
+    if net is None:
+        return "(floating)"
+    return net.name or f"(net {net.cluster_id})"
+
+
+def _groups(circuit, dbu):
+    collected = defaultdict(list)
+    for device in circuit.each_device():
+        gate = _net_name(device.net_for_terminal(1))
+        pair = tuple(sorted((_net_name(device.net_for_terminal(0)),
+                             _net_name(device.net_for_terminal(2)))))
+        width = round(device.parameter("W") * 1000)
+        length = round(device.parameter("L") * 1000)
+        place = device.trans.disp
+        collected[(gate, pair)].append((width, length, place.x / dbu,
+                                        place.y / dbu))
+    return groups_from(collected)
+
+
+def groups_from(collected):
+    """Groups from {(gate, pair): [(w_nm, l_nm, x_nm, y_nm), ...]}."""
+    groups = {}
+    for (gate, pair), devices in collected.items():
+        areas = [w * l for w, l, _, _ in devices]
+        total = sum(areas)
+        x = sum(a * d[2] for a, d in zip(areas, devices)) / total
+        y = sum(a * d[3] for a, d in zip(areas, devices)) / total
+        groups[(gate, pair)] = Group(gate, pair, len(devices), total, (x, y),
+                                     frozenset((w, l) for w, l, _, _
+                                               in devices))
+    return groups
+
+
+# ---------------------------------------------------------------------------
+# Ratio and centroid
+# ---------------------------------------------------------------------------
+
+def ratio_problems(groups, expected, finger, fingers_per_unit):
+    """Groups whose unit count or finger size differs from the expected.
+
+    expected maps (gate, pair) to a finger count; finger is (w_nm, l_nm).
+    """
+    problems = []
+    for key in sorted(set(groups) | set(expected)):
+        want = expected.get(key, 0) / fingers_per_unit
+        group = groups.get(key)
+        if group is None:
+            problems.append(f"{_key(key)}: not drawn, {want:g} units "
+                            f"expected")
+            continue
+        if group.sizes != {finger}:
+            sizes = ", ".join(f"{w} x {l} nm" for w, l in sorted(group.sizes))
+            problems.append(f"{_key(key)}: fingers of {sizes}, "
+                            f"{finger[0]} x {finger[1]} nm expected")
+            continue
+        units = group.fingers / fingers_per_unit
+        if units != want:
+            problems.append(f"{_key(key)}: {units:g} units drawn, {want:g} "
+                            f"expected")
+    return problems
+
+
+def path_weights(groups, phases, fingers_per_unit, path_net, buffer_net):
+    """Units of each path's switches, read from the groups, or CheckError."""
+    paths = {path_net(i): i for i in range(phases)}
+    buffers = {buffer_net(j) for j in range(phases)}
+    found = defaultdict(set)
+    for (gate, pair), group in groups.items():
+        ends = set(pair)
+        path = ends & set(paths)
+        if len(path) == 1 and len(ends & buffers) == 1:
+            found[paths[path.pop()]].add(group.fingers / fingers_per_unit)
+    weights = []
+    for i in range(phases):
+        units = found.get(i, {0})
+        if len(units) != 1:
+            raise CheckError(f"{path_net(i)}: switches of "
+                             f"{sorted(units)} units on one path")
+        weights.append(units.pop())
+    return weights
+
+
+def centroid_problems(groups, matched, tolerance_nm=CENTROID_TOLERANCE_NM):
+    """Matched groups whose gate-area centroid is off the array's."""
+    if not matched:
+        return []
+    missing = [key for key in matched if key not in groups]
+    if missing:
+        return [f"{_key(key)}: not drawn" for key in missing]
+    total = sum(groups[key].area_nm2 for key in matched)
+    x = sum(groups[k].area_nm2 * groups[k].centroid[0] for k in matched)
+    y = sum(groups[k].area_nm2 * groups[k].centroid[1] for k in matched)
+    centre = (x / total, y / total)
+    problems = []
+    for key in matched:
+        gx, gy = groups[key].centroid
+        off = math.hypot(gx - centre[0], gy - centre[1])
+        if off > tolerance_nm:
+            problems.append(f"{_key(key)}: centroid {off:.1f} nm from the "
+                            f"array's, limit {tolerance_nm} nm")
+    return problems
+
+
+def _key(key):
+    gate, pair = key
+    return f"gate {gate}, {pair[0]}/{pair[1]}"
+
+
+# ---------------------------------------------------------------------------
+# Sine law
+# ---------------------------------------------------------------------------
+
+def sine_law_problems(weights, phases, phi0_deg,
+                      tolerance=SINE_TOLERANCE_UNITS):
+    """Weights that no single scale puts within tolerance of the law."""
+    if len(weights) != phases:
+        raise CheckError(f"{len(weights)} weights for {phases} phases")
+    law = [abs(math.sin(2 * math.pi * i / phases + math.radians(phi0_deg)))
+           for i in range(phases)]
+    low, high = 0.0, math.inf
+    for i, (weight, value) in enumerate(zip(weights, law)):
+        if value < 1e-12:
+            if abs(weight) > tolerance:
+                return [f"weight[{i}] = {weight} where the law is zero"]
+            continue
+        low = max(low, (weight - tolerance) / value)
+        high = min(high, (weight + tolerance) / value)
+    if low <= high + 1e-12:
+        return []
+    scale = _best_scale(weights, law)
+    worst = max(range(phases), key=lambda i: abs(weights[i] - scale * law[i]))
+    return [f"no single scale fits: at the best scale {scale:.3f}, "
+            f"weight[{worst}] = {weights[worst]} is "
+            f"{abs(weights[worst] - scale * law[worst]):.2f} units off "
+            f"{scale * law[worst]:.2f}, limit {tolerance}"]
+
+
+def _best_scale(weights, law):
+    """The scale that makes the largest deviation least."""
+    candidates = set()
+    for i, (wi, li) in enumerate(zip(weights, law)):
+        if li > 0:
+            candidates.add(wi / li)
+        for wj, lj in zip(weights[i + 1:], law[i + 1:]):
+            if li + lj > 0:
+                candidates.add((wi + wj) / (li + lj))
+            if abs(li - lj) > 1e-12:
+                candidates.add((wi - wj) / (li - lj))
+    candidates = [c for c in candidates if c > 0] or [0.0]
+    return min(candidates, key=lambda a: max(abs(w - a * v)
+                                             for w, v in zip(weights, law)))

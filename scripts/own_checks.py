@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# own_checks.py  guard ring, unit ratio and sine law of drawn cells
+# ---------------------------------------------------------------------------
+# Run as: python3 scripts/own_checks.py [--only ring,ratio,sine]
+#             [--gds-dir build/gds] [--design FILE] [--sweep FILE | --no-sweep]
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from llaweave import checks, design  # noqa: E402
+from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
+                              switch_array_groups)
+from llaweave.params import ParamError  # noqa: E402
+from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
+
+CHECKS = ("ring", "ratio", "sine")
+SWEEP  = ROOT / "tests" / "cases" / "sweep" / "switch_array.toml"
+
+
+def cells(gds_dir, design_file, sweep_file):
+    """(parameter set, GDS, judged by the sine law) of every drawn cell."""
+    gds_dir = Path(gds_dir)
+    found = []
+    for p in design.load(design_file).values():
+        found.append((p, gds_dir / f"{p.name}.gds", True))
+    if sweep_file:
+        gds = gds_dir / f"sweep_{Path(sweep_file).stem}.gds"
+        found += [(p, gds, False) for p in design.load_sweep(sweep_file)]
+    return found
+
+
+def judge(p, gds, sine, only):
+    """Problems of one switch-array cell, by check."""
+    layout, top = checks.read_cell(gds, p.name)
+    results = {}
+    if "ring" in only:
+        results["ring"] = checks.guard_ring_problems(layout, top)
+    if "ratio" in only or ("sine" in only and sine):
+        groups = checks.device_groups(layout, top)
+    if "ratio" in only:
+        # a switch's mismatch only moves its edge, so the array asks for no
+        # shared centroid and its groups are judged by their counts
+        results["ratio"] = checks.ratio_problems(
+            groups, switch_array_groups(p, DUMMY_FINGERS),
+            (p.unit_w_nm, p.unit_l_nm), p.fingers)
+    if "sine" in only and sine:
+        try:
+            weights = checks.path_weights(groups, p.phases, p.fingers,
+                                          path_net, buffer_net)
+            results["sine"] = checks.sine_law_problems(weights, p.phases,
+                                                       p.phi0_deg)
+        except checks.CheckError as error:
+            results["sine"] = [str(error)]
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Own geometric checks on every drawn cell.")
+    parser.add_argument("--only", default=",".join(CHECKS))
+    parser.add_argument("--gds-dir", default=ROOT / "build" / "gds")
+    parser.add_argument("--design", default=design.DESIGN_FILE)
+    parser.add_argument("--sweep", default=SWEEP)
+    parser.add_argument("--no-sweep", action="store_true",
+                        help="judge the design's cells only")
+    arguments = parser.parse_args(argv)
+    if arguments.no_sweep:
+        arguments.sweep = None
+    only = set(arguments.only.split(","))
+    if not only or only - set(CHECKS):
+        print(f"own_checks.py: --only takes {', '.join(CHECKS)}",
+              file=sys.stderr)
+        return 2
+
+    failed = 0
+    try:
+        found = cells(arguments.gds_dir, arguments.design, arguments.sweep)
+    except ParamError as error:
+        print(f"own_checks.py: {error}", file=sys.stderr)
+        return 1
+    for p, gds, sine in found:
+        try:
+            results = judge(p, gds, sine, only)
+        except checks.CheckError as error:
+            print(f"own_checks.py: FAIL {p.name}: {error}")
+            failed += 1
+            continue
+        for check in CHECKS:
+            if check not in results:
+                continue
+            problems = results[check]
+            verdict = "FAIL" if problems else "PASS"
+            print(f"own_checks.py: {verdict} {p.name} {check}")
+            for problem in problems:
+                print(f"    {problem}")
+            failed += bool(problems)
+    if failed:
+        print(f"own_checks.py: {failed} failed")
+        return 1
+    print(f"own_checks.py: every check passed on {len(found)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
