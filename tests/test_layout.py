@@ -153,30 +153,21 @@ def test_dummies_tied_to_ring(drawn):
     assert drawn["tied"] == 12
 
 
-def test_wider_switch_keeps_dummies_tied(tmp_path):
-    # a 9-finger middle weight widens the columns to 5.42 um, whose half is
-    # off the 10 nm grid of the ring; the dummy ties must still reach it
-    case = tmp_path / "wide.toml"
+# a 9-finger middle weight widens the columns to an odd half pitch, and a
+# one-finger switch needs its Metal1 gate bar stretched to the stub; the
+# dummies must still be tied to the ring in both
+@pytest.mark.parametrize("weights, fingers", [
+    ("[0, 5, 9, 5, 0, 5, 9, 5]", 8 * (5 + 9 + 5) * 2),
+    ("[0, 1, 1, 1, 0, 1, 1, 1]", 48),
+])
+def test_other_weights_keep_dummies_tied(tmp_path, weights, fingers):
+    case = tmp_path / "weights.toml"
     case.write_text((ROOT / "design" / "hrm8.toml").read_text().replace(
-        "weights   = [0, 5, 7, 5, 0, 5, 7, 5]",
-        "weights   = [0, 5, 9, 5, 0, 5, 9, 5]"))
-    wide = _draw_and_read(tmp_path, case)
-    assert wide["devices"] == 60
-    assert wide["gates"] == 8 * (5 + 9 + 5) * 2 + 12 * 2
-    assert (wide["dummies"], wide["tied"]) == (12, 12)
-
-
-def test_one_finger_switches_drawn(tmp_path):
-    # a one-finger switch leaves no room under its gate bar for a stack
-    # beside the bus, so the stack stands at the column centre
-    case = tmp_path / "single.toml"
-    case.write_text((ROOT / "design" / "hrm8.toml").read_text().replace(
-        "weights   = [0, 5, 7, 5, 0, 5, 7, 5]",
-        "weights   = [0, 1, 1, 1, 0, 1, 1, 1]"))
-    single = _draw_and_read(tmp_path, case)
-    assert single["devices"] == 60
-    assert single["gates"] == 48 + 12 * 2
-    assert (single["dummies"], single["tied"]) == (12, 12)
+        "weights   = [0, 5, 7, 5, 0, 5, 7, 5]", f"weights   = {weights}"))
+    drawn = _draw_and_read(tmp_path, case)
+    assert drawn["devices"] == 60
+    assert drawn["gates"] == fingers + 12 * 2
+    assert (drawn["dummies"], drawn["tied"]) == (12, 12)
 
 
 def test_pcell_off_the_plan_refused(tmp_path):
