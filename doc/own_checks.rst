@@ -49,7 +49,7 @@ The checks are given in the following table.
      - The weight of each path is read from the units of its switches in
        the extraction.
      - no single scale a puts every weight within half a unit of
-       a·|sin(2πi/N + φ0)|
+       a·\|sin(2πi/N + φ0)\|
 
 The switch array asks for no shared centroid, because a switch's threshold
 mismatch only moves its edge (llaweave architecture, section 3). Its groups

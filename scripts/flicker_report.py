@@ -3,6 +3,7 @@
 # flicker_report.py  writes the flicker-study datasheet
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/flicker_report.py > doc/flicker_study.rst
+import re
 import sys
 from pathlib import Path
 
@@ -23,9 +24,21 @@ devices, so that one device's offset has a closed form of its own. This
 datasheet sets the paper's figures beside the recomputed ones. The tables are
 comparisons, never pass marks.
 
-Every table below was written by ``{command}``, which generates this whole
-file, so a change goes into the command and its modules, not into this file.
+Every table below was written by the following command, which generates
+this whole file, so a change goes into the command and its modules, not into
+this file.
+
+.. code-block:: sh
+
+   {command}
 """
+
+
+def _plain(text):
+    """Text of the modules with reStructuredText's markup characters escaped."""
+    text = str(text).replace("\\", "\\\\")
+    text = re.sub(r"([|*`])", r"\\\1", text)
+    return re.sub(r"_(?![A-Za-z0-9])", r"\\_", text)
 
 
 def _rule(text, mark):
@@ -33,16 +46,17 @@ def _rule(text, mark):
 
 
 def _table(table):
-    lines = [table.sentence, "", ".. list-table::", "   :header-rows: 1",
+    lines = [_plain(table.sentence), "", ".. list-table::",
+             "   :header-rows: 1",
              "   :widths: 34 22 22 22", ""]
     for cells in (HEADINGS,) + tuple(
             (row.quantity, row.paper, row.ours, row.difference)
             for row in table.rows):
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+        lines.append(f"   * - {_plain(cells[0])}")
+        lines += [f"     - {_plain(cell)}" for cell in cells[1:]]
     lines.append("")
     for note in table.notes:
-        lines += [note, ""]
+        lines += [_plain(note), ""]
     return lines
 
 
@@ -59,7 +73,7 @@ def document():
         lines += _rule(heading, "=")
         number = heading.split()[0]
         for index, table in enumerate(tables, 1):
-            lines += _rule(f"{number}.{index} {table.title}", "-")
+            lines += _rule(f"{number}.{index} {_plain(table.title)}", "-")
             lines += _table(table)
     return "\n".join(lines).rstrip() + "\n"
 
