@@ -21,13 +21,17 @@ SWEEP       := tests/cases/sweep/switch_array.toml
 SWEEP_GDS   := build/gds/sweep_switch_array.gds
 SWEEP_VIEWS := build/sweep/.views
 
-.PHONY: all gds sweep views check test signoff pending clean
+# what the benches simulate: Magic's extraction of every cell with the
+# parallel fingers of each drawn device merged
+MERGED      := build/merged/.done
+
+.PHONY: all gds sweep merged views check test signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 
-all: $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS)
+all: $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) $(MERGED)
 
 $(SETUP): pyproject.toml
 	mkdir -p build
@@ -38,6 +42,8 @@ $(SETUP): pyproject.toml
 gds: $(GDS)
 
 sweep: $(SWEEP_GDS) $(SWEEP_VIEWS)
+
+merged: $(MERGED)
 
 # the set-up is order-only, so a copy of the project with fresh file times
 # does not install itself again
@@ -55,6 +61,20 @@ $(SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(SWEEP) scripts/views.py
 	$(PYTHON) scripts/views.py --out build/sweep --sweep $(SWEEP)
 	touch $@
 
+$(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
+           scripts/merge_extracted.py signoff/hrm8.toml
+	rm -rf build/extracted build/merged
+	# signoff extract refuses a configuration whose extracted = files are
+	# not there yet, so it reads a copy without them
+	sed '/^extracted /d' signoff/hrm8.toml > build/extract.toml
+	signoff extract build/extract.toml
+	mkdir -p build/merged
+	for netlist in build/extracted/*.spice; do \
+	    $(PYTHON) scripts/merge_extracted.py $$netlist \
+	        build/merged/$$(basename $$netlist) || exit 1; \
+	done
+	touch $@
+
 # copy the rebuilt views to their committed folders
 views: $(VIEWS)
 	mkdir -p xschem spice
@@ -65,7 +85,7 @@ views: $(VIEWS)
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-EXTRACTED := build/signoff/hrm8/netlists
+EXTRACTED := build/merged
 
 check: all
 	$(PYTHON) -m pytest -q

@@ -12,6 +12,7 @@ switch_phase signed output phases of the switch core
 .include @NETLIST@
 .lib cornerMOSlv.lib @CORNER@
 .temp @TEMP@
+@OPTIONS@
 
 .param vb    = 0.30
 .param vlo   = @VDD@

@@ -2,7 +2,7 @@
 # switch_phase.py  signed output phases of the switch core
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/switch_phase.py NETLIST --out DIR
-#             [--harmonic 1] [--corner tt] [--step-ps 10]
+#             [--harmonic 1] [--corner tt] [--step-ps 10] [--reltol 1e-3]
 # The corner is signoff's when it runs the script, else one of the
 # specification's [[corner]] entries.
 import argparse
@@ -41,7 +41,7 @@ class BenchError(NgspiceError):
 # ---------------------------------------------------------------------------
 
 def write_deck(netlist, folder, harmonic, corner, step_ps,
-               limits=corners.LIMITS_FILE):
+               limits=corners.LIMITS_FILE, reltol=None):
     """The bench deck at a corner named in the limits file, or signoff's."""
     if harmonic not in (1, 3, 5):
         raise BenchError(f"harmonic: {harmonic} is not 1, 3 or 5")
@@ -49,6 +49,8 @@ def write_deck(netlist, folder, harmonic, corner, step_ps,
         corner = corners.select(corner, path=limits)
     except corners.CornerError as error:
         raise BenchError(f"corner: {error}")
+    if reltol is not None and not 1e-6 <= reltol <= 1e-2:
+        raise BenchError(f"reltol: {reltol:g} is outside 1e-6 to 1e-2")
     if not 1 <= step_ps <= STEP_PS_MAX:
         raise BenchError(f"step: {step_ps} ps is outside 1 to {STEP_PS_MAX}")
     netlist = Path(netlist).resolve()
@@ -59,6 +61,7 @@ def write_deck(netlist, folder, harmonic, corner, step_ps,
         "CORNER":  corner.mos_library,
         "TEMP":    f"{corner.temp:g}",
         "VDD":     f"{corner.vdd:g}",
+        "OPTIONS": "" if reltol is None else f".options reltol={reltol:g}",
         "FRF":     f"{harmonic * F_LO_HZ + IF_HZ:.6g}",
         "STEP":    f"{step_ps}p",
         "STOP":    f"{SETTLE_NS + WINDOW_NS}n",
@@ -69,13 +72,15 @@ def write_deck(netlist, folder, harmonic, corner, step_ps,
 
 
 def run_deck(folder):
-    log, status, _, _ = run_batch(folder, "switch_phase.sp", BenchError)
+    """Runs the deck; returns the CPU seconds of ngspice."""
+    log, status, _, cpu = run_batch(folder, "switch_phase.sp", BenchError)
     check_errors(log, BenchError)
     if status != 0:
         raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
     match = re.search(r"^tend_ns\s*=\s*(\S+)", log, re.M)
     if not match or float(match.group(1)) < SETTLE_NS + WINDOW_NS - 1e-3:
         raise BenchError("the transient stopped before its end time")
+    return cpu
 
 
 # ---------------------------------------------------------------------------
@@ -147,15 +152,19 @@ def main(argv=None):
                         help="a [[corner]] name of the specification "
                              "(default tt, or signoff's corner)")
     parser.add_argument("--step-ps", type=int, default=10)
+    parser.add_argument("--reltol", type=float, default=None,
+                        help="ngspice's reltol (default: its own, 1e-3)")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.out)
     try:
         write_deck(arguments.netlist, folder, arguments.harmonic,
-                   arguments.corner, arguments.step_ps)
-        run_deck(folder)
+                   arguments.corner, arguments.step_ps,
+                   reltol=arguments.reltol)
+        cpu = run_deck(folder)
         times, voltages = read_buffers(folder / "buffers.txt")
         responses = phasors(times, voltages)
         lines, failures = report(responses)
+        lines.append(f"cpu_s = {cpu:.2f}")
     except BenchError as error:
         print(f"switch_phase.py: {error}", file=sys.stderr)
         return 1

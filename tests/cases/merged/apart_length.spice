@@ -1,0 +1,9 @@
+* test input: fingers that differ in l
+* ---------------------------------------------------------------------------
+* apart_length.spice  fingers that differ in l
+* ---------------------------------------------------------------------------
+.subckt cell A G B S
+X0 A G B S sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+X1 A G B S sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.26u
+X2 B G A S sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+.ends cell

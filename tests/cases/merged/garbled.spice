@@ -1,0 +1,8 @@
+* test input: a device line with a width that is no number
+* ---------------------------------------------------------------------------
+* garbled.spice  a device line with a width that is no number
+* ---------------------------------------------------------------------------
+.subckt cell A G B S
+X0 A G B S sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+X1 A G B S sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2x5u l=0.13u
+.ends cell
