@@ -35,7 +35,7 @@ each LO phase), 12 dummies, a p-tap strip along every row and a closed p-tap
 guard ring, with its pins on metal. It is drawn by KLayout from
 design/hrm8.toml and passes the drc (the kit's main and extra rule decks,
 without the antenna rules and without density), lvs (Magic and netgen with
-device sizes) and pex checks of signoff. The same checks pass on the 31 cells
+device sizes) and pex checks of signoff. The same checks pass on the 33 cells
 of the switch-array sweep (finding H1 below). The xschem symbol, schematic
 and SPICE netlist of hrm8_sw are written from the same parameter set by
 scripts/views.py. A bad parameter set is refused field by field
@@ -236,15 +236,19 @@ The finding of the random draw is given in the following table.
        finger under 880 nm (its two Metal2 straps and the gate pad would break
        M2.b), a pMOS switch and an n-tap ring (not drawn yet), and an array
        over 40,000 µm², which its sweep could not sign off within CI's time.
-     - The 31 sets of tests/cases/sweep/switch_array.toml, the four sets of
+     - The 33 sets of tests/cases/sweep/switch_array.toml, the four sets of
        the draw among them, are drawn as cells of one GDS by ``make`` and
        signed off with drc, lvs and pex in ``signoff run
        signoff/hrm8.toml``. tests/test_sweep.py checks that the list spans
        every field's range and that each drawn outline equals the planned
        one, and tests/test_params.py holds a case just past each refusal.
-     - Fixed. All 31 sets pass drc, lvs and pex (``signoff run
-       signoff/hrm8.toml --only drc,lvs,pex``, 76 s on two cores). The
-       n-tap ring and pMOS switch arrays are pending row
+     - Fixed. All 33 sets pass drc, lvs and pex (``signoff run
+       signoff/hrm8.toml``). Two later random draws of twelve sets each,
+       run outside CI, found two more faults, both fixed: dummy ties off
+       the 5 nm grid on fingers of an odd multiple of 5 nm (sweep set
+       sw_w2005 fails without the fix), and gate bars 205 nm under the tap
+       strip, which failed M1.e in one run of twelve cells but passed
+       alone. The n-tap ring and pMOS switch arrays are pending row
        ``own:ring_ntap``.
 
 The findings of the review of the change are given in the following table.

@@ -232,15 +232,8 @@ def test_module_raises(tmp_path):
 
 @pytest.fixture(scope="module")
 def extracted():
-    said = ""
-    if not EXTRACTED.exists():
-        result = subprocess.run(["signoff", "extract", "signoff/hrm8.toml",
-                                 "hrm8_sw"],
-                                cwd=ROOT, capture_output=True, text=True)
-        said = result.stdout + result.stderr
-    assert EXTRACTED.exists(), (f"{EXTRACTED} is missing and signoff extract "
-                                f"signoff/hrm8.toml hrm8_sw did not write it: "
-                                f"{said}")
+    # make writes it with signoff extract, before the tests run
+    assert EXTRACTED.exists(), f"{EXTRACTED} is missing: run make first"
     return EXTRACTED
 
 

@@ -70,6 +70,12 @@ SETS = [
                         weights=sine(4, 0, 2))),
     ("sw_l10000",  dict(unit_l_nm=10000, phases=4, weights=[0, 1, 0, 1],
                         dummies=0)),
+    # a set of a random draw whose gate bars ran 205 nm under the tap strip
+    # and failed M1.e beside eleven other cells; it passed alone, so it
+    # stands here as coverage of long fingers and four dummies
+    ("sw_l905_d4", dict(unit_w_nm=3265, unit_l_nm=905, fingers=4, phases=6,
+                        weights=[0, 0, 0, 1, 0, 9], dummies=4,
+                        width_nm=1535, pitch_nm=1100)),
     ("sw_f5",      dict(fingers=5, phases=4, weights=[0, 1, 0, 1])),
     ("sw_f6",      dict(fingers=6, phases=4, weights=[0, 2, 0, 1])),
     ("sw_f7",      dict(fingers=7, phases=6, weights=sine(6, 0, 1))),

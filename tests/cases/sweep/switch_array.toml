@@ -271,6 +271,18 @@ dummies   = 0
 guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
 
 [[set]]
+name      = "sw_l905_d4"
+device    = "sg13_lv_nmos"
+unit_w_nm = 3265
+unit_l_nm = 905
+fingers   = 4
+phases    = 6
+phi0_deg  = 0
+weights   = [0, 0, 0, 1, 0, 9]
+dummies   = 4
+guard     = { kind = "ptap", width_nm = 1535, contact_pitch_nm = 1100 }
+
+[[set]]
 name      = "sw_f5"
 device    = "sg13_lv_nmos"
 unit_w_nm = 2000
