@@ -68,10 +68,12 @@ The findings of the design review of the plan are given in the following table.
        thread is measured by scripts/time_switch_core.py and recorded in the
        hrm8 switch core datasheet (section 5). The time of a whole
        sign-off run is recorded as each bench is added.
-     - The extracted core is timed (4.49 CPU s per simulated ns at a 1 ps
-       step, 0.74 at 10 ps). Magic extracts every switch finger as a device
-       of its own (296 devices), so the saving from multi-finger switches is
-       not reached in the netlist that the benches simulate. Pending row
+     - Not met by estimate. Magic extracts every switch finger as a device
+       of its own (296 devices, 4.28 CPU s per simulated ns at 1 ps), so
+       the benches run on a netlist with the fingers merged (48 switches,
+       0.17 s per ns at the chosen 10 ps step, hrm8 switch core datasheet,
+       section 6). Scaled to the whole mixer, a conv run takes about 130 s
+       and a sign-off about 64 minutes on two cores. Pending row
        ``own:ci_time_budget``.
    * - R2
      - The output conductance of the transconductor units loads each buffer
@@ -341,7 +343,10 @@ table.
      - None in the plan yet. The merged-netlist comparison records it at
        tighter tolerances.
      - The merged-netlist comparison.
-     - Not built yet. Pending row ``own:ci_time_budget``.
+     - Not met. The merged netlist's third and fifth harmonic responses lie
+       0.43 and 0.75 dB under Magic's at every tolerance from 1e-3 to 1e-5,
+       from the kit model's treatment of ng (hrm8 switch core datasheet,
+       section 6.2). Pending row ``own:merged_netlist``.
    * - P6
      - The shared pMOS source restores the gain, but keeps only 35 mV above
        V_dsat at ss and 85 °C.

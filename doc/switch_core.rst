@@ -450,10 +450,104 @@ tenfold step cuts the run time about as much as merging the fingers does.
 The conv bench simulates two transients of 65 ns. On the extracted core at a
 1 ps step the switches alone take 4.28 s per ns, or 556 s for the two
 transients, against the 90 s that the plan allows for the whole conv bench.
-At a 10 ps step they take 90 s, the whole of that allowance. The plan's
-saving from multi-finger switches is therefore not reached with signoff's
-extraction as it stands. Before the conv bench is frozen, its largest step has
-to be chosen from these figures, or the benches have to run on an extracted
-netlist of the project's own in which the parallel fingers are merged
-(signoff accepts one that matches the schematic and holds at least half of
-Magic's capacitance). This is held open as a row of the pending list.
+At a 10 ps step they take 90 s, the whole of that allowance. The benches
+therefore run on the merged netlist of section 6.
+
+6 Bench netlist
+===============
+
+6.1 Merged fingers
+------------------
+
+``make`` extracts every drawn cell with ``signoff extract`` and merges the
+parallel fingers of each drawn device into one kit device with
+``python3 scripts/merge_extracted.py build/extracted/CELL.spice
+build/merged/CELL.spice``. Fingers merge when they share the model, L, finger
+W, bulk, gate and the unordered pair of their other two nets. The merged
+device has ng equal to the finger count, the summed W, and the diffusion
+areas and perimeters summed on each net. Every wiring capacitor is kept. On
+hrm8_sw the 296 fingers become 48 switches and one dummy device, with the 222
+wiring capacitors unchanged. ``signoff/hrm8.toml`` gives every cell its merged
+netlist through ``extracted =``, and the sign-off's lvs and pex pass on all
+of them (``signoff run signoff/hrm8.toml``). The phase-load and switch-phase
+checks of ``make check`` read ``build/merged/hrm8_sw.spice``.
+
+6.2 Against Magic's netlist
+---------------------------
+
+The switch-phase bench of section 4 was run at harmonics 1, 3 and 5 on
+Magic's netlist and on the merged one, at a 1 ps step and side by side on the
+shared machine of section 1, with the following command.
+
+.. code-block:: sh
+
+   python3 scripts/switch_core_study.py --magic build/extracted/hrm8_sw.spice \
+       --merged build/merged/hrm8_sw.spice --out /tmp/study2/runs --jobs 4
+
+The results are given in the following table (BB0, the other outputs agree
+within 0.006 dB of it).
+
+=========  ==============  ==============  ==========
+Harmonic   Magic           Merged          Difference
+=========  ==============  ==============  ==========
+1          63.922 µA       64.000 µA       +0.010 dB
+3          0.4441 µA       0.4227 µA       −0.429 dB
+5          0.2321 µA       0.2129 µA       −0.750 dB
+=========  ==============  ==============  ==========
+
+The lags of BB1 to BB3 agree within 0.001°. The fundamental is within the
+plan's 0.2 dB, but the third and fifth harmonic responses are 0.43 and
+0.75 dB lower on the merged netlist, so HRR3 and HRR5 read that much higher
+on it. The three runs took 1,327 s of CPU on Magic's netlist and 182 s on the
+merged one.
+
+The difference does not come from the time step or the tolerance. The same
+bench at a 10 ps step with ``--reltol`` 1e-3, 1e-4 and 1e-5 moved each
+netlist's harmonic currents by at most 1% (Magic 0.444 to 0.449 µA and
+0.229 to 0.232 µA, merged 0.423 to 0.425 µA and 0.212 to 0.213 µA). It comes
+from the kit's model of a multi-finger device. The two reference netlists of
+section 5.2, which carry no wiring and no diffusion areas, differ in the same
+direction and by more (0.452 against 0.413 µA at the third harmonic,
+0.250 against 0.214 µA at the fifth, with 272 single fingers against 48
+devices of ng = 5 or 7), because the kit's subcircuit passes ng to the PSP
+model as its finger count. The schematic uses ng as the merged netlist does.
+Which of the two is nearer the silicon is not settled here, so the merged
+netlist's HRR figures carry 0.43 dB (HRR3) and 0.75 dB (HRR5) of optimism
+against Magic's. This is the pending row ``own:merged_netlist``.
+
+6.3 Largest step
+----------------
+
+The same command ran the merged netlist at largest steps of 1, 2, 5 and
+10 ps. HRR3 and HRR5 (worst of BB0 and BB2) are given in the following
+table with the CPU time of the run at the fundamental.
+
+=====  ========  ========  ==============
+Step   HRR3      HRR5      CPU, 65 ns
+=====  ========  ========  ==============
+1 ps   43.59 dB  49.56 dB  52.3 s
+2 ps   43.59 dB  49.56 dB  41.0 s
+5 ps   43.59 dB  49.56 dB  11.3 s
+10 ps  43.54 dB  49.55 dB  10.8 s
+=====  ========  ========  ==============
+
+Every step stays within 0.05 dB of 1 ps, so the largest step is 10 ps, the
+switch-phase bench's default. The merged core then takes about 0.17 s of one
+core per simulated ns, or 22 s for the conv bench's two transients of 65 ns.
+
+6.4 Budget
+----------
+
+The whole mixer has not been simulated. A prototype of the signal path with
+the merged switch core and 74 MOS devices ran at 0.30 s of one core per
+simulated ns at a 10 ps step (Kit and tool notes, section 6). The plan's
+mixer adds the LO drivers, the replica and the mirrors, about 250 devices in
+all (49 in the merged core, 68 in the transconductor units, 14 in the
+replica, 8 buffers, about 30 in mirrors and sources and about 80 in the
+drivers). Scaled with the device count, one conv run (130 ns) takes about
+130 s, over the plan's 90 s. A sign-off then needs about 47 × 130 = 6,100
+core-s for the conv runs, 600 for iip3 at five corners, 300 for the stretch
+benches, about 300 for drc, lvs, pex and the sweep (measured, CI budget) and
+about 400 for make and the tests, about 7,700 core-s or 64 minutes on two
+cores, over the 60 minutes of the plan. This estimate is the pending row
+``own:ci_time_budget``, which the first timed conv run replaces.
