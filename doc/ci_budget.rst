@@ -20,7 +20,7 @@ measured line, and the whole budget stays open as the pending row
 
 The measured lines are given in the following table. The two-core figures
 were taken on the eight-core development machine with the command pinned to
-two cores by ``taskset -c 0,1``, while other work shared the machine.
+two cores by ``taskset``, while other work shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -30,27 +30,34 @@ two cores by ``taskset -c 0,1``, while other work shared the machine.
      - Command
      - Wall time
      - Note
-   * - Drawing of the 31 sweep cells into one GDS
+   * - Drawing of the 31 sweep cells of the first sweep into one GDS
      - ``klayout -zz -r scripts/draw.py -rd out=DIR -rd
        sweep=tests/cases/sweep/switch_array.toml``
      - 5.8 s
      - one core
-   * - Views of the 31 sweep cells
+   * - Views of the same 31 sweep cells
      - ``python3 scripts/views.py --out DIR --sweep
        tests/cases/sweep/switch_array.toml``
      - 2.2 s
      - one core, xschem run once per cell
-   * - drc, lvs and pex of the 31 sweep cells
+   * - drc, lvs and pex of the same 31 sweep cells
      - ``signoff run`` on a configuration that holds only the sweep's
        ``[library]`` table, ``--only drc,lvs,pex``
      - 71 s
      - two cores, 134 core-seconds, under the 5 minutes that the plan
        allows
-   * - drc, lvs and pex of the sweep and hrm8_sw
-     - ``signoff run signoff/hrm8.toml --only drc,lvs,pex``
-     - 77 s
-     - two cores
+   * - extraction and merging of the 34 cells (``make merged``)
+     - ``signoff extract`` and ``scripts/merge_extracted.py``
+     - 36 s
+     - eight cores, 73 core-seconds
+   * - the whole of ``.ci/run`` on a fresh clone, 33 sweep cells and
+       hrm8_sw
+     - ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run``
+     - 6 min 7 s
+     - two cores; pytest 136 s, drc 86 s, lvs and pex 111 s, faults 14 s
 
 The largest sweep cell (sw_p16_cap) lies at the area limit of the
 switch-array check, 40,000 µm², so no accepted set is larger than what was
-timed here.
+timed here. No bench of the mixer exists yet, so the conv, iip3 and stretch
+lines of the plan are not measured. Their estimate is in the hrm8 switch core
+datasheet (section 6.4).
