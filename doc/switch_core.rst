@@ -284,7 +284,38 @@ Image rejection     95.85 dB         61.56 dB         −34.29 dB
 ==================  ===============  ===============  ==============
 
 Both HRR differences are over the 0.3 dB within which a cell may be signed off
-capacitance-only (llaweave architecture, section 5.1). The phase tracks are
+capacitance-only (llaweave architecture, section 5.1).
+
+The cause was narrowed with copies of the RC netlist, made outside the
+project, in which the resistors of one net class were set to 1 mΩ and the
+same three runs repeated. The results are given in the following table as
+differences from the capacitance-only figures.
+
+==========================  ===========  ===========  ===============
+Resistors set to 1 mΩ       HRR3         HRR5         Image rejection
+==========================  ===========  ===========  ===============
+none                        −1.77 dB     −0.95 dB     61.55 dB
+PATH nets                   −1.65 dB     −0.83 dB     65.42 dB
+BUF nets                    −1.95 dB     −0.58 dB     61.61 dB
+P0 to P7                    −0.01 dB     −1.30 dB     70.38 dB
+VSS                         −1.77 dB     −0.95 dB     61.55 dB
+P0 to P7 and BUF            −0.08 dB     −0.21 dB     70.31 dB
+P0 to P7, BUF and PATH      +0.06 dB     −0.01 dB     106.77 dB
+==========================  ===========  ===========  ===============
+
+The phase nets set the HRR3 loss, and the phase nets and buffer buses
+together set the HRR5 loss. By the Elmore delay of the 0.2 µm Metal5 straps,
+with about 40 fF per row on each phase, the rows are reached 0 to 1.8 ps
+apart, and the partner paths (1, 5) and (3, 7) then average 1.4 ps apart,
+which is of the order of the 1.8 dB seen at the third harmonic. In the RC
+netlist each phase net also carries a capacitance piece of about 36 fF on one
+gate terminal behind 40 to 50 Ω of single vias, which delays that switch by
+about 1.6 ps more. Moving that piece along the strap in a copy of the netlist
+gave −0.82 dB of HRR3 instead of −1.77 dB. A layout with mirrored rows, wider
+Metal5 straps, two cuts at every gate via and wider buses was tried in a copy
+of the project outside it. It passed drc and lvs on every sweep cell and
+reached −0.55 dB of HRR3 and −0.19 dB of HRR5, which is still over the limit
+in HRR3, so it was not taken into the project. The phase tracks are
 still long and thin Metal4, so the core is held as the pending row
 ``own:rc_extraction`` until its phase distribution is moved to thick metal
 or it is signed off with resistance. The runs with resistance took 5.4 to 5.8
