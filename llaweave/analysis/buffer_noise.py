@@ -386,9 +386,13 @@ def direct_term(j, phases=None, weights="sine", **values):
 def direct_sum(phases=None, weights="sine", **values):
     """E[i_oav^2] summed over every common-gate device of both polarities,
     direct mechanism; equals eq. (7) for the sine sizes."""
+    return _device_sum("direct", phases, weights, values)
+
+
+def _device_sum(mechanism, phases, weights, values):
     phases = _phases(phases)
     # both polarities
-    total = 2 * sum(sigma**2 * _gain("direct", index, phases, weights)**2
+    total = 2 * sum(sigma**2 * _gain(mechanism, index, phases, weights)**2
                     for index in _devices(phases))
     return _result(_tidy(total, phases), values, phases)
 
@@ -440,11 +444,7 @@ def indirect_term(i, phases, weights="sine", **values):
 def indirect_sum(phases=None, weights="sine", **values):
     """E[i_oav^2] summed over every common-gate device of both polarities,
     indirect mechanism; equals eq. (9) for the sine sizes."""
-    phases = _phases(phases)
-    # both polarities
-    total = 2 * sum(sigma**2 * _gain("indirect", index, phases, weights)**2
-                    for index in _devices(phases))
-    return _result(_tidy(total, phases), values, phases)
+    return _device_sum("indirect", phases, weights, values)
 
 
 # ---------------------------------------------------------------------------
