@@ -21,8 +21,8 @@ SWEEP       := tests/cases/sweep/switch_array.toml
 SWEEP_GDS   := build/gds/sweep_switch_array.gds
 SWEEP_VIEWS := build/sweep/.views
 
-# what the benches simulate: Magic's extraction of every cell with the
-# parallel fingers of each drawn device merged
+# what the benches simulate: Magic's extraction of every cell (hrm8_sw with
+# wire resistance) with the parallel fingers of each drawn device merged
 MERGED      := build/merged/.done
 
 .PHONY: all gds sweep merged views check test signoff pending clean
@@ -69,8 +69,9 @@ $(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
 	sed '/^extracted /d' signoff/hrm8.toml > build/extract.toml
 	signoff extract build/extract.toml
 	mkdir -p build/merged
+	# the ground's own wire resistance carries no signal: it is shorted
 	for netlist in build/extracted/*.spice; do \
-	    $(PYTHON) scripts/merge_extracted.py $$netlist \
+	    $(PYTHON) scripts/merge_extracted.py --short VSS $$netlist \
 	        build/merged/$$(basename $$netlist) || exit 1; \
 	done
 	touch $@

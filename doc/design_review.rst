@@ -69,12 +69,15 @@ The findings of the design review of the plan are given in the following table.
        hrm8 switch core datasheet (section 5). The time of a whole
        sign-off run is recorded as each bench is added.
      - Not met by estimate. Magic extracts every switch finger as a device
-       of its own (296 devices, 4.28 CPU s per simulated ns at 1 ps), so
-       the benches run on a netlist with the fingers merged (48 switches,
-       0.17 s per ns at the chosen 10 ps step, hrm8 switch core datasheet,
-       section 6). Scaled to the whole mixer, a conv run takes about 130 s
-       and a sign-off about 64 minutes on two cores. Pending row
-       ``own:ci_time_budget``.
+       of its own (296 devices, 4.28 CPU s per simulated ns at 1 ps). A
+       capacitance-only netlist with the fingers merged runs at 0.17 s per
+       ns at the chosen 10 ps step, but the switch core is signed off with
+       wire resistance (finding W1), where only 23 fingers merge and the
+       core runs at 1.06 to 1.45 s per ns (hrm8 switch core datasheet,
+       sections 6.3 and 6.4). Scaled to the whole mixer, a conv run then
+       takes about 250 to 300 s and a sign-off two hours or more on two
+       cores.
+       Pending row ``own:ci_time_budget``.
    * - R2
      - The output conductance of the transconductor units loads each buffer
        input in step with the weight staircase, and the LO-rate ripple that
@@ -346,7 +349,9 @@ table.
      - Not met. The merged netlist's third and fifth harmonic responses lie
        0.43 and 0.75 dB under Magic's at every tolerance from 1e-3 to 1e-5,
        from the kit model's treatment of ng (hrm8 switch core datasheet,
-       section 6.2). Pending row ``own:merged_netlist``.
+       section 6.2). hrm8_sw's benches now run on its RC netlist, where
+       only 23 of 296 fingers merge, so the offset no longer enters them.
+       Pending row ``own:merged_netlist``.
    * - P6
      - The shared pMOS source restores the gain, but keeps only 35 mV above
        V_dsat at ss and 85 °C.
@@ -363,10 +368,14 @@ table.
        distribution is changed first.
      - The same comparison on every layout change of the core and on the
        mixer top.
-     - Not met. On the redrawn core, RC extraction moves HRR3 by −1.76 dB and
-       HRR5 by −0.98 dB and the image rejection from 95.85 to 61.56 dB
-       (hrm8 switch core datasheet, section 4). Pending row
-       ``own:rc_extraction``.
+     - Met by sign-off with resistance. The phase straps, gate cuts and
+       buffer buses were widened (hrm8 switch core datasheet, section 4.3).
+       The RC loss fell from −1.76 to −0.57 dB in HRR3 and from −0.98 to
+       −0.16 dB in HRR5 (``scripts/rc_study.py``). That is still outside
+       0.3 dB in HRR3, so hrm8_sw is signed off with
+       ``parasitics = "rc"`` and its benches run on the RC netlist. About
+       0.4 dB of the HRR3 loss follows where signoff places each net's
+       capacitance: pending tool row ``own:rc_piece_placement``.
 
        ``own:check_output_phase``).
 

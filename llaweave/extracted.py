@@ -22,7 +22,10 @@ def value(text):
 
 
 def wiring_capacitance(path, cell):
-    """Total wiring capacitance on each net of one subcircuit, in fF."""
+    """Total wiring capacitance on each net of one subcircuit, in fF.
+
+    With wire resistance, signoff names a net's nodes NET__piece; each
+    piece's capacitance counts to NET."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -52,7 +55,9 @@ def wiring_capacitance(path, cell):
         farads = value(words[3])
         if farads < 0:
             raise ExtractedError(f"{path}:{number}: negative capacitance")
-        for net in words[1:3]:
+        for node in words[1:3]:
+            # a piece of a net extracted with resistance counts to the net
+            net = node.split("__", 1)[0]
             totals[net] = totals.get(net, 0.0) + farads * 1e15
     if not ended:
         raise ExtractedError(f"{path}: no complete subcircuit {cell}")

@@ -4,7 +4,11 @@
 """Merges the per-finger devices of a flat extracted netlist into kit devices.
 
 Fingers merge when model, l, finger width, bulk, gate and the unordered pair
-of the other two nets agree. The merged device takes its name, its drain and
+of the other two nets agree. Before that, the wire resistance inside a net
+named to be shorted is taken out: its resistors are dropped and its pieces
+(NET__something, as signoff names the nodes of a resistance extraction)
+become the net itself, so that fingers tied to that net through separate
+pieces merge too. The merged device takes its name, its drain and
 source order and its place from the first finger met. Diffusion is summed per
 net: a finger's ad and pd belong to its drain net, its as and ps to its
 source net, so a mirrored finger adds its ad to the merged source. When drain
@@ -13,7 +17,7 @@ are 0. Sums are written exactly, areas in p (square micrometres) and
 lengths in u (micrometres).
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from decimal import Decimal
 import os
 from pathlib import Path
@@ -30,6 +34,8 @@ SIZES     = ("w", "l") + DIFFUSION
 CONSUMED  = set(SIZES) | {"ng"}
 
 KEPT_KINDS = {"c": "capacitor", "r": "resistor"}
+
+PIECE     = "__"             # signoff's net-piece separator
 
 PARAMETER = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([^=\s]+)\Z")
 EQUALS    = re.compile(r"\s*=\s*")
@@ -100,11 +106,17 @@ class Summary:
     devices_out: int
     capacitors: int
     resistors: int
+    shorted: int = 0
+    shorted_nets: tuple = ()
 
     def text(self):
-        return (f"{self.cell}: {self.devices_in} devices in, "
+        text = (f"{self.cell}: {self.devices_in} devices in, "
                 f"{self.devices_out} devices out, {self.capacitors} "
                 f"capacitors and {self.resistors} resistors kept")
+        if self.shorted_nets:
+            text += (f", {self.shorted} elements inside "
+                     f"{' '.join(self.shorted_nets)} dropped")
+        return text
 
 
 # ---------------------------------------------------------------------------
@@ -364,6 +376,54 @@ def merge_fingers(fingers, path="netlist"):
 
 
 # ---------------------------------------------------------------------------
+# Shorting the wire resistance inside a net
+# ---------------------------------------------------------------------------
+
+def _owner(node, nets):
+    """The shorted net that a node belongs to, or None."""
+    base = node.split(PIECE, 1)[0] if PIECE in node else node
+    return base if base in nets else None
+
+
+def _renamed_words(text, nets):
+    words = text.split()
+    return [(_owner(word, nets) or word) if "=" not in word else word
+            for word in words]
+
+
+def short_nets(netlist, nets):
+    """The netlist with every resistor and capacitor inside a named net
+    dropped and that net's pieces renamed to it; and the count dropped."""
+    nets = set(nets)
+    known = set(netlist.start.text.split()[2:])
+    for finger in netlist.fingers:
+        known.update((finger.drain, finger.gate, finger.source, finger.bulk))
+    for line in netlist.kept:
+        known.update(line.text.split()[1:3])
+    known = {node.split(PIECE, 1)[0] for node in known}
+    for net in sorted(nets - known):
+        raise MergeError(f"{netlist.path}: net {net} to be shorted is not "
+                         f"in subcircuit {netlist.cell}")
+    fingers = [replace(finger, **{role: _owner(getattr(finger, role), nets)
+                                  or getattr(finger, role)
+                                  for role in ("drain", "gate", "source",
+                                               "bulk")})
+               for finger in netlist.fingers]
+    kept, dropped = [], 0
+    for line in netlist.kept:
+        words = _renamed_words(line.text, nets)
+        if words[1] == words[2] and _owner(words[1], nets):
+            dropped += 1
+            continue
+        if words == line.text.split():
+            kept.append(line)
+            continue
+        text = " ".join(words)
+        kept.append(Line(line.number, text, (text,)))
+    return replace(netlist, fingers=tuple(fingers), kept=tuple(kept)), dropped
+
+
+# ---------------------------------------------------------------------------
 # Writing
 # ---------------------------------------------------------------------------
 
@@ -410,13 +470,19 @@ def _write_atomically(target, text):
         raise MergeError(f"{target}: cannot be written ({error.strerror})")
 
 
-def merge_file(source, target, cell=None):
-    """Merges one extracted netlist into another file; returns a Summary."""
+def merge_file(source, target, cell=None, short=()):
+    """Merges one extracted netlist into another file; returns a Summary.
+
+    short names the nets whose inner wire resistance is shorted first."""
     netlist = read_netlist(source, cell)
+    dropped = 0
+    if short:
+        netlist, dropped = short_nets(netlist, short)
     devices = merge_fingers(netlist.fingers, netlist.path)
     target = Path(target)
     _write_atomically(target, netlist_text(netlist, devices,
                                            Path(source).name, target.name))
     capacitors = sum(line.text[0].lower() == "c" for line in netlist.kept)
     return Summary(netlist.cell, len(netlist.fingers), len(devices),
-                   capacitors, len(netlist.kept) - capacitors)
+                   capacitors, len(netlist.kept) - capacitors, dropped,
+                   tuple(short))

@@ -9,13 +9,15 @@ from . import guard_ring, kit
 from .grid import floor_grid
 from .layout import DrawError, mos, pin, rect, via
 from .netlist import buffer_net, path_net, phase_net
-from .switch_plan import (BAR_H, BUS_DX, BUS_W, DUMMY_FINGERS, GATE_PAD_L,
-                          POLY_BAR_TOP, STRAP_MARGIN, STUB_DX, STUB_W,
-                          TRACK_PITCH, VIA_ENC_M1, VIA_HALF,
-                          centre_offset, column, column_pitch, drain_bar,
+from .switch_plan import (BAR_GROWTH, BAR_H, DUMMY_FINGERS, GATE_PAD_L,
+                          POLY_BAR_TOP, SHIELD_W, STRAP_MARGIN, STRAP_W,
+                          STUB_DX, STUB_W, VIA_ENC_M1, VIA_HALF,
+                          VIA_SPACE, WIDE_SPACE,
+                          bus_cuts, bus_edges, centre_offset, column,
+                          column_pitch, drain_bar,
                           inner_box,
-                          pcell_strips, phase_y, row_pitch, shields_y,
-                          strap_rows)
+                          pcell_strips, phase_y, row_order, row_pitch,
+                          shields_y, strap_offset, strap_rows, strap_vias)
 
 # ---------------------------------------------------------------------------
 # Gate strap and tap strip, above the finger top
@@ -30,6 +32,7 @@ TAP_Y        = 850           # tap strip centre, 225 nm over the gate bars (M1.e
 TAP_END      = 300           # tap strip activ short of the ring
 STACK_H      = 600           # Metal2 and Metal3 pads of a shield's stack
 STACK_W      = 290
+CUT_PITCH    = 2 * VIA_HALF + VIA_SPACE
 
 
 def _device(layout, p, ng, dummy):
@@ -107,7 +110,7 @@ def _place(top, device, cx, y0):
 
 def draw(layout, p):
     """The weighted switch array as one top cell with pins on metal."""
-    paths = p.paths
+    paths = row_order(p)
     height = p.unit_w_nm
     dummy, dummy_kind = _device(layout, p, DUMMY_FINGERS, True)
     devices, kinds = [], []
@@ -118,9 +121,17 @@ def draw(layout, p):
     pitch_x = column_pitch(kinds, dummy_kind, p.dummies)
     pitch_y = row_pitch(p)
     y_source, y_drain = strap_rows(height)
+    bus_left, bus_right = bus_edges(pitch_x)
+    cuts = bus_cuts(pitch_x)
+
+    # path bar grown downward, clear of the gate pad of the row below
+    pad_top = height + GATE_CONT_Y + CUT_PITCH + 145
+    room = pitch_y - pad_top + y_source - BAR_H // 2 - kit.MX_SPACE
+    growth = floor_grid(min(BAR_GROWTH, room), 10)
+    bar_top = min(y_source + BAR_H // 2, y_drain - BAR_H // 2 - WIDE_SPACE)
     gate_y = height + GATE_CONT_Y
     stub_low = min(phase_y(0), gate_y) - 145
-    stub_high = max(phase_y(p.phases - 1), gate_y) + 145
+    stub_high = max(phase_y(p.phases - 1), gate_y + CUT_PITCH) + 145
     shields = shields_y(p, pitch_y)
     first = -p.dummies
     last = p.phases - 1 + p.dummies
@@ -155,25 +166,36 @@ def draw(layout, p):
                                          else y_drain))
             if path_start is None:
                 path_start = strips[0] - BAR_H // 2
-            bar_left, bar_right = drain_bar(strips[1::2], cx)
+            bar_left, bar_right = drain_bar(strips[1::2], cx, cuts)
             rect(top, kit.METAL2, bar_left, y0 + y_drain - BAR_H // 2,
                  bar_right, y0 + y_drain + BAR_H // 2)
-            via(top, kit.VIA2, cx + BUS_DX, y0 + y_drain)
+            for x in cuts:
+                via(top, kit.VIA2, cx + x, y0 + y_drain)
 
             # gate stack 1.5 um from the bus, to keep the LO off it; every
             # stub spans all tracks, so each phase sees the same Metal3
             xg = cx + STUB_DX
-            via(top, kit.VIA1, xg, y0 + gate_y)
-            rect(top, kit.METAL2, xg - GATE_PAD_L // 2, y0 + gate_y - 145,
-                 xg + GATE_PAD_L // 2, y0 + gate_y + 145)
-            via(top, kit.VIA2, xg, y0 + gate_y)
+            y_gate = y0 + gate_y
+            y_track = y0 + phase_y(p.slot(i, column_index))
+
+            # two cuts per level
+            for x in (xg, xg + CUT_PITCH):
+                via(top, kit.VIA1, x, y_gate)
+            rect(top, kit.METAL2, xg - GATE_PAD_L // 2, y_gate - 145,
+                 xg + CUT_PITCH + VIA_HALF + 50,
+                 y_gate + CUT_PITCH + 145)
+            for y in (y_gate, y_gate + CUT_PITCH):
+                via(top, kit.VIA2, xg, y)
             rect(top, kit.METAL3, xg - STUB_W // 2, y0 + stub_low,
                  xg + STUB_W // 2, y0 + stub_high)
-            via(top, kit.VIA3, xg, y0 + phase_y(p.slot(i, column_index)))
+            rect(top, kit.METAL3, xg - STUB_W // 2, y_track - 100,
+                 xg + CUT_PITCH + VIA_HALF + 50, y_track + 100)
+            for x in (xg, xg + CUT_PITCH):
+                via(top, kit.VIA3, x, y_track)
 
         # path bar along the row, and a tap strip above the gate straps
-        rect(top, kit.METAL2, path_start, y0 + y_source - BAR_H // 2,
-             x_right, y0 + y_source + BAR_H // 2)
+        rect(top, kit.METAL2, path_start,
+             y0 + y_source - BAR_H // 2 - growth, x_right, y0 + bar_top)
         tap_y = y0 + height + TAP_Y
         guard_ring.tap_bar(top, x_left + TAP_END, x_right - TAP_END, tap_y,
                            p.guard.contact_pitch_nm)
@@ -192,29 +214,33 @@ def draw(layout, p):
             rect(top, kit.METAL4, x_left + 200, y - 100, x_right - 200,
                  y + 100)
 
-    # phase straps on Metal5 between grounded straps, over the left columns
-    straps_x = [x_left + STRAP_MARGIN + TRACK_PITCH * k
+    # wide phase straps on Metal5 between grounded straps, over the left
+    # columns; a strap feeds every row, so its resistance skews the rows
+    straps_x = [x_left + STRAP_MARGIN + strap_offset(k)
                 for k in range(2 * p.phases + 1)]
     bottom = shields[0] - 145
     for k, x in enumerate(straps_x):
-        rect(top, kit.METAL5, x - 100, bottom, x + 100, outer.top)
         if k % 2 == 0:
+            rect(top, kit.METAL5, x - SHIELD_W // 2, bottom,
+                 x + SHIELD_W // 2, outer.top)
             for y in shields:
                 via(top, kit.VIA4, x, y)
             continue
+        rect(top, kit.METAL5, x - STRAP_W // 2, bottom, x + STRAP_W // 2,
+             outer.top)
         m = k // 2
         for row in range(len(paths)):
-            via(top, kit.VIA4, x, row * pitch_y + phase_y(m))
-        pin(top, "Metal5", phase_net(m), x - 100, outer.top - 400, x + 100,
-            outer.top)
+            for dx in strap_vias():
+                via(top, kit.VIA4, x + dx, row * pitch_y + phase_y(m))
+        pin(top, "Metal5", phase_net(m), x - STRAP_W // 2, outer.top - 400,
+            x + STRAP_W // 2, outer.top)
 
     # buffer buses on Metal3 up to the top edge
     for j in range(p.phases):
-        x = j * pitch_x + BUS_DX
-        rect(top, kit.METAL3, x - BUS_W // 2, y_drain - 150,
-             x + BUS_W // 2, outer.top)
-        pin(top, "Metal3", buffer_net(j), x - BUS_W // 2, outer.top - 400,
-            x + BUS_W // 2, outer.top)
+        left, right = j * pitch_x + bus_left, j * pitch_x + bus_right
+        rect(top, kit.METAL3, left, y_drain - 150, right, outer.top)
+        pin(top, "Metal3", buffer_net(j), left, outer.top - 400, right,
+            outer.top)
 
     # path pins at the right edge
     for row, (i, _) in enumerate(paths):

@@ -14,6 +14,9 @@ from .grid import ceil_grid, floor_grid
 TRACK_PITCH   = 420          # Metal4 and Metal5 at minimum width and space
 BUS_DX        = 750          # buffer bus right of the column centre
 BUS_W         = 300
+BUS_W_MAX     = 1020         # room for three Via2 cuts across
+BUS_STUB_GAP  = 1250         # a widened bus to the next column's stub
+BAR_GROWTH    = 700          # path bar widened downward, room allowing
 STUB_DX       = -750         # Metal3 gate stub left of the column centre
 STUB_W        = 200
 VIA_HALF      = 95
@@ -26,6 +29,10 @@ ROW_GAP       = 1500         # finger top to the next row's finger bottom
 RING_GAP      = 800          # rows to the ring, below and above
 SIDE_GAP      = 400          # columns to the ring, left and right
 STRAP_MARGIN  = 400          # Metal5 strap block to the ring
+STRAP_W       = 800          # Metal5 phase strap
+SHIELD_W      = 200          # Metal5 grounded strap
+VIA_SPACE     = 220
+WIDE_SPACE    = 240          # Metal2 to Metal5 beside a wide line
 POLY_BELOW    = 180          # PCell poly below the finger
 POLY_BAR_TOP  = 485          # gate strap poly above the finger top
 IMPLANT_OVER  = 30           # ring implant beyond the ring
@@ -69,11 +76,32 @@ def column(activ_width, strips, dummy):
     return Column(activ, metal1, metal2, metal3)
 
 
-def drain_bar(drains, centre):
-    """Ends of the Metal2 bar that joins the drains to the buffer bus."""
-    left = min(drains[0], centre + BUS_DX) - BAR_H // 2
-    right = max(drains[-1], centre + BUS_DX) + BAR_H // 2
+def drain_bar(drains, centre, cuts=(BUS_DX,)):
+    """Ends of the Metal2 bar that joins the drains to the bus cuts."""
+    left = min(drains[0], centre + cuts[0]) - BAR_H // 2
+    right = max(drains[-1], centre + cuts[-1]) + BAR_H // 2
     return left, max(right, left + BAR_L_MIN)
+
+
+def bus_edges(pitch_x):
+    """Buffer bus edges about the column centre.
+
+    The bus keeps its left edge and grows right into what the pitch leaves
+    beside the next column's stub.
+    """
+    left = BUS_DX - BUS_W // 2
+    room = pitch_x + STUB_DX - STUB_W // 2 - BUS_STUB_GAP
+    right = max(BUS_DX + BUS_W // 2, min(left + BUS_W_MAX, room))
+    return left, left + floor_grid(right - left, 10)
+
+
+def bus_cuts(pitch_x):
+    """Via2 centres across the bus, about the column centre."""
+    left, right = bus_edges(pitch_x)
+    pitch = 2 * VIA_HALF + VIA_SPACE
+    count = max(1, (right - left - 10 + VIA_SPACE) // pitch)
+    middle = (left + right) // 2
+    return [middle + (2 * k - count + 1) * pitch // 2 for k in range(count)]
 
 
 def pcell_strips(ng, l_nm):
@@ -113,6 +141,40 @@ def column_pitch(rows, dummy, dummies):
     return ceil_grid(pitch, 20)
 
 
+def strap_offset(k):
+    """Centre of Metal5 strap k from the first, grounded ones even."""
+    return k * ((SHIELD_W + STRAP_W) // 2 + WIDE_SPACE)
+
+
+def strap_vias():
+    """Via4 offsets across a phase strap, on each of its tracks."""
+    pitch = 2 * VIA_HALF + VIA_SPACE
+    count = max(1, (STRAP_W - 2 * VIA_HALF) // pitch + 1)
+    return [(2 * k - count + 1) * pitch // 2 for k in range(count)]
+
+
+def row_order(p):
+    """Paths from the bottom row up, partners mirrored, heaviest inside.
+
+    Paths i and i + N/2 add in one slot of a differential output, so a
+    delay or resistance that grows linearly up the array cancels in their
+    sum when they sit on rows r and R - 1 - r. What does not cancel is
+    largest on the middle rows, where the heaviest paths sit: their slots
+    lie at the peak of the sine, whose edges step the least.
+    """
+    if p.phases % 2:
+        return p.paths
+    half = p.phases // 2
+    lower = sorted((path for path in p.paths if path[0] < half),
+                   key=lambda path: (path[1], path[0]))
+    partners = dict(p.paths)
+    upper = [(i + half, partners[i + half]) for i, _ in lower
+             if i + half in partners]
+    single = [path for path in p.paths
+              if path[0] >= half and path not in upper]
+    return lower + upper[::-1] + single
+
+
 def row_pitch(p):
     """Room for a shield under, between and over the phase tracks."""
     pitch = 2 * TRACK_PITCH * p.phases
@@ -149,7 +211,7 @@ def inner_box(p, rows, dummy, pitch_x, pitch_y):
     left = first * pitch_x + min(_lowest(k) for k in ends)
     right = last * pitch_x + max(_highest(k) for k in ends)
     x_left = floor_grid(left - SIDE_GAP)
-    straps_end = x_left + STRAP_MARGIN + TRACK_PITCH * 2 * p.phases
+    straps_end = x_left + STRAP_MARGIN + strap_offset(2 * p.phases)
     x_right = ceil_grid(max(right + SIDE_GAP, straps_end + STRAP_MARGIN))
     rows_top = (len(rows) - 1) * pitch_y + p.unit_w_nm + POLY_BAR_TOP
     top = max(rows_top + RING_GAP, shields_y(p, pitch_y)[-1] + 400)

@@ -2,6 +2,7 @@
 # merge_extracted.py  parallel fingers of an extracted netlist merged
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/merge_extracted.py IN.spice OUT.spice [--cell NAME]
+#         [--short NET ...]
 import argparse
 import os
 import sys
@@ -16,10 +17,13 @@ def main(argv=None):
     parser.add_argument("source", metavar="IN.spice")
     parser.add_argument("target", metavar="OUT.spice")
     parser.add_argument("--cell", default=None)
+    parser.add_argument("--short", action="append", default=[],
+                        metavar="NET", help="drop the wire resistance "
+                        "inside NET (its pieces become NET)")
     arguments = parser.parse_args(argv)
     try:
         summary = merge_file(arguments.source, arguments.target,
-                             arguments.cell)
+                             arguments.cell, arguments.short)
     except MergeError as error:
         print(f"merge_extracted.py: {error}", file=sys.stderr)
         return 1

@@ -38,6 +38,15 @@ def test_hand_sum():
     assert totals["VSS"] == pytest.approx(502.25)
 
 
+def test_pieces_count_to_their_net():
+    # A: 1 + 0.5 + 0.25 fF on A__n1, A__t2 and A; B: 0.5 + 0.25 + 4 fF
+    totals = wiring_capacitance(CASES / "pieces.spice", "cell")
+    assert totals["A"] == pytest.approx(1.75)
+    assert totals["B"] == pytest.approx(4.75)
+    assert totals["VSS"] == pytest.approx(5.0)
+    assert not any("__" in net for net in totals)
+
+
 def test_other_subcircuit_ignored():
     assert wiring_capacitance(CASES / "small.spice", "other")["A"] == \
         pytest.approx(9.0)

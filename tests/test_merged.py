@@ -43,6 +43,22 @@ DUMMY_MERGED = ("X0 B B B B sg13_lv_nmos ad=1.16p pd=8.06u as=0 ps=0 "
                 "w=4u l=0.13u ng=2")
 
 
+# X1 mirrored: D takes 0.38 + 0.25 = 0.63p, 2.38 + 1.5 = 3.88u;
+#              S takes 0.38 + 0.5 = 0.88p, 2.38 + 3 = 5.38u
+# dropped inside VSS: Rw0, Rw1 and Cw0
+PIECES_MERGED = """\
+* ---------------------------------------------------------------------------
+* out.spice  written by scripts/merge_extracted.py from pieces.spice
+* ---------------------------------------------------------------------------
+.subckt cell D G S VSS
+X0 D G__n1 S VSS sg13_lv_nmos ad=0.63p pd=3.88u as=0.88p ps=5.38u w=4u l=0.13u ng=2 pre_layout=0
+Rw2 G G__n1 20
+Rw3 D VSS 1e15
+Cw1 G__n1 VSS 2f
+.ends cell
+"""
+
+
 def _run(*arguments):
     return subprocess.run([sys.executable, "scripts/merge_extracted.py",
                            *map(str, arguments)],
@@ -180,6 +196,41 @@ def test_merge_fingers_direct():
 
 
 # ---------------------------------------------------------------------------
+# Shorting the resistance inside a net
+# ---------------------------------------------------------------------------
+
+def test_pieces_hand_shorted(tmp_path):
+    target = tmp_path / "out.spice"
+    result = _run(CASES / "pieces.spice", target, "--short", "VSS")
+    assert result.returncode == 0, result.stderr
+    assert target.read_text() == PIECES_MERGED
+    assert ("2 devices in, 1 devices out, 1 capacitors and 2 resistors "
+            "kept, 3 elements inside VSS dropped") in result.stdout
+
+
+def test_pieces_apart_without_short(tmp_path):
+    summary = merge_file(CASES / "pieces.spice", tmp_path / "out.spice")
+    assert (summary.devices_out, summary.resistors, summary.shorted) == \
+        (2, 4, 0)
+
+
+def test_pieces_two_nets_shorted(tmp_path):
+    target = tmp_path / "out.spice"
+    summary = merge_file(CASES / "pieces.spice", target, short=("G", "VSS"))
+    assert summary.shorted == 4
+    assert _device_lines(target)[0].split()[1:5] == ["D", "G", "S", "VSS"]
+    assert "Cw1 G VSS 2f" in target.read_text()
+
+
+def test_short_of_absent_net_refused(tmp_path):
+    result = _run(CASES / "pieces.spice", tmp_path / "out.spice",
+                  "--short", "VDD")
+    assert result.returncode == 1
+    assert "net VDD to be shorted is not in subcircuit cell" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# ---------------------------------------------------------------------------
 # Refusals
 # ---------------------------------------------------------------------------
 
@@ -237,58 +288,86 @@ def extracted():
     return EXTRACTED
 
 
+def _net(node):
+    """The net of a node; signoff names the pieces of a net NET__piece."""
+    return node.split("__", 1)[0]
+
+
 def _schematic_switches():
-    switches = []
+    switches = Counter()
     for line in SCHEMATIC.read_text().splitlines():
         if line.startswith("X"):
             words = line.split()
             values = dict(word.split("=", 1) for word in words[6:])
-            switches.append((words[2], frozenset((words[1], words[3])),
-                             words[4], spice_number(values["w"]),
-                             int(values["ng"])))
-    return Counter(switches)
+            key = (words[2], frozenset((words[1], words[3])), words[4])
+            switches[key, "w"] += spice_number(values["w"])
+            switches[key, "ng"] += int(values["ng"])
+    return switches
 
 
 def test_extracted_switch_core(extracted, tmp_path):
+    # hrm8_sw is extracted with wire resistance: the fingers of one switch
+    # sit on separate pieces of its path and buffer nets, so they merge only
+    # in part, but every finger is still counted once per switch
     target = tmp_path / "hrm8_sw_merged.spice"
-    result = _run(extracted, target)
+    result = _run(extracted, target, "--short", "VSS")
     assert result.returncode == 0, result.stderr
     fingers = _device_lines(extracted)
     devices = _device_lines(target)
-    switches, dummies = [], []
+    switches, dummies = Counter(), 0
     for line in devices:
         words = line.split()
         values = dict(word.split("=", 1) for word in words[6:])
-        entry = (words[2], frozenset((words[1], words[3])), words[4],
-                 spice_number(values["w"]), int(values["ng"]))
-        (dummies if set(words[1:5]) == {"VSS"} else switches).append(entry)
-    assert len(switches) == 48
-    assert Counter(entry[4] for entry in switches) == Counter({5: 32, 7: 16})
-    assert Counter(switches) == _schematic_switches()
+        if set(words[1:5]) == {"VSS"}:
+            dummies += int(values["ng"])
+            continue
+        key = (_net(words[2]), frozenset((_net(words[1]), _net(words[3]))),
+               words[4])
+        switches[key, "w"] += spice_number(values["w"])
+        switches[key, "ng"] += int(values["ng"])
+    assert len(switches) == 2 * 48
+    assert switches == _schematic_switches()
     assert dummies
-    assert sum(entry[4] for entry in switches + dummies) == len(fingers)
-    assert (f"{len(fingers)} devices in, {len(devices)} devices out, "
-            f"222 capacitors") in result.stdout
+    assert dummies + sum(count for (_, part), count in switches.items()
+                         if part == "ng") == len(fingers)
+    assert f"{len(fingers)} devices in, {len(devices)} devices out" in \
+        result.stdout
+    assert len(devices) < len(fingers)
 
 
 def test_extracted_rest_unchanged(extracted, tmp_path):
     target = tmp_path / "hrm8_sw_merged.spice"
-    merge_file(extracted, target)
+    merge_file(extracted, target, short=("VSS",))
     source_lines = extracted.read_text().splitlines()
     target_lines = target.read_text().splitlines()
     assert target_lines[0].startswith("* ---")
     assert "written by scripts/merge_extracted.py from hrm8_sw.spice" in \
         target_lines[1]
 
-    def capacitors(lines):
-        return [line for line in lines if line.startswith("C")]
+    def elements(lines, letter):
+        return [line for line in lines if line.startswith(letter)]
 
-    assert capacitors(target_lines) == capacitors(source_lines)
-    assert len(capacitors(source_lines)) == 222
+    def outside_vss(lines):
+        return [line for line in lines
+                if not all(_net(node) == "VSS" for node in line.split()[1:3])]
+
+    def plain_vss(line):
+        return " ".join("VSS" if _net(word) == "VSS" else word
+                        for word in line.split())
+
+    for letter in "CR":
+        assert elements(target_lines, letter) == \
+            [plain_vss(line) for line in
+             outside_vss(elements(source_lines, letter))]
+    assert elements(source_lines, "C") and elements(source_lines, "R")
 
     def subcircuit(lines):
         return [line for line in lines if line.startswith((".subckt",
                                                            ".ends"))]
 
     assert subcircuit(target_lines) == subcircuit(source_lines)
-    assert _diffusion(target) == _diffusion(extracted)
+    assert _diffusion(target) == {
+        net: area for net, area in _diffusion(extracted).items()
+        if _net(net) != "VSS"} | {"VSS": tuple(
+            map(sum, zip(*(area for net, area in _diffusion(extracted).items()
+                           if _net(net) == "VSS"))))}
