@@ -51,10 +51,17 @@ two cores by ``taskset``, while other work shared the machine.
      - 36 s
      - eight cores, 73 core-seconds
    * - the whole of ``.ci/run`` on a fresh clone, 33 sweep cells and
-       hrm8_sw
+       hrm8_sw capacitance-only (commit ef3b297)
      - ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run``
      - 6 min 7 s
      - two cores; pytest 136 s, drc 86 s, lvs and pex 111 s, faults 14 s
+   * - the same, with hrm8_sw extracted with wire resistance (commit
+       870a8a5)
+     - the same command
+     - 7 min 47 s
+     - two cores, while four other jobs shared the machine; pytest 158 s,
+       drc 107 s, lvs and pex 118 s, faults 8 s, the switch-phase check
+       91 s of CPU
 
 The largest sweep cell (sw_p16_cap) lies at the area limit of the
 switch-array check, 40,000 µm², so no accepted set is larger than what was
