@@ -375,8 +375,9 @@ nodes, chosen by node name and capacitance share (its RC writer, read in
 four pieces of every phase net, 36 fF, lands on the gate terminal of one
 switch, 22 to 38 Ω from the net's own node, where the real wiring near that
 gate is a few fF. In the copy "moved", every piece that lies on a device
-terminal (329 capacitors, all nets) goes to the net's own node, where
-signoff keeps the net's other pieces nearby. In the copy "spread", each such
+terminal (329 capacitors, all nets) goes to the net's own node. For a
+phase net that node is the top of its strap, within 1.5 Ω of the strap
+nodes that hold the net's other three pieces. In the copy "spread", each such
 piece is split evenly over the net's nodes that are no device terminal. Each
 copy keeps every net's total capacitance (a test checks it). The results
 are given in the following table, as differences from the capacitance-only
