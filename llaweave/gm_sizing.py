@@ -74,10 +74,16 @@ class UnitFigures:
     op_gm_s: float          # sum of device gm per unit, operating point
     op_r_unit_ohm: float    # 1 / (gds_n + gds_p) per unit, operating point
     cin_f: float            # RF pin capacitance at the first RF frequency
+    bias_a: float           # IBIAS, which each source unit mirrors 1:1
 
     @property
     def gm_per_id(self):
         return self.gm_low_s / self.unit_current_a
+
+    @property
+    def hand_gm_s(self):
+        """Design bias current times the devices' own gm/Id."""
+        return self.bias_a * self.op_gm_s / self.unit_current_a
 
     @property
     def tilt(self):
@@ -114,7 +120,8 @@ def unit_figures(text, params, label, pair=2):
         r_unit_ohm=units / outputs[pair],
         op_gm_s=gm_sum / units,
         op_r_unit_ohm=units / gds_sum,
-        cin_f=yin.imag / (2 * math.pi * F_RF_HZ[0]))
+        cin_f=yin.imag / (2 * math.pi * F_RF_HZ[0]),
+        bias_a=params.ibias_ua * 1e-6)
 
 
 # ---------------------------------------------------------------------------

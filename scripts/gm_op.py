@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/gm_op.py --out DIR [--samples 40] [--jobs 3]
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -152,7 +153,24 @@ def summary_lines(points, typical, title):
     outputs = [s.output_v for p in points for s in p.sides]
     lines.append(f"{title}.output_range_v = {min(outputs):.4f} "
                  f"{max(outputs):.4f}")
+    pairs = pair_differences(points)
+    rms = math.sqrt(sum(d * d for _, _, d in pairs) / len(pairs))
+    label, pair, largest = max(pairs, key=lambda entry: abs(entry[2]))
+    lines.append(f"{title}.pair_difference_rms_mv = {rms * 1e3:.1f}")
+    lines.append(f"{title}.pair_difference_largest_mv = {largest * 1e3:+.1f}"
+                 f" (TCA{pair} in {label})")
     return lines
+
+
+def pair_differences(points):
+    """(run, pair, V_P - V_N) of every transconductor in every run."""
+    found = []
+    for point in points:
+        for pair in (1, 2, 3):
+            difference = (point.side(f"T{pair}P").output_v
+                          - point.side(f"T{pair}N").output_v)
+            found.append((point.label, pair, difference))
+    return found
 
 
 def main(argv=None):

@@ -113,6 +113,7 @@ def lines_of(name, figure):
         f"{key}_gm_220_620_1020_ms = {rf}",
         f"{key}_tilt_pct = {figure.tilt * 100:+.2f}",
         f"{key}_cin_rf_pf = {figure.cin_f * 1e12:.3f}",
+        f"{key}_hand_gm_ms = {figure.hand_gm_s * 1e3:.4f}",
     ]
 
 
