@@ -37,9 +37,17 @@ vo2n   o2n   0     dc 0 ac 0
 vo3p   o3p   0     dc 0 ac 0
 vo3n   o3n   0     dc 0 ac 0
 
+* ---------------------------------------------------------------------------
+* One feed resistor of the block's size, 1 V across
+* ---------------------------------------------------------------------------
+vfeed  fa    0     1
+xfeed  fa    0     0     rppd w=@FEEDW@ l=@FEEDL@
+
 .control
 op
 @PRINTS@
+let feed_ohm = -1 / i(vfeed)
+print feed_ohm
 
 * transconductance of each pair, differential drive
 foreach f @FREQS@

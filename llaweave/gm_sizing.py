@@ -15,6 +15,7 @@ PAIR_RE     = re.compile(r"^\s*(gm_pair[123]|yin)_(\S+)\s+=\s+(\S+)\s+(\S+)"
 OUTPUT_RE   = re.compile(r"^\s*gout_pair([123])\s+=\s+(\S+)\s*$")
 
 GM_RF_LEAST_S    = 0.5e-3
+FEED_LEAST_OHM   = 10e3
 GM_PER_ID_LEAST  = 25.0
 R_UNIT_LEAST_OHM = 40e3
 
@@ -75,6 +76,7 @@ class UnitFigures:
     op_r_unit_ohm: float    # 1 / (gds_n + gds_p) per unit, operating point
     cin_f: float            # RF pin capacitance at the first RF frequency
     bias_a: float           # IBIAS, which each source unit mirrors 1:1
+    feed_ohm: float         # one rppd feed resistor
 
     @property
     def gm_per_id(self):
@@ -93,9 +95,12 @@ class UnitFigures:
 def unit_figures(text, params, label, pair=2):
     """Figures of one transconductor pair from one run's output."""
     try:
-        point = operating_point(parse_values(text), params, label)
+        values = parse_values(text)
+        point = operating_point(values, params, label)
     except OperatingPointError as error:
         raise SizingError(str(error))
+    if "feed_ohm" not in values:
+        raise SizingError(f"{label}: feed_ohm is missing")
     admittances, outputs = parse_ac(text)
     side = point.side(f"T{pair}P")
     units = side.units
@@ -121,7 +126,8 @@ def unit_figures(text, params, label, pair=2):
         op_gm_s=gm_sum / units,
         op_r_unit_ohm=units / gds_sum,
         cin_f=yin.imag / (2 * math.pi * F_RF_HZ[0]),
-        bias_a=params.ibias_ua * 1e-6)
+        bias_a=params.ibias_ua * 1e-6,
+        feed_ohm=values["feed_ohm"])
 
 
 # ---------------------------------------------------------------------------
@@ -132,6 +138,10 @@ def budget_failures(figures, typical_label="tt"):
     """Misses of the unit budgets: r at every corner, gm and gm/Id at tt."""
     found = []
     for figure in figures:
+        if figure.feed_ohm < FEED_LEAST_OHM:
+            found.append(f"{figure.label}: feed resistor "
+                         f"{figure.feed_ohm / 1e3:.2f} kohm is under "
+                         f"{FEED_LEAST_OHM / 1e3:.0f} kohm")
         if figure.r_unit_ohm < R_UNIT_LEAST_OHM:
             found.append(f"{figure.label}: output resistance "
                          f"{figure.r_unit_ohm / 1e3:.2f} kohm per unit is "

@@ -78,6 +78,8 @@ def write_deck(corner, params, folder):
         "FREQS":  " ".join(f"{f:g}" for f in
                            (gm_sizing.F_LOW_HZ,) + gm_sizing.F_RF_HZ),
         "FOUT":   f"{gm_sizing.F_LOW_HZ:g}",
+        "FEEDW":  f"{params.feed.w_nm}n",
+        "FEEDL":  f"{params.feed.l_nm}n",
     }
     (folder / "gm_unit.sp").write_text(
         fill_template(TEMPLATE, fields, BenchError))
@@ -114,6 +116,7 @@ def lines_of(name, figure):
         f"{key}_tilt_pct = {figure.tilt * 100:+.2f}",
         f"{key}_cin_rf_pf = {figure.cin_f * 1e12:.3f}",
         f"{key}_hand_gm_ms = {figure.hand_gm_s * 1e3:.4f}",
+        f"{key}_feed_kohm = {figure.feed_ohm / 1e3:.2f}",
     ]
 
 

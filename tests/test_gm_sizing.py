@@ -96,7 +96,7 @@ def _ac_text(gm_s=0.6e-3, gout_s=1 / 56e3, units=2):
 
 
 def test_unit_figures_hand_values():
-    text = _text(_values()) + "\n" + _ac_text()
+    text = _text(_values()) + "\nfeed_ohm = 1.2e4\n" + _ac_text()
     figure = gm_sizing.unit_figures(text, PARAMS, "tt", pair=2)
     assert figure.units == 2
     assert figure.gm_low_s == pytest.approx(0.6e-3, rel=1e-4)
@@ -112,13 +112,20 @@ def test_missing_ac_value_fails(drop):
     text = "\n".join(line for line in _ac_text().splitlines()
                      if not line.startswith(drop + " "))
     with pytest.raises(gm_sizing.SizingError, match="missing"):
-        gm_sizing.unit_figures(_text(_values()) + "\n" + text, PARAMS, "tt")
+        gm_sizing.unit_figures(_text(_values()) + "\nfeed_ohm = 1.2e4\n"
+                               + text, PARAMS, "tt")
 
 
 def test_garbled_ac_value_fails():
     text = _ac_text().replace("gout_pair2 = ", "gout_pair2 = x")
     with pytest.raises(gm_sizing.SizingError, match="garbled"):
         gm_sizing.parse_ac(text)
+
+
+def test_missing_feed_fails():
+    with pytest.raises(gm_sizing.SizingError, match="feed_ohm"):
+        gm_sizing.unit_figures(_text(_values()) + "\n" + _ac_text(),
+                               PARAMS, "tt")
 
 
 def test_missing_operating_point_fails():
@@ -130,18 +137,20 @@ def test_missing_operating_point_fails():
 # Budgets
 # ---------------------------------------------------------------------------
 
-def _figure(label="tt", gm_rf=0.6e-3, gm_per_id=30.0, r_unit=56e3):
+def _figure(label="tt", gm_rf=0.6e-3, gm_per_id=30.0, r_unit=56e3,
+            feed=12e3):
     return gm_sizing.UnitFigures(
         label=label, pair=2, units=7, unit_current_a=20e-6,
         gm_low_s=gm_per_id * 20e-6, gm_rf_s=(gm_rf, gm_rf, gm_rf),
         r_unit_ohm=r_unit, op_gm_s=0.6e-3, op_r_unit_ohm=r_unit,
-        cin_f=1.8e-12, bias_a=20e-6)
+        cin_f=1.8e-12, bias_a=20e-6, feed_ohm=feed)
 
 
 @pytest.mark.parametrize("changes, fails", [
     ({"r_unit": 39.9e3}, True), ({"r_unit": 40.1e3}, False),
     ({"gm_rf": 0.499e-3}, True), ({"gm_rf": 0.501e-3}, False),
     ({"gm_per_id": 24.9}, True), ({"gm_per_id": 25.1}, False),
+    ({"feed": 9.9e3}, True), ({"feed": 10.1e3}, False),
 ])
 def test_budget_bounds(changes, fails):
     assert bool(gm_sizing.budget_failures([_figure(**changes)])) == fails
@@ -185,6 +194,7 @@ def test_tt_run_against_hand_values(tmp_path):
 
     # output resistance against the devices' own gds
     assert figure.r_unit_ohm == pytest.approx(figure.op_r_unit_ohm, rel=0.02)
+    assert gm_sizing.budget_failures([figure]) == []
 
     # side outputs sit at the replica's voltage
     point = op_bench.run_case(op_bench.Case("tt", "corner", "mos_tt",
