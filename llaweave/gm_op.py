@@ -202,9 +202,29 @@ def current_failures(point, typical, limit=CURRENT_LIMIT):
     return failures
 
 
+def unit_failures(point, typical, limit=CURRENT_LIMIT):
+    """Unit devices whose own current moved more than the limit."""
+    reference = {d.name: d.ids for d in typical.devices}
+    failures = []
+    for device in point.devices:
+        if device.role not in ("unit_n", "unit_p"):
+            continue
+        if reference.get(device.name, 0) <= 0:
+            raise OperatingPointError(f"{typical.label}: {device.name} "
+                                      "carries no current")
+        move = device.ids / reference[device.name] - 1
+        if abs(move) > limit:
+            failures.append(f"{point.label}: unit {device.name} current "
+                            f"{device.ids * 1e6:.3f} uA moved "
+                            f"{move * 100:+.2f}% from typical, over "
+                            f"{limit * 100:.0f}%")
+    return failures
+
+
 def failures(point, typical):
     return (device_failures(point) + window_failures(point)
-            + current_failures(point, typical))
+            + current_failures(point, typical)
+            + unit_failures(point, typical))
 
 
 # ---------------------------------------------------------------------------
@@ -251,12 +271,12 @@ def worst_current(points, typical):
 
 
 def worst_unit_spread(points, typical):
-    """(run, device, move) of the single unit nMOS furthest from typical."""
+    """(run, device, move) of the unit device furthest from typical."""
     reference = {d.name: d.ids for d in typical.devices}
     best = None
     for point in points:
         for device in point.devices:
-            if device.role != "unit_n":
+            if device.role not in ("unit_n", "unit_p"):
                 continue
             move = device.ids / reference[device.name] - 1
             if best is None or abs(move) > abs(best[2]):

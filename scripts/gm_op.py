@@ -2,6 +2,7 @@
 # gm_op.py  transconductor block operating point over corners and samples
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/gm_op.py --out DIR [--samples 40] [--jobs 3]
+# --samples 0 runs the corners and crossings alone.
 import argparse
 import math
 import sys
@@ -149,7 +150,7 @@ def summary_lines(points, typical, title):
                  f"({side.side} in {label})")
     label, device, move = gm_op.worst_unit_spread(points, typical)
     lines.append(f"{title}.largest_single_unit_move_pct = {move * 100:+.2f} "
-                 f"({device.name} in {label}, not a bound)")
+                 f"({device.name} in {label})")
     outputs = [s.output_v for p in points for s in p.sides]
     lines.append(f"{title}.output_range_v = {min(outputs):.4f} "
                  f"{max(outputs):.4f}")
@@ -207,7 +208,8 @@ def main(argv=None):
         return 1
     print(f"gm_op.py: PASS {len(points)} runs, every device at least "
           f"{gm_op.LEAST_MARGIN_V * 1e3:.0f} mV over V_dsat, every side "
-          f"output inside its window, every side's unit current within "
+          f"output inside its window, every unit's current and every "
+          f"side's current per unit within "
           f"{gm_op.CURRENT_LIMIT * 100:.0f}% of tt")
     return 0
 

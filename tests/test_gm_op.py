@@ -154,6 +154,29 @@ def test_current_bound(move, fails):
         assert "T3N" in found[0]
 
 
+@pytest.mark.parametrize("name", ["t2pu2n", "t2pu2p"])
+@pytest.mark.parametrize("move, fails", [(0.051, True), (0.049, False),
+                                         (-0.051, True), (-0.049, False)])
+def test_single_unit_bound(name, move, fails):
+    # one unit moves while its side's sum stays within the bound
+    typical = _point()
+    reference = next(d.ids for d in typical.devices if d.name == name)
+    point = _point("mc12", {gm_op.vector(_instance(name), "ids"):
+                            reference * (1 + move)})
+    assert gm_op.current_failures(point, typical) == []
+    found = gm_op.unit_failures(point, typical)
+    assert bool(found) == fails
+    if fails:
+        assert f"unit {name} current" in found[0]
+        assert found[0] in gm_op.failures(point, typical)
+
+
+def test_unit_without_typical_current_fails():
+    typical = _point(changes={gm_op.vector(_instance("t1nu1n"), "ids"): 0.0})
+    with pytest.raises(gm_op.OperatingPointError):
+        gm_op.unit_failures(_point(), typical)
+
+
 @pytest.mark.parametrize("output_v, fails", [
     (0.19 - 1e-4, True), (0.19 + 1e-4, False),
     (0.64 + 1e-4, True), (0.64 - 1e-4, False)])
