@@ -7,24 +7,28 @@
 # Layers (layer, datatype)
 # ---------------------------------------------------------------------------
 
-ACTIV    = (1, 0)
-GATPOLY  = (5, 0)
-CONT     = (6, 0)
-NSD      = (7, 0)
-METAL1   = (8, 0)
-METAL2   = (10, 0)
-PSD      = (14, 0)
-VIA1     = (19, 0)
-VIA2     = (29, 0)
-METAL3   = (30, 0)
-NWELL    = (31, 0)
-VIA3     = (49, 0)
-METAL4   = (50, 0)
-VIA4     = (66, 0)
-METAL5   = (67, 0)
+ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
+CONT      = (6, 0)
+NSD       = (7, 0)
+METAL1    = (8, 0)
+METAL2    = (10, 0)
+PSD       = (14, 0)
+VIA1      = (19, 0)
+VIA2      = (29, 0)
+METAL3    = (30, 0)
+NWELL     = (31, 0)
+VIA3      = (49, 0)
+METAL4    = (50, 0)
+VIA4      = (66, 0)
+METAL5    = (67, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL2 = (134, 0)
 
+# keyed by the kit's LEF layer names, from the bottom up
 METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3,
-          "Metal4": METAL4, "Metal5": METAL5}
+          "Metal4": METAL4, "Metal5": METAL5, "TopMetal1": TOPMETAL1,
+          "TopMetal2": TOPMETAL2}
 PIN_DATATYPE  = 2
 TEXT_DATATYPE = 25
 
