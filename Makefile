@@ -14,24 +14,27 @@ SOURCES  := $(wildcard llaweave/*.py) design/hrm8.toml
 GDS      := $(CELLS:%=build/gds/%.gds)
 VIEWS    := $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
             $(CELLS:%=build/spice/%.spice)
+LEFS     := $(CELLS:%=build/lef/%.lef)
 SETUP    := build/.setup
 
 # switch-array sweep: every set as a top cell of one GDS
 SWEEP       := tests/cases/sweep/switch_array.toml
 SWEEP_GDS   := build/gds/sweep_switch_array.gds
 SWEEP_VIEWS := build/sweep/.views
+SWEEP_LEFS  := build/sweep/lef/.done
 
 # what the benches simulate: Magic's extraction of every cell (hrm8_sw with
 # wire resistance) with the parallel fingers of each drawn device merged
 MERGED      := build/merged/.done
 
-.PHONY: all gds sweep merged views check test signoff pending clean
+.PHONY: all gds lef sweep merged views check test signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 
-all: $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) $(MERGED)
+all: $(GDS) $(VIEWS) $(LEFS) $(SWEEP_GDS) $(SWEEP_VIEWS) $(SWEEP_LEFS) \
+     $(MERGED)
 
 $(SETUP): pyproject.toml
 	mkdir -p build
@@ -41,7 +44,9 @@ $(SETUP): pyproject.toml
 
 gds: $(GDS)
 
-sweep: $(SWEEP_GDS) $(SWEEP_VIEWS)
+lef: $(LEFS) $(SWEEP_LEFS)
+
+sweep: $(SWEEP_GDS) $(SWEEP_VIEWS) $(SWEEP_LEFS)
 
 merged: $(MERGED)
 
@@ -53,12 +58,23 @@ $(GDS) &: $(SOURCES) scripts/draw.py | $(SETUP)
 $(VIEWS) &: $(SETUP) $(SOURCES) scripts/views.py
 	$(PYTHON) scripts/views.py --out build
 
+$(LEFS): build/lef/%.lef: build/gds/%.gds llaweave/lef.py llaweave/kit.py \
+                         scripts/write_lef.py
+	$(PYTHON) scripts/write_lef.py $< --cell $* --out build/lef
+
 $(SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(SWEEP) scripts/draw.py
 	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(SWEEP)
 
 $(SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(SWEEP) scripts/views.py
 	rm -rf build/sweep
 	$(PYTHON) scripts/views.py --out build/sweep --sweep $(SWEEP)
+	touch $@
+
+# after the views, whose recipe empties build/sweep
+$(SWEEP_LEFS): $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/lef.py llaweave/kit.py \
+               scripts/write_lef.py
+	rm -rf build/sweep/lef
+	$(PYTHON) scripts/write_lef.py $(SWEEP_GDS) --out build/sweep/lef
 	touch $@
 
 $(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
@@ -77,10 +93,11 @@ $(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
 	touch $@
 
 # copy the rebuilt views to their committed folders
-views: $(VIEWS)
-	mkdir -p xschem spice
+views: $(VIEWS) $(LEFS)
+	mkdir -p xschem spice lef
 	cp $(filter build/xschem/%,$(VIEWS)) xschem/
 	cp $(filter build/spice/%,$(VIEWS)) spice/
+	cp $(LEFS) lef/
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
