@@ -175,12 +175,15 @@ bench. The side outputs are loaded by capacitors to ground, which stand in
 for the coupling capacitors. ``scripts/gm_op.py`` runs the operating point
 at the five corners, at four crossings and in 40 mismatch samples at tt
 (``.lib cornerMOSlv.lib mos_tt_mismatch`` with ``.option seed=1`` to
-``seed=40``), three runs at a time on one thread each.
+``seed=40``), three runs at a time on one thread each. ``make check`` runs
+the corners and crossings alone (``--samples 0``), because the samples miss
+the unit-current bound (section 5.3).
 
 The checks are in ``llaweave/gm_op.py``. A run fails when any device has
 V_DS under V_dsat + 50 mV, when a side output lies outside its window, or
-when the current per unit of any side moves more than 5% from the same side
-at tt with nominal devices. The window of a side runs from the largest
+when the current of any unit device, or the current per unit of any side,
+moves more than 5% from the same device or side at tt with nominal
+devices. The window of a side runs from the largest
 V_dsat of its nMOS units plus 50 mV to its source node less the largest
 V_dsat of its pMOS units and 50 mV. A run whose output misses a value,
 holds a garbled number or reports an ngspice error fails as well.
@@ -248,15 +251,21 @@ largest move of a side's unit current  −1.67%            REP, mc28
 side outputs                           0.2790 to 0.4028 V
 V_P − V_N of one transconductor, rms   20.2 mV
 largest V_P − V_N                      −54.4 mV          TCA3, mc26
-largest move of one unit nMOS current  +8.29%            t2pu5n, mc12
+largest move of one unit's current     +8.29%            t2pu5n, mc12
 =====================================  ================  =================
 
-Every sample passes. The currents of single unit nMOS devices spread by
-their own threshold draws, because the units of one side stand in parallel
-between the same output and ground. That spread reaches 8.29%, while the
-sum of each side moves at most 1.67%. The check bounds the side's current
-per unit, because only the sum sets the path weight, and the spread of
-single units is printed as a figure without a bound.
+The samples fail the unit-current bound. In the run of this table, 92
+unit currents in the 40 samples move more than 5% from tt, the largest by
++8.29%, while the current per unit of each side moves at most 1.67%. The
+currents of single units spread by their own threshold draws, because the
+units of one side stand in parallel between the same output and ground,
+and only the sum of a side sets the path weight. A largest move of 8.29%
+among some 3,300 unit devices corresponds to a spread of about 2.4% (one
+sigma). Keeping every one of them within 5% needs about 1.4%, and so about
+2.8 times the gate area of the units, with the input capacitance that comes
+with it (1.87 pF on each RF pin today). This was worked out by hand and not
+simulated. The miss is the pending row ``own:gm_unit_spread``. All
+other checks pass in every sample.
 
 6 Comparison with hand values
 =============================
