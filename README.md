@@ -8,6 +8,8 @@ The switch core `hrm8_sw` is drawn. It holds 48 switches of 5 or 7 fingers (2 µ
 
 The switch array that draws it is a library primitive, meant to draw a clean cell for every parameter set that its check accepts. A fixed sweep of 33 sets (`tests/cases/sweep/switch_array.toml`) spans every field's range, from 4 to 32 phases, fingers of 0.88 to 20 µm by 0.13 to 10 µm, 1 to 8 fingers a unit, weights of 0 to 64, 0 to 4 dummies and rings of 0.3 to 5 µm. `make` draws the sweep as the cells of one GDS, and the sign-off runs drc, lvs, pex and lef on every one of them beside `hrm8_sw`. Sets outside the sweep are not checked in CI. The sweep's times are in `doc/ci_budget.rst`. The check refuses pMOS switches and n-tap rings until the n-tap ring is drawn.
 
+The transconductor block is sized at transistor level but not drawn yet. Its unit (nMOS 8/0.6 µm, pMOS 20/0.5 µm, 20 µA) gives 0.60 mS at 220 MHz with the pMOS counted through the source node that both sides share, and its operating point holds at every corner and crossing. Over 40 mismatch samples single unit currents move up to 8.3%, over the 5% bound, which stays a pending row. Its datasheet is `doc/transconductor.rst`.
+
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
 ## 2 Commands
@@ -17,7 +19,7 @@ On a machine of the `chip` kind the two commands below do all the set-up they ne
 | Command | What it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, writes every view and LEF abstract into `build/`, the sweep's into `build/sweep/`, and the extracted netlists that the sign-off and the benches use into `build/merged/` |
-| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), and two own checks on the extracted switch core: the spread of the LO phase loads and the signed output phases |
+| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), two own checks on the extracted switch core (the spread of the LO phase loads and the signed output phases), and the transconductor sizing and operating-point benches at every corner and crossing |
 
 `make views` copies the rebuilt symbols, schematics, netlists and LEF abstracts into `xschem/`, `spice/` and `lef/`, where they are committed. The sign-off's rebuilt check fails when a committed view differs from the rebuilt one.
 
