@@ -101,7 +101,11 @@ The findings of the design review of the plan are given in the following table.
        architecture, section 2.3).
      - An operating-point bench at 5 corners and 3 crossings that fails when
        a device leaves saturation.
-     - Not built yet. Pending row ``own:op_bench``.
+     - Met at transistor level. Units at gm/Id of at least 25.98 and a
+       shared long-channel source; ``scripts/gm_op.py`` finds every device
+       at least 78.4 mV over V_dsat at every corner and crossing (hrm8
+       transconductors datasheet, section 5.2). Not yet run on a drawn
+       cell. Pending row ``own:op_bench``.
    * - R4
      - Because KLayout assigns source and drain by geometry, a mirrored
        transconductor unit or a switch is counted in the wrong group, and a
@@ -286,7 +290,14 @@ The findings of the review of the change are given in the following table.
        architecture, section 2.3).
      - The operating-point bench at every corner, crossing and mismatch
        sample.
-     - Not built yet. Pending rows ``own:cell_gm`` and ``own:op_bench``.
+     - Met at transistor level for the window. The replica through two
+       rppd feeds of at least 11 kΩ holds every side output at least
+       52.2 mV inside its window at every corner and crossing and 86.9 mV
+       in 40 samples, the sides of one transconductor 20.2 mV rms apart
+       (hrm8 transconductors datasheet, section 5). Single unit currents
+       miss their 5% bound in the samples (pending row
+       ``own:gm_unit_spread``). Not drawn yet (pending row
+       ``own:cell_gm``).
    * - V3
      - A switch-weight fault entry on the typical HRR3 row is never caught,
        so it would hold the sign-off open for ever.
@@ -318,15 +329,21 @@ table.
        source node (llaweave architecture, section 2.3).
      - The sizing study's unit transconductance at 220, 620 and 1,020 MHz,
        and the conv bench's gain at every corner.
-     - Not built yet. Pending rows ``own:sizing_study``, ``own:cell_gm``
-       and ``hrm8:spec:conversion_gain``.
+     - The sizing study gives 0.6019 mS per unit at 220 MHz at tt with the
+       shared source (``scripts/gm_sizing.py``, hrm8 transconductors
+       datasheet, section 3). The conv bench is not built yet. Pending rows
+       ``own:cell_gm`` and ``hrm8:spec:conversion_gain``.
    * - P2
      - The unit transconductance rises with frequency, which costs about
        0.9 dB of HRR3 and 1.7 dB of HRR5.
      - As in the plan. The sizing study reports the tilt with the shared
        source.
      - The same sweep.
-     - Not built yet. Pending row ``own:sizing_study``.
+     - Measured. With the shared source the unit gives 0.6019, 0.6188 and
+       0.6506 mS at 220, 620 and 1,020 MHz at tt, a rise of 8.10%
+       (``scripts/gm_sizing.py``, hrm8 transconductors datasheet,
+       section 3). Its HRR cost is for the behavioural sweep and the conv
+       bench. Pending row ``own:sizing_study``.
    * - P3
      - The 15 ns of settling is shorter than the coupling time constant, so
        a cosine start leaves a DC step behind the coupling capacitors.
@@ -358,7 +375,11 @@ table.
      - As in the plan. The source is sized for ss at 85 °C.
      - The transconductor operating-point bench at every corner, crossing
        and sample.
-     - Not built yet. Pending rows ``own:op_bench`` and ``own:cell_gm``.
+     - Met at transistor level. The shared source keeps 120.2 mV over
+       V_dsat at ss and 85 °C and 78.4 mV at ss and −40 °C, the least of
+       all corners and crossings (hrm8 transconductors datasheet,
+       section 5.2). Pending rows ``own:op_bench`` and ``own:cell_gm``
+       until it runs on the drawn cell.
    * - W1
      - Capacitance-only extraction hides the resistance of the phase tracks
        (HRR3 43.0 to 41.1 dB and image rejection 98.8 to 61.7 dB on the first
