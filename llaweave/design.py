@@ -4,7 +4,7 @@
 import tomllib
 from pathlib import Path
 
-from .params import ParamError, switch_array_from
+from .params import ParamError, switch_array_from, unit_array_from
 
 DESIGN_FILE = Path(__file__).resolve().parent.parent / "design" / "hrm8.toml"
 
@@ -30,14 +30,27 @@ def load(path=DESIGN_FILE):
     return {"switch_array": switch_array_from(tables["switch_array"])}
 
 
+# primitive named at the top of a sweep file -> reader of its sets
+PRIMITIVES = {"switch_array": switch_array_from,
+              "unit_array":   unit_array_from}
+
+
 def load_sweep(path):
-    """Switch-array sets of a sweep file, in file order, names unique."""
+    """Sets of a sweep file, in file order, names unique.
+
+    A file without a primitive key holds switch-array sets.
+    """
     path = Path(path)
     tables = _tables(path)
+    primitive = tables.get("primitive", "switch_array")
+    if primitive not in PRIMITIVES:
+        raise ParamError(f"{path.name}.primitive",
+                         f"unknown {primitive!r}, expected one of "
+                         f"{', '.join(sorted(PRIMITIVES))}")
     entries = tables.get("set")
     if not isinstance(entries, list) or not entries:
         raise ParamError(f"{path.name}.set", "no [[set]] table")
-    sets = [switch_array_from(entry) for entry in entries]
+    sets = [PRIMITIVES[primitive](entry) for entry in entries]
     names = [p.name for p in sets]
     for name in names:
         if names.count(name) > 1:

@@ -48,6 +48,7 @@ MX_SPACE        = 210
 MX_AREA         = 144000      # nm^2, Metal2 to Metal5
 M1_AREA         = 90000       # nm^2
 PSD_ENC_ACTIV   = 30
+NWELL_ENC_TAP   = 240         # NW.e
 PSD_GATE_SPACE  = 300
 TAP_BAR_H       = 300
 

@@ -67,3 +67,51 @@ def switch_array_groups(p, dummy_fingers):
     if dummies:
         groups[("VSS", ("VSS", "VSS"))] = dummies
     return groups
+
+
+# ---------------------------------------------------------------------------
+# Common-centroid unit array
+# ---------------------------------------------------------------------------
+
+def unit_array_ports(p):
+    """Port order of the unit array: gates, drains, sources, ring net."""
+    from .unit_plan import group_nets, ring_net
+    nets = group_nets(p)
+    ports = [gate for _, _, gate, _, _ in nets]
+    ports += [drain for _, _, _, drain, _ in nets]
+    for _, _, _, _, source in nets:
+        if source not in ports and source != ring_net(p):
+            ports.append(source)
+    return ports + [ring_net(p)]
+
+
+def unit_array_devices(p):
+    """One kit device for each unit, never merged."""
+    from .unit_plan import group_nets, ring_net
+    devices = []
+    for name, units, gate, drain, source in group_nets(p):
+        for k in range(units):
+            devices.append(Device(
+                name=f"{name}_{k}", model=p.device,
+                w_nm=p.fingers * p.unit_w_nm, l_nm=p.unit_l_nm,
+                ng=p.fingers, d=drain, g=gate, s=source, b=ring_net(p)))
+    return devices
+
+
+def unit_array_groups(p):
+    """Fingers expected for each (gate net, pair of other nets), dummies too.
+
+    The matched groups come first; the dummies' key is the last.
+    """
+    from .unit_plan import grid, ring_net
+    groups = {}
+    for device in unit_array_devices(p):
+        key = (device.g, tuple(sorted((device.d, device.s))))
+        groups[key] = groups.get(key, 0) + device.ng
+    rows, columns, slots = grid(p)
+    fillers = sum(1 for group in slots.values() if group is None)
+    dummies = 2 * rows * p.dummies + fillers
+    if dummies:
+        ring = ring_net(p)
+        groups[(ring, (ring, ring))] = dummies * p.fingers
+    return groups

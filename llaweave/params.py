@@ -33,6 +33,10 @@ SWITCH_W_MIN_NM  = 880
 AREA_MAX_UM2     = 40000
 AREA_FIELDS      = ("SwitchArray.phases, weights, fingers, unit_w_nm, "
                     "unit_l_nm, dummies, guard")
+GROUPS_MAX       = 8
+UNITS_MAX        = 16
+UNIT_AREA_FIELDS = ("UnitArray.groups, fingers, unit_w_nm, unit_l_nm, "
+                    "dummies, guard")
 
 
 class ParamError(ValueError):
@@ -97,10 +101,6 @@ class GuardRing:
 
     def __post_init__(self):
         _choice("GuardRing", "kind", self.kind, {"ptap", "ntap"})
-        if self.kind == "ntap":
-            raise ParamError("GuardRing.kind",
-                             "the n-tap ring is not drawn yet (it needs an "
-                             "NWell and comes with the first pMOS cell)")
         _size("GuardRing", "width_nm", self.width_nm,
               RING_W_MIN_NM, RING_W_MAX_NM)
         _size("GuardRing", "contact_pitch_nm", self.contact_pitch_nm,
@@ -126,10 +126,12 @@ class SwitchArray:
             raise ParamError(f"{owner}.name",
                              f"must be a cell name, got {self.name!r}")
         _choice(owner, "device", self.device, set(DEVICES))
+        # the switch array's tap strips, shields and straps are drawn for
+        # the p-tap ring and the substrate only
         if DEVICES[self.device]["ring"] != "ptap":
             raise ParamError(f"{owner}.device",
-                             f"{self.device} switches need an n-tap ring, "
-                             f"which is not drawn yet")
+                             f"{self.device} switch arrays are not drawn "
+                             f"yet, only nMOS switches")
         finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
         if self.unit_w_nm < SWITCH_W_MIN_NM:
             raise ParamError(f"{owner}.unit_w_nm",
@@ -187,6 +189,107 @@ class SwitchArray:
         return (buffer - path) % self.phases
 
 
+@dataclass(frozen=True)
+class UnitArray:
+    name: str
+    device: str
+    unit_w_nm: int
+    unit_l_nm: int
+    fingers: int
+    groups: tuple
+    dummies: int
+    guard: GuardRing
+
+    def __post_init__(self):
+        owner = "UnitArray"
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ParamError(f"{owner}.name",
+                             f"must be a cell name, got {self.name!r}")
+        _choice(owner, "device", self.device, set(DEVICES))
+        finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
+        _size(owner, "unit_l_nm", self.unit_l_nm,
+              DEVICES[self.device]["l_min_nm"], LENGTH_MAX_NM)
+        _integer(owner, "fingers", self.fingers, 1, 8)
+        self._check_groups(owner)
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        if not isinstance(self.guard, GuardRing):
+            raise ParamError(f"{owner}.guard",
+                             f"must be a GuardRing, got {self.guard!r}")
+        if self.guard.kind != DEVICES[self.device]["ring"]:
+            raise ParamError(f"{owner}.guard",
+                             f"{self.guard.kind} ring does not fit "
+                             f"{self.device}")
+        self._check_routing(owner)
+        self._check_area(owner)
+
+    def _check_groups(self, owner):
+        field = f"{owner}.groups"
+        if not isinstance(self.groups, tuple):
+            raise ParamError(field, f"must be a tuple, got {self.groups!r}")
+        if not 1 <= len(self.groups) <= GROUPS_MAX:
+            raise ParamError(field, f"{len(self.groups)} groups, 1 to "
+                                    f"{GROUPS_MAX} fit the gate tracks")
+        for k, entry in enumerate(self.groups):
+            where = f"{field}[{k}]"
+            if not isinstance(entry, tuple) or len(entry) not in (2, 3):
+                raise ParamError(where, f"must be (name, units) or (name, "
+                                        f"units, source net), got {entry!r}")
+            name = entry[0]
+            if not isinstance(name, str) or not name.isidentifier():
+                raise ParamError(where, f"{name!r} is not a group name")
+            _integer(owner, f"groups[{k}].units", entry[1], 1, UNITS_MAX)
+            if len(entry) == 3 and (not isinstance(entry[2], str)
+                                    or not entry[2].isidentifier()):
+                raise ParamError(where, f"{entry[2]!r} is not a net name")
+        names = [entry[0] for entry in self.groups]
+        for name in names:
+            if names.count(name) > 1:
+                raise ParamError(field, f"group {name} is named twice")
+
+        from .unit_plan import group_nets
+        ring = "VDD" if DEVICES[self.device]["ring"] == "ntap" else "VSS"
+        own = set()
+        for _, _, gate, drain, _ in group_nets(self):
+            own.update((gate, drain))
+        if ring in own:
+            raise ParamError(field, f"a gate or drain net is the ring net "
+                                    f"{ring}")
+        for name, _, _, _, source in group_nets(self):
+            if source in own:
+                raise ParamError(field, f"source net {source} of {name} is "
+                                        f"a gate or drain net")
+
+    def _check_routing(self, owner):
+        from .unit_plan import finger_w_min, track_nets
+        tracks = len(track_nets(self))
+        least = finger_w_min(tracks)
+        if self.unit_w_nm < least:
+            raise ParamError(f"{owner}.unit_w_nm",
+                             f"{self.unit_w_nm} nm finger is under the "
+                             f"{least} nm that its {tracks} source and "
+                             f"drain tracks need over it")
+
+    def _check_area(self, owner):
+        from .unit_plan import outline_nm
+        outline = outline_nm(self)
+        if outline is None:
+            raise ParamError(f"{owner}.groups",
+                             "no grid places every group on one centroid "
+                             "(at most one group may have a single unit)")
+        width, height = outline
+        area = width * height / 1e6
+        if area > AREA_MAX_UM2:
+            raise ParamError(UNIT_AREA_FIELDS,
+                             f"the array would measure {width / 1000:.2f} x "
+                             f"{height / 1000:.2f} um ({area:,.1f} um2), over "
+                             f"the {AREA_MAX_UM2:,} um2 that its sweep can "
+                             f"sign off within CI's time")
+
+    @property
+    def units(self):
+        return sum(entry[1] for entry in self.groups)
+
+
 def ideal_weights(phases, phi0_deg):
     """Exact sine-law weights |sin(2 pi i / N + phi0)|."""
     phi0 = math.radians(phi0_deg)
@@ -227,3 +330,16 @@ def switch_array_from(table):
                          f"must be a table, got {values['guard']!r}")
     values["guard"] = guard_ring_from(values["guard"])
     return SwitchArray(**values)
+
+
+def unit_array_from(table):
+    values = _build(UnitArray, table, "UnitArray")
+    groups = values["groups"]
+    if isinstance(groups, list):
+        values["groups"] = tuple(tuple(entry) if isinstance(entry, list)
+                                 else entry for entry in groups)
+    if not isinstance(values["guard"], dict):
+        raise ParamError("UnitArray.guard",
+                         f"must be a table, got {values['guard']!r}")
+    values["guard"] = guard_ring_from(values["guard"])
+    return UnitArray(**values)

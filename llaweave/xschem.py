@@ -157,16 +157,21 @@ def _number(value):
 # Symbol
 # ---------------------------------------------------------------------------
 
-def _sides(ports):
-    right = [port for port in ports if port.startswith("BUF")]
+def _sides(ports, right=None):
+    if right is None:
+        right = [port for port in ports if port.startswith("BUF")]
+    right = [port for port in ports if port in right]
     left  = [port for port in ports if port not in right]
     return left, right
 
 
-def write_symbol(cell, ports, path, generator=GENERATOR):
-    """A box symbol with one pin per port, netlisted as a subcircuit."""
+def write_symbol(cell, ports, path, generator=GENERATOR, right=None):
+    """A box symbol with one pin per port, netlisted as a subcircuit.
+
+    The ports named in right go on the right side, the others on the left.
+    """
     _check_cell(cell, ports)
-    left, right = _sides(ports)
+    left, right = _sides(ports, right)
     rows = max(len(left), len(right))
     half = (rows + 1) * PIN_PITCH // 2
     top  = -half

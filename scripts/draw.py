@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from llaweave import design, layout, switch_array  # noqa: E402
+from llaweave import design, layout, switch_array, unit_array  # noqa: E402
+from llaweave.params import UnitArray  # noqa: E402
 
 
 def _report(top, path):
@@ -30,7 +31,8 @@ def draw_sweep(out, sweep_file):
     """Every set of a sweep file as a top cell of one GDS."""
     sets = design.load_sweep(sweep_file)
     sheet = layout.new_layout()
-    tops = [switch_array.draw(sheet, p) for p in sets]
+    tops = [(unit_array if isinstance(p, UnitArray) else switch_array)
+            .draw(sheet, p) for p in sets]
     name = os.path.splitext(os.path.basename(sweep_file))[0]
     path = os.path.join(out, f"sweep_{name}.gds")
     sheet.write(path)

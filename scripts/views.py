@@ -11,8 +11,9 @@ import sys
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from llaweave import design
-from llaweave.netlist import switch_array_devices, switch_array_ports
-from llaweave.params import ParamError
+from llaweave.netlist import (switch_array_devices, switch_array_ports,
+                              unit_array_devices, unit_array_ports)
+from llaweave.params import ParamError, UnitArray
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
 
@@ -80,24 +81,31 @@ def clean(path, generator):
 # Views of each cell
 # ---------------------------------------------------------------------------
 
-def write_cell_views(switch, out, program="xschem"):
-    """Symbol, schematic and netlist of one switch array, below out."""
+def write_cell_views(cell, out, program="xschem"):
+    """Symbol, schematic and netlist of one array, below out."""
     out = Path(out)
-    ports = switch_array_ports(switch)
-    devices = switch_array_devices(switch)
+    if isinstance(cell, UnitArray):
+        ports = unit_array_ports(cell)
+        devices = unit_array_devices(cell)
+        right = {device.d for device in devices}
+    else:
+        ports = switch_array_ports(cell)
+        devices = switch_array_devices(cell)
+        right = None
 
-    symbol = write_symbol(switch.name, ports,
-                          out / "xschem" / f"{switch.name}.sym", COMMAND)
-    schematic = write_schematic(switch.name, ports, devices,
-                                out / "xschem" / f"{switch.name}.sch", COMMAND)
+    symbol = write_symbol(cell.name, ports,
+                          out / "xschem" / f"{cell.name}.sym", COMMAND,
+                          right)
+    schematic = write_schematic(cell.name, ports, devices,
+                                out / "xschem" / f"{cell.name}.sch", COMMAND)
 
     spice = netlist(schematic, out / "spice", program)
     clean(spice, COMMAND)
     try:
-        subckt = read_subckt(spice, switch.name)
+        subckt = read_subckt(spice, cell.name)
     except NetlistError as error:
         raise ViewError(str(error))
-    problems = subckt_problems(subckt, switch.name, ports, devices)
+    problems = subckt_problems(subckt, cell.name, ports, devices)
     if problems:
         shown = problems[:PROBLEMS_SHOWN]
         if len(problems) > PROBLEMS_SHOWN:
@@ -116,8 +124,8 @@ def write_views(out, program="xschem"):
 def write_sweep_views(out, sweep_file, program="xschem"):
     """Views of every set of a sweep file, below out."""
     written = []
-    for switch in design.load_sweep(sweep_file):
-        written += write_cell_views(switch, out, program)
+    for cell in design.load_sweep(sweep_file):
+        written += write_cell_views(cell, out, program)
     return written
 
 
