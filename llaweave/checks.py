@@ -59,25 +59,40 @@ def _region(layout, top, layer):
 # Guard ring
 # ---------------------------------------------------------------------------
 
-def guard_ring_problems(layout, top):
-    """Why the p-tap ring is open, missing or leaves a gate outside."""
+RING_KINDS = ("ptap", "ntap")
+
+
+def _taps_and_diffusion(layout, top, kind):
+    """Tap Activ of a ring kind, and the device diffusion it guards."""
+    if kind not in RING_KINDS:
+        raise CheckError(f"unknown ring kind {kind!r}, expected one of "
+                         f"{', '.join(RING_KINDS)}")
     activ = _region(layout, top, kit.ACTIV)
     implant = _region(layout, top, kit.PSD)
+    if kind == "ptap":
+        return (activ & implant).merged(), activ - implant
+    well = _region(layout, top, kit.NWELL)
+    return ((activ & well) - implant).merged(), activ & implant
+
+
+def guard_ring_problems(layout, top, kind="ptap"):
+    """Why the tap ring is open, missing or leaves a gate outside."""
+    taps, diffusion = _taps_and_diffusion(layout, top, kind)
     poly = _region(layout, top, kit.GATPOLY)
-    taps = (activ & implant).merged()
-    gates = poly & (activ - implant)
+    gates = poly & diffusion
+    name = {"ptap": "p-tap", "ntap": "n-tap"}[kind]
 
     rings = [p for p in taps.each() if p.holes() > 0]
     if not rings:
         if taps.is_empty():
-            return ["no p-tap ring: the cell has no p-tap"]
-        return ["the p-tap ring is open: no p-tap encloses a hole"]
+            return [f"no {name} ring: the cell has no {name}"]
+        return [f"the {name} ring is open: no {name} encloses a hole"]
     if len(rings) > 1:
-        return [f"{len(rings)} p-tap shapes enclose holes, one ring is "
+        return [f"{len(rings)} {name} shapes enclose holes, one ring is "
                 f"expected"]
     ring = rings[0]
     if ring.holes() != 1:
-        return [f"the p-tap ring has {ring.holes()} holes, one is expected"]
+        return [f"the {name} ring has {ring.holes()} holes, one is expected"]
     if gates.is_empty():
         return ["no gate lies inside the ring: the cell has no gate"]
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
@@ -99,8 +114,12 @@ METALS = ((1, kit.METAL1), (2, kit.METAL2), (3, kit.METAL3), (4, kit.METAL4),
 VIAS   = ((1, kit.VIA1), (2, kit.VIA2), (3, kit.VIA3), (4, kit.VIA4))
 
 
-def device_groups(layout, top):
-    """nMOS gates of the cell grouped by gate net and other two nets."""
+def device_groups(layout, top, kind="ptap"):
+    """Gates of the cell grouped by gate net and other two nets.
+
+    kind is the ring's: nMOS gates are read inside a p-tap ring, pMOS gates
+    inside an n-tap ring.
+    """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     made = {}
 
@@ -117,14 +136,20 @@ def device_groups(layout, top):
     texts = {k: extractor.make_text_layer(
                  layout.layer(number[0], kit.TEXT_DATATYPE), f"text{k}")
              for k, number in METALS}
-    ndiff = activ - implant
-    gate = poly & ndiff
-    source_drain = ndiff - poly
-    tap = activ & implant
+    if kind not in RING_KINDS:
+        raise CheckError(f"unknown ring kind {kind!r}, expected one of "
+                         f"{', '.join(RING_KINDS)}")
+    if kind == "ptap":
+        diffusion, tap = activ - implant, activ & implant
+    else:
+        diffusion, tap = activ & implant, activ - implant
+    gate = poly & diffusion
+    source_drain = diffusion - poly
     for region, name in ((gate, "gate"), (source_drain, "sd"), (tap, "tap")):
         extractor.register(region, name)
 
-    extractor.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"),
+    model = "NMOS" if kind == "ptap" else "PMOS"
+    extractor.extract_devices(db.DeviceExtractorMOS3Transistor(model),
                               {"SD": source_drain, "G": gate, "P": poly})
     stack = [poly, contact, metals[1], vias[1], metals[2], vias[2],
              metals[3], vias[3], metals[4], vias[4], metals[5]]

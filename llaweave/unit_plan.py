@@ -135,8 +135,22 @@ def placement(counts, rows, columns):
     """Group index (or None for a filler) of every slot, or None.
 
     counts is the tuple of unit counts; the result maps (row, column) to a
-    group index, and every group's doubled offsets sum to zero.
+    group index, and every group's doubled offsets sum to zero. The centre
+    slot goes to a filler when that leaves the odd groups in pairs, else to
+    an odd group, a single-unit group first.
     """
+    odd = [k for k, n in enumerate(counts) if n % 2]
+    choices = [None] + [k for k in odd if counts[k] == 1][:1] + odd[:1]
+    if len(odd) % 2:
+        choices = choices[1:] + [None]
+    for centre in choices:
+        slots = _place(counts, rows, columns, centre)
+        if slots is not None:
+            return slots
+    return None
+
+
+def _place(counts, rows, columns, centre):
     fillers = rows * columns - sum(counts)
     if fillers < 0:
         return None
@@ -145,22 +159,20 @@ def placement(counts, rows, columns):
     need = list(counts)
     odd = [k for k, n in enumerate(counts) if n % 2]
     singles = [k for k in odd if counts[k] == 1]
-    if len(singles) > 1:
+    if len(singles) > 1 or (singles and centre != singles[0]):
         return None
 
-    # the centre slot: a single unit first, then any odd group, else a filler
+    # the centre slot, if the grid has one
     if (0, 0) in free:
         free.discard((0, 0))
-        if odd:
-            first = singles[0] if singles else odd[0]
-            odd.remove(first)
-            owner[(0, 0)] = first
-            need[first] -= 1
-        elif fillers:
-            owner[(0, 0)] = None
+        owner[(0, 0)] = centre
+        if centre is None:
+            if not fillers:
+                return None
             fillers -= 1
         else:
-            return None
+            odd.remove(centre)
+            need[centre] -= 1
     elif odd:
         return None
 
@@ -253,7 +265,7 @@ def inner_box(p, rows, columns):
     trunks = trunk_x(p, left, len(trunk_nets(p)) - 1) + TRUNK_MARGIN
     right = ceil_grid(max(right, trunks))
     top = (rows - 1) * row_pitch(p) + p.unit_w_nm + tap_dy(p) - TAP_H // 2
-    return left, -TAP_CLEAR, right, top
+    return left, -TAP_CLEAR, right, ceil_grid(top)
 
 
 def outline_for(p, rows, columns):

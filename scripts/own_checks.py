@@ -3,7 +3,8 @@
 # own_checks.py  guard ring, unit ratio and sine law of drawn cells
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/own_checks.py [--only ring,ratio,sine]
-#             [--gds-dir build/gds] [--design FILE] [--sweep FILE | --no-sweep]
+#             [--gds-dir build/gds] [--design FILE]
+#             [--sweep FILE] [--unit-sweep FILE] [--no-sweep]
 import argparse
 import sys
 from pathlib import Path
@@ -13,28 +14,50 @@ sys.path.insert(0, str(ROOT))
 
 from llaweave import checks, design  # noqa: E402
 from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
-                              switch_array_groups)
-from llaweave.params import ParamError  # noqa: E402
+                              switch_array_groups, unit_array_groups)
+from llaweave.params import ParamError, UnitArray  # noqa: E402
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
-CHECKS = ("ring", "ratio", "sine")
-SWEEP  = ROOT / "tests" / "cases" / "sweep" / "switch_array.toml"
+CHECKS     = ("ring", "ratio", "sine")
+SWEEPS     = ROOT / "tests" / "cases" / "sweep"
+SWEEP      = SWEEPS / "switch_array.toml"
+UNIT_SWEEP = SWEEPS / "unit_array.toml"
 
 
-def cells(gds_dir, design_file, sweep_file):
+def cells(gds_dir, design_file, sweep_files):
     """(parameter set, GDS, judged by the sine law) of every drawn cell."""
     gds_dir = Path(gds_dir)
     found = []
     for p in design.load(design_file).values():
         found.append((p, gds_dir / f"{p.name}.gds", True))
-    if sweep_file:
+    for sweep_file in sweep_files:
         gds = gds_dir / f"sweep_{Path(sweep_file).stem}.gds"
         found += [(p, gds, False) for p in design.load_sweep(sweep_file)]
     return found
 
 
+def judge_units(p, gds, only):
+    """Problems of one unit-array cell: ring, then ratio and centroid."""
+    layout, top = checks.read_cell(gds, p.name)
+    results = {}
+    if "ring" in only:
+        results["ring"] = checks.guard_ring_problems(layout, top,
+                                                     p.guard.kind)
+    if "ratio" in only:
+        groups = checks.device_groups(layout, top, p.guard.kind)
+        expected = unit_array_groups(p)
+        matched = list(expected)[:len(p.groups)]
+        results["ratio"] = (
+            checks.ratio_problems(groups, expected,
+                                  (p.unit_w_nm, p.unit_l_nm), p.fingers)
+            + checks.centroid_problems(groups, matched))
+    return results
+
+
 def judge(p, gds, sine, only):
-    """Problems of one switch-array cell, by check."""
+    """Problems of one cell, by check."""
+    if isinstance(p, UnitArray):
+        return judge_units(p, gds, only)
     layout, top = checks.read_cell(gds, p.name)
     results = {}
     if "ring" in only:
@@ -65,11 +88,13 @@ def main(argv=None):
     parser.add_argument("--gds-dir", default=ROOT / "build" / "gds")
     parser.add_argument("--design", default=design.DESIGN_FILE)
     parser.add_argument("--sweep", default=SWEEP)
+    parser.add_argument("--unit-sweep", default=UNIT_SWEEP)
     parser.add_argument("--no-sweep", action="store_true",
                         help="judge the design's cells only")
     arguments = parser.parse_args(argv)
+    sweeps = [arguments.sweep, arguments.unit_sweep]
     if arguments.no_sweep:
-        arguments.sweep = None
+        sweeps = []
     only = set(arguments.only.split(","))
     if not only or only - set(CHECKS):
         print(f"own_checks.py: --only takes {', '.join(CHECKS)}",
@@ -78,7 +103,7 @@ def main(argv=None):
 
     failed = 0
     try:
-        found = cells(arguments.gds_dir, arguments.design, arguments.sweep)
+        found = cells(arguments.gds_dir, arguments.design, sweeps)
     except ParamError as error:
         print(f"own_checks.py: {error}", file=sys.stderr)
         return 1
