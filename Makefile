@@ -21,6 +21,15 @@ SWEEP       := tests/cases/sweep/switch_array.toml
 SWEEP_GDS   := build/gds/sweep_switch_array.gds
 SWEEP_VIEWS := build/sweep/.views
 
+# unit-array sweep, likewise
+UNIT_SWEEP       := tests/cases/sweep/unit_array.toml
+UNIT_SWEEP_GDS   := build/gds/sweep_unit_array.gds
+UNIT_SWEEP_VIEWS := build/unit_sweep/.views
+UNIT_CELLS       := $(shell sed -n 's/^name *= *"\(.*\)"$$/\1/p' \
+                      $(UNIT_SWEEP))
+SWEEPS           := $(SWEEP_GDS) $(SWEEP_VIEWS) $(UNIT_SWEEP_GDS) \
+                    $(UNIT_SWEEP_VIEWS)
+
 # what the benches simulate: Magic's extraction of every cell (hrm8_sw with
 # wire resistance) with the parallel fingers of each drawn device merged
 MERGED      := build/merged/.done
@@ -31,7 +40,7 @@ MERGED      := build/merged/.done
 # Build
 # ---------------------------------------------------------------------------
 
-all: $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) $(MERGED)
+all: $(GDS) $(VIEWS) $(SWEEPS) $(MERGED)
 
 $(SETUP): pyproject.toml
 	mkdir -p build
@@ -41,7 +50,7 @@ $(SETUP): pyproject.toml
 
 gds: $(GDS)
 
-sweep: $(SWEEP_GDS) $(SWEEP_VIEWS)
+sweep: $(SWEEPS)
 
 merged: $(MERGED)
 
@@ -61,7 +70,17 @@ $(SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(SWEEP) scripts/views.py
 	$(PYTHON) scripts/views.py --out build/sweep --sweep $(SWEEP)
 	touch $@
 
-$(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
+$(UNIT_SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(UNIT_SWEEP) \
+                   scripts/draw.py
+	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(UNIT_SWEEP)
+
+$(UNIT_SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(UNIT_SWEEP) \
+                     scripts/views.py
+	rm -rf build/unit_sweep
+	$(PYTHON) scripts/views.py --out build/unit_sweep --sweep $(UNIT_SWEEP)
+	touch $@
+
+$(MERGED): $(GDS) $(VIEWS) $(SWEEPS) llaweave/merged.py \
            scripts/merge_extracted.py signoff/hrm8.toml
 	rm -rf build/extracted build/merged
 	# signoff extract refuses a configuration whose extracted = files are
@@ -69,8 +88,12 @@ $(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
 	sed '/^extracted /d' signoff/hrm8.toml > build/extract.toml
 	signoff extract build/extract.toml
 	mkdir -p build/merged
-	# the ground's own wire resistance carries no signal: it is shorted
+	# the ground's own wire resistance carries no signal: it is shorted;
+	# the unit arrays are signed off on Magic's netlist and not merged
 	for netlist in build/extracted/*.spice; do \
+	    case " $(UNIT_CELLS) " in \
+	        *" $$(basename $$netlist .spice) "*) continue ;; \
+	    esac; \
 	    $(PYTHON) scripts/merge_extracted.py --short VSS $$netlist \
 	        build/merged/$$(basename $$netlist) || exit 1; \
 	done

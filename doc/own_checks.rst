@@ -13,7 +13,8 @@ The sign-off does not judge guard rings, unit ratios, centroids or the sine
 law of the weights, so llaweave checks them on the drawn GDS with KLayout's
 database module (``llaweave/checks.py``). The command ``python3
 scripts/own_checks.py`` runs them on every cell of ``design/hrm8.toml`` and
-of the switch-array sweep, and ``make check`` runs it after the sign-off. It
+of the switch-array and unit-array sweeps, and ``make check`` runs it after
+the sign-off. It
 prints one PASS or FAIL line for each cell and check, and exits with status
 1 when any check fails or any input cannot be read.
 
@@ -27,10 +28,12 @@ The checks are given in the following table.
      - Method
      - Fails when
    * - guard ring
-     - Region operations on Activ and pSD. The p-tap shapes that enclose a
-       hole are the ring, and the gates (GatPoly over Activ without pSD)
-       must lie in its hole.
-     - no p-tap encloses a hole (the ring is open or missing), more than
+     - Region operations on Activ, pSD and NWell. The tap shapes that
+       enclose a hole are the ring, and the gates must lie in its hole. A
+       p-tap is Activ under pSD and guards gates on Activ without pSD. An
+       n-tap is Activ in NWell without pSD and guards gates on Activ under
+       pSD.
+     - no tap encloses a hole (the ring is open or missing), more than
        one does, the ring has more than one hole, the cell has no gate, or
        a gate lies outside the hole
    * - unit ratio
@@ -53,8 +56,10 @@ The checks are given in the following table.
 
 The switch array asks for no shared centroid, because a switch's threshold
 mismatch only moves its edge (llaweave architecture, section 3). Its groups
-are judged by their counts, and the centroid check is exercised by the test
-layouts of section 2 until the first unit array is drawn. The sine law is
+are judged by their counts. The unit array's groups are judged by their
+counts and their centroids, with the dummies and fillers as one more group
+on the ring net that is counted but not matched. pMOS units under an n-tap
+ring are extracted as PMOS from Activ under pSD. The sine law is
 hrm8's, so it judges the weighted arrays of ``design/hrm8.toml``. The sweep
 holds weights that follow no law on purpose, and its cells are judged for
 ring and ratio only.

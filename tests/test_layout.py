@@ -178,7 +178,7 @@ def test_pcell_off_the_plan_refused(tmp_path):
     assert "as planned" in result.stdout
 
 
-def test_draw_refuses_ntap_ring(tmp_path):
+def test_draw_refuses_pmos_switches(tmp_path):
     case = tmp_path / "ntap.toml"
     text = (ROOT / "design" / "hrm8.toml").read_text()
     case.write_text(text.replace('device    = "sg13_lv_nmos"',
@@ -188,4 +188,4 @@ def test_draw_refuses_ntap_ring(tmp_path):
     result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}",
                      "-rd", f"design_file={case}")
     assert result.returncode != 0
-    assert "GuardRing.kind" in result.stderr
+    assert "SwitchArray.device" in result.stderr

@@ -333,19 +333,19 @@ def test_weights_list_refused_by_constructor():
 # Guard ring of the array
 # ---------------------------------------------------------------------------
 
-def test_pmos_switches_refused_until_ntap_ring_drawn():
-    table = array_table(device="sg13_lv_pmos")
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_pmos_switches_refused(kind):
+    table = array_table(device="sg13_lv_pmos", guard=guard_table(kind=kind))
 
     error = refused("SwitchArray.device", switch_array_from, table)
-    assert "n-tap ring" in str(error)
+    assert "only nMOS switches" in str(error)
 
 
-@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
-def test_ntap_ring_refused_until_drawn(device):
-    table = array_table(device=device, guard=guard_table(kind="ntap"))
+def test_ntap_ring_around_nmos_switches_refused():
+    table = array_table(guard=guard_table(kind="ntap"))
 
-    error = refused("GuardRing.kind", switch_array_from, table)
-    assert "not drawn yet" in str(error)
+    error = refused("SwitchArray.guard", switch_array_from, table)
+    assert "does not fit" in str(error)
 
 
 def test_guard_dict_refused_by_constructor():
@@ -409,6 +409,7 @@ def test_array_fields_all_tested():
 
 @pytest.mark.parametrize("name, value", [
     ("kind",             "ptap"),
+    ("kind",             "ntap"),
     ("width_nm",         300),
     ("width_nm",         5000),
     ("contact_pitch_nm", 340),
@@ -421,7 +422,6 @@ def test_guard_value_accepted(name, value):
 
 
 GUARD_REFUSED = [
-    ("kind",             "ntap"),
     ("kind",             "nokit"),
     ("kind",             "PTAP"),
     ("kind",             ""),

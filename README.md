@@ -6,7 +6,9 @@ llaweave is a Python library of analog layout primitives for the IHP SG13G2 1.2 
 
 The switch core `hrm8_sw` is drawn. It holds 48 switches of 5 or 7 fingers (2 µm by 0.13 µm each, 272 fingers, 34 on every LO phase) with dummies at the row ends and a p-tap strip along every row, inside one closed p-tap guard ring, with every pin labelled on metal. It measures 1,673 µm². It is signed off, and its benches run, on an extraction with wire resistance, since the capacitance-only one reads HRR3 0.5 dB high. Its datasheet is `doc/switch_core.rst`, and the design review table is `doc/design_review.rst`.
 
-The switch array that draws it is a library primitive, meant to draw a clean cell for every parameter set that its check accepts. A fixed sweep of 33 sets (`tests/cases/sweep/switch_array.toml`) spans every field's range, from 4 to 32 phases, fingers of 0.88 to 20 µm by 0.13 to 10 µm, 1 to 8 fingers a unit, weights of 0 to 64, 0 to 4 dummies and rings of 0.3 to 5 µm. `make` draws the sweep as the cells of one GDS, and the sign-off runs drc, lvs and pex on every one of them beside `hrm8_sw`. Sets outside the sweep are not checked in CI. The sweep's times are in `doc/ci_budget.rst`. The check refuses pMOS switches and n-tap rings until the n-tap ring is drawn.
+The switch array that draws it is a library primitive, meant to draw a clean cell for every parameter set that its check accepts. A fixed sweep of 33 sets (`tests/cases/sweep/switch_array.toml`) spans every field's range, from 4 to 32 phases, fingers of 0.88 to 20 µm by 0.13 to 10 µm, 1 to 8 fingers a unit, weights of 0 to 64, 0 to 4 dummies and rings of 0.3 to 5 µm. `make` draws the sweep as the cells of one GDS, and the sign-off runs drc, lvs and pex on every one of them beside `hrm8_sw`. Sets outside the sweep are not checked in CI. The sweep's times are in `doc/ci_budget.rst`. The guard ring is drawn as a p-tap ring around nMOS or as an n-tap ring in an NWell around pMOS, while the switch array still refuses pMOS switches.
+
+The common-centroid unit array is a second primitive, for the transconductor units. Every unit is its own kit device, and each group of units (with its own gate and drain nets and a named or own source) is placed so that its units' offsets from the array centre add up to zero, with dummies at the row ends inside one closed ring. A sweep of 20 sets (`tests/cases/sweep/unit_array.toml`), nMOS and pMOS, spans every field's range and holds an hrm8-like set of groups of 5, 5, 7, 7, 5, 5 and 7 units. The sweep is signed off as one `[[cell]]` table a set, since signoff takes a single `[library]` table. Its datasheet is `doc/unit_array.rst`.
 
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
@@ -16,7 +18,7 @@ On a machine of the `chip` kind the two commands below do all the set-up they ne
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell into `build/gds/`, writes every view into `build/`, the sweep's into `build/sweep/`, and the extracted netlists that the sign-off and the benches use into `build/merged/` |
+| `make` | draws every cell into `build/gds/`, writes every view into `build/`, the sweeps' into `build/sweep/` and `build/unit_sweep/`, and the extracted netlists that the sign-off and the benches use into `build/merged/` |
 | `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), and two own checks on the extracted switch core: the spread of the LO phase loads and the signed output phases |
 
 `make views` copies the rebuilt symbols, schematics and netlists into `xschem/` and `spice/`, where they are committed. The sign-off's rebuilt check fails when a committed view differs from the rebuilt one.
@@ -31,7 +33,7 @@ LVS in the sign-off is signoff's Magic extraction matched by netgen, and parasit
 
 | Path | Contents |
 |---|---|
-| `llaweave/` | parameter sets, device lists, one drawing module a primitive (`guard_ring.py`, `switch_array.py`) over shared helpers (`layout.py`), the switch array's plain-Python outline (`switch_plan.py`), xschem writer, slot-map model |
+| `llaweave/` | parameter sets, device lists, one drawing module a primitive (`guard_ring.py`, `switch_array.py`, `unit_array.py`) over shared helpers (`layout.py`), the arrays' plain-Python plans (`switch_plan.py`, `unit_plan.py`), xschem writer, slot-map model |
 | `design/hrm8.toml` | the block's parameter sets |
 | `xschem/`, `spice/` | generated symbols, schematics and netlists (committed) |
 | `benches/` | ngspice decks |
