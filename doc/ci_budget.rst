@@ -50,6 +50,22 @@ two cores by ``taskset``, while other work shared the machine.
      - ``signoff extract`` and ``scripts/merge_extracted.py``
      - 36 s
      - eight cores, 73 core-seconds
+   * - Drawing of the 20 cells of the unit-array sweep into one GDS
+     - ``klayout -zz -r scripts/draw.py -rd out=build/gds -rd
+       sweep=tests/cases/sweep/unit_array.toml``
+     - 6.9 s
+     - one core
+   * - Views of the same 20 cells
+     - ``python3 scripts/views.py --out DIR --sweep
+       tests/cases/sweep/unit_array.toml``
+     - 2.5 s
+     - one core
+   * - drc, lvs and pex of the same 20 cells
+     - ``signoff run`` on a configuration that holds only these cells,
+       ``--only drc,lvs,pex``
+     - drc 35 s, lvs 13 s, pex 12 s
+     - the seconds that signoff reported for each check, not pinned to two
+       cores, with other work on the machine
    * - the whole of ``.ci/run`` on a fresh clone, 33 sweep cells and
        hrm8_sw
      - ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run``

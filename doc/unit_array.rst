@@ -167,6 +167,9 @@ to 2 µm (d4). Every set passed drc, lvs and pex in that run (35 s of drc,
 13 s of lvs and 12 s of pex as signoff reported them). The sets are signed
 off in ``signoff/hrm8.toml`` as one ``[[cell]]`` table each, because signoff
 takes a single ``[library]`` table and that holds the switch-array sweep.
+``signoff run signoff/hrm8.toml --only drc,lvs,pex`` then passed drc, lvs
+and pex on all 54 drawn cells (hrm8_sw, the 33 switch-array sets and these
+20) in 2 min 3 s of wall time on the shared machine.
 LVS compares each cell with its schematic netlist. A copy of the ua_n_mid
 netlist with one unit's gate moved to another group failed lvs
 (3 devices against 4 of that kind after parallel ones were merged).
@@ -175,8 +178,7 @@ The own checks of ring, unit ratio and centroid judge every sweep cell. The
 ratio check counts the fingers of every (gate net, pair of other nets) group
 from KLayout's device extraction, dummies included, and the centroid check
 compares each group's gate-area centroid with the array's. Every set
-passes with all group centroids on the array's to the nanometre (as
-``python3 scripts/own_checks.py`` reports).
+passes both (``python3 scripts/own_checks.py``, which ``make check`` runs).
 
 7 Limits
 ========
