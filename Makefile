@@ -23,6 +23,16 @@ SWEEP_GDS   := build/gds/sweep_switch_array.gds
 SWEEP_VIEWS := build/sweep/.views
 SWEEP_LEFS  := build/sweep/lef/.done
 
+# unit-array sweep, likewise
+UNIT_SWEEP       := tests/cases/sweep/unit_array.toml
+UNIT_SWEEP_GDS   := build/gds/sweep_unit_array.gds
+UNIT_SWEEP_VIEWS := build/unit_sweep/.views
+UNIT_SWEEP_LEFS  := build/unit_sweep/lef/.done
+UNIT_CELLS       := $(shell sed -n 's/^name *= *"\(.*\)"$$/\1/p' \
+                      $(UNIT_SWEEP))
+SWEEPS           := $(SWEEP_GDS) $(SWEEP_VIEWS) $(UNIT_SWEEP_GDS) \
+                    $(UNIT_SWEEP_VIEWS)
+
 # what the benches simulate: Magic's extraction of every cell (hrm8_sw with
 # wire resistance) with the parallel fingers of each drawn device merged
 MERGED      := build/merged/.done
@@ -33,7 +43,7 @@ MERGED      := build/merged/.done
 # Build
 # ---------------------------------------------------------------------------
 
-all: $(GDS) $(VIEWS) $(LEFS) $(SWEEP_GDS) $(SWEEP_VIEWS) $(SWEEP_LEFS) \
+all: $(GDS) $(VIEWS) $(LEFS) $(SWEEPS) $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS) \
      $(MERGED)
 
 $(SETUP): pyproject.toml
@@ -44,9 +54,9 @@ $(SETUP): pyproject.toml
 
 gds: $(GDS)
 
-lef: $(LEFS) $(SWEEP_LEFS)
+lef: $(LEFS) $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS)
 
-sweep: $(SWEEP_GDS) $(SWEEP_VIEWS) $(SWEEP_LEFS)
+sweep: $(SWEEPS) $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS)
 
 merged: $(MERGED)
 
@@ -77,7 +87,23 @@ $(SWEEP_LEFS): $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/lef.py llaweave/kit.py \
 	$(PYTHON) scripts/write_lef.py $(SWEEP_GDS) --out build/sweep/lef
 	touch $@
 
-$(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
+$(UNIT_SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(UNIT_SWEEP) \
+                   scripts/draw.py
+	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(UNIT_SWEEP)
+
+$(UNIT_SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(UNIT_SWEEP) \
+                     scripts/views.py
+	rm -rf build/unit_sweep
+	$(PYTHON) scripts/views.py --out build/unit_sweep --sweep $(UNIT_SWEEP)
+	touch $@
+
+$(UNIT_SWEEP_LEFS): $(UNIT_SWEEP_GDS) $(UNIT_SWEEP_VIEWS) llaweave/lef.py \
+                    llaweave/kit.py scripts/write_lef.py
+	rm -rf build/unit_sweep/lef
+	$(PYTHON) scripts/write_lef.py $(UNIT_SWEEP_GDS) --out build/unit_sweep/lef
+	touch $@
+
+$(MERGED): $(GDS) $(VIEWS) $(SWEEPS) llaweave/merged.py \
            scripts/merge_extracted.py signoff/hrm8.toml
 	rm -rf build/extracted build/merged
 	# signoff extract refuses a configuration whose extracted = files are
@@ -85,8 +111,12 @@ $(MERGED): $(GDS) $(VIEWS) $(SWEEP_GDS) $(SWEEP_VIEWS) llaweave/merged.py \
 	sed '/^extracted /d' signoff/hrm8.toml > build/extract.toml
 	signoff extract build/extract.toml
 	mkdir -p build/merged
-	# the ground's own wire resistance carries no signal: it is shorted
+	# the ground's own wire resistance carries no signal: it is shorted;
+	# the unit arrays are signed off on Magic's netlist and not merged
 	for netlist in build/extracted/*.spice; do \
+	    case " $(UNIT_CELLS) " in \
+	        *" $$(basename $$netlist .spice) "*) continue ;; \
+	    esac; \
 	    $(PYTHON) scripts/merge_extracted.py --short VSS $$netlist \
 	        build/merged/$$(basename $$netlist) || exit 1; \
 	done
