@@ -3,7 +3,7 @@
 # hrr_check.py  behavioural HRR model against an ideal-switch ngspice run
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/hrr_check.py --out DIR [--r-out-kohm 40]
-#             [--c-pair-pf 4] [--c-unit-ff 0] [--step-ps 1]
+#             [--c-pair-pf 4] [--c-unit-ff 0] [--c-node-ff 0] [--step-ps 1]
 import argparse
 import math
 import re
@@ -193,12 +193,14 @@ def main(argv=None):
                         help="output resistance per unit (inf for none)")
     parser.add_argument("--c-pair-pf", type=float, default=4.0)
     parser.add_argument("--c-unit-ff", type=float, default=0.0)
+    parser.add_argument("--c-node-ff", type=float, default=0.0)
     parser.add_argument("--step-ps", type=int, default=1)
     arguments = parser.parse_args(argv)
     try:
         point = CorePoint(r_unit_ohm=arguments.r_out_kohm * 1e3,
                           c_pair_f=arguments.c_pair_pf * 1e-12,
-                          c_unit_f=arguments.c_unit_ff * 1e-15)
+                          c_unit_f=arguments.c_unit_ff * 1e-15,
+                          c_node_f=arguments.c_node_ff * 1e-15)
         model, simulated, cpu = {}, {}, 0.0
         for harmonic in HARMONICS:
             folder = arguments.out / f"h{harmonic}"

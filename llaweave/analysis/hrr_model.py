@@ -412,7 +412,7 @@ def plan_error(point=CorePoint(), weights=None):
 
 def model_error(point=CorePoint(), harmonic=3, **options):
     """Change of the harmonic-to-fundamental ratio of BB0 from the same
-    network with no output conductance, as a fraction."""
+    network with no output admittance, as a fraction."""
     ideal = replace(point, r_unit_ohm=math.inf, c_unit_f=0.0)
     ratios = []
     for case in (point, ideal):
