@@ -3,9 +3,9 @@ hrr_check ideal-switch switch core against the behavioural model
 * hrr_check.sp  template of the ideal-switch HRR cross-check
 * ---------------------------------------------------------------------------
 * Template: scripts/hrr_check.py fills the fields between at signs.
-* Each slot pulse crosses the switch threshold 0.5 ps after its slot edge,
-* so the slots follow each other without gap or overlap. P0 starts high so
-* that every path node is joined to a buffer in the operating point.
+* Each slot pulse crosses the switch threshold at its slot edges, so the
+* slots follow each other without gap or overlap. P0 starts high so that
+* every path node is joined to a buffer in the operating point.
 
 .param tlo   = {1/@FLO@}
 .param tslot = {tlo/8}
@@ -20,14 +20,14 @@ hrr_check ideal-switch switch core against the behavioural model
 * ---------------------------------------------------------------------------
 * LO slot pulses
 * ---------------------------------------------------------------------------
-vp0   p0   0    pulse(1 0 {1*tslot} {tedge} {tedge} {7*tslot-tedge} {tlo})
-vp1   p1   0    pulse(0 1 {1*tslot} {tedge} {tedge} {tslot-tedge} {tlo})
-vp2   p2   0    pulse(0 1 {2*tslot} {tedge} {tedge} {tslot-tedge} {tlo})
-vp3   p3   0    pulse(0 1 {3*tslot} {tedge} {tedge} {tslot-tedge} {tlo})
-vp4   p4   0    pulse(0 1 {4*tslot} {tedge} {tedge} {tslot-tedge} {tlo})
-vp5   p5   0    pulse(0 1 {5*tslot} {tedge} {tedge} {tslot-tedge} {tlo})
-vp6   p6   0    pulse(0 1 {6*tslot} {tedge} {tedge} {tslot-tedge} {tlo})
-vp7   p7   0    pulse(0 1 {7*tslot} {tedge} {tedge} {tslot-tedge} {tlo})
+vp0   p0   0    pulse(1 0 {1*tslot-tedge/2} {tedge} {tedge} {7*tslot-tedge} {tlo})
+vp1   p1   0    pulse(0 1 {1*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tlo})
+vp2   p2   0    pulse(0 1 {2*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tlo})
+vp3   p3   0    pulse(0 1 {3*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tlo})
+vp4   p4   0    pulse(0 1 {4*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tlo})
+vp5   p5   0    pulse(0 1 {5*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tlo})
+vp6   p6   0    pulse(0 1 {6*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tlo})
+vp7   p7   0    pulse(0 1 {7*tslot-tedge/2} {tedge} {tedge} {tslot-tedge} {tlo})
 
 * ---------------------------------------------------------------------------
 * Buffer inputs
@@ -58,7 +58,7 @@ cp3   buf3 buf7 {cpair}
 
 .control
 save buf0 buf1 buf2 buf3 buf4 buf5 buf6 buf7 vref
-tran @STEP@ @STOP@ 0 @STEP@
+tran @STEP@ @STOP@ @START@ @STEP@
 linearize buf0 buf1 buf2 buf3 buf4 buf5 buf6 buf7 vref
 set wr_singlescale
 set wr_vecnames

@@ -31,7 +31,7 @@ SETTLE_NS       = 50            # one IF period, so phases refer to t = 0
 WINDOW_NS       = 50
 STEP_PS_MAX     = 5
 RESPONSE_TOL_DB = 0.05
-PHASE_TOL_DEG   = 0.5
+PHASE_TOL_DEG   = 0.2
 HRR_TOL_DB      = 0.1
 
 
@@ -85,6 +85,7 @@ def write_deck(point, harmonic, folder, step_ps=1):
         "PATHS":    paths,
         "SWITCHES": switches,
         "STEP":     f"{step_ps}p",
+        "START":    f"{step_ps / 2:g}p",
         "STOP":     f"{SETTLE_NS + WINDOW_NS}n",
     }
     text = fill_template(TEMPLATE, fields, CheckError)

@@ -339,7 +339,7 @@ def _pair(gain_db=0.0, phase_deg=0.0):
 
 @pytest.mark.parametrize("gain_db, phase_deg, misses", [
     (0.049, 0.0, 0), (0.051, 0.0, 4), (-0.051, 0.0, 4),
-    (0.0, 0.49, 0), (0.0, 0.51, 4), (0.0, -0.51, 4)])
+    (0.0, 0.19, 0), (0.0, 0.21, 4), (0.0, -0.21, 4)])
 def test_cross_check_limits(gain_db, phase_deg, misses):
     # a step on every third-harmonic response fails each of the four
     # outputs, while HRR3 moves by 0.051 dB, inside its own 0.1 dB
@@ -383,3 +383,14 @@ def test_model_against_ngspice(tmp_path, capsys):
 
     assert status == 0, captured.err
     assert "hrr3: model 43.86 dB, ngspice 43.86 dB" in captured.out
+
+
+def test_cross_check_fails_on_a_wrong_model(tmp_path, monkeypatch):
+    # the model with half the pair capacitance of the deck
+    def halved(point, harmonic):
+        return output_responses(dataclasses.replace(
+            point, c_pair_f=point.c_pair_f / 2), harmonic)
+
+    monkeypatch.setattr(hrr_check, "output_responses", halved)
+
+    assert hrr_check.main(["--out", str(tmp_path)]) == 1
