@@ -1,3 +1,3 @@
 # ---------------------------------------------------------------------------
-# __init__.py  flicker-noise study of harmonic-rejection mixers
+# __init__.py  flicker-noise and harmonic-rejection studies of hrm8
 # ---------------------------------------------------------------------------
