@@ -106,7 +106,7 @@ def verdict(hrr3_db):
     if math.isnan(hrr3_db):
         return "HRR3 is not a number"
     if hrr3_db < HRR3_MIN_DB:
-        return f"HRR3 {hrr3_db:.2f} dB is under {HRR3_MIN_DB:g} dB"
+        return f"HRR3 {hrr3_db:.3f} dB is under {HRR3_MIN_DB:g} dB"
     return None
 
 
