@@ -186,8 +186,9 @@ the gain to the hand figure within 1e−6.
 -------------------------------
 
 ``python3 scripts/hrr_check.py --out DIR`` writes the same circuit as an
-ngspice deck (``benches/hrr_check.sp``) for each of the three tones and
-compares the twelve output phasors and HRR3 and HRR5 with the model. The
+ngspice deck from the template ``tests/cases/hrr/hrr_check.sp`` for each of
+the three tones and compares the twelve output phasors and HRR3 and HRR5
+with the model. The
 deck has 48 voltage-controlled switches (1 mΩ on, 1 TΩ off) driven by slot
 pulses whose 1 ps edges cross the threshold at the slot edges, a 1 ps step,
 50 ns of settling and a 50 ns window, sampled between the slot edges. The

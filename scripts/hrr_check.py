@@ -25,7 +25,7 @@ from llaweave.ngspice import (NgspiceError, check_errors,  # noqa: E402
 from llaweave.slotmap import (OUTPUT_MAP_HRM8, OutputResponse,  # noqa: E402
                               signed_weights, wrap_deg)
 
-TEMPLATE = ROOT / "benches" / "hrr_check.sp"
+TEMPLATE = ROOT / "tests" / "cases" / "hrr" / "hrr_check.sp"
 
 SETTLE_NS       = 50            # one IF period, so phases refer to t = 0
 WINDOW_NS       = 50
