@@ -147,6 +147,10 @@ check: all
 	$(PYTHON) scripts/gm_sizing.py --out build/benches/gm_sizing \
 	    --candidate design
 	$(PYTHON) scripts/gm_op.py --out build/benches/gm_op --samples 0
+	# behavioural HRR at the transconductor's measured figures
+	$(PYTHON) scripts/hrr_sweep.py --gm-ms 0.6019,0.6188,0.6506 \
+	    --c-unit-ff 16.85 --r-out-kohm 10,20,40,49.7,80 \
+	    --c-pair-pf 1,2,4,8 --point 49.7,4
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -93,5 +93,11 @@ let g3o = real(1 / z3)
 echo "gout_pair1 = $&g1o"
 echo "gout_pair2 = $&g2o"
 echo "gout_pair3 = $&g3o"
+let b1o = imag(1 / z1)
+let b2o = imag(1 / z2)
+let b3o = imag(1 / z3)
+echo "bout_pair1 = $&b1o"
+echo "bout_pair2 = $&b2o"
+echo "bout_pair3 = $&b3o"
 .endc
 .end

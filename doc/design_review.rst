@@ -88,8 +88,14 @@ The findings of the design review of the plan are given in the following table.
        pair (llaweave architecture, section 2.5).
      - A behavioural sweep over unit output resistance and buffer input
        capacitance, then the schematic conv bench at all corners.
-     - Not built yet. Pending rows ``own:sizing_study`` and
-       ``hrm8:spec:*``.
+     - Behavioural part met. With the unit's measured transconductance,
+       least output resistance (49.7 kΩ) and output capacitance (16.85 fF)
+       and 4 pF across each pair, ``scripts/hrr_sweep.py`` gives HRR3
+       42.70 dB with ideal switches (hrm8 behavioural harmonic rejection
+       datasheet, section 3.4), and it agrees with an ideal-switch ngspice
+       deck within 0.01 dB (section 4.2). The model does not reproduce the
+       plan's 35.7 and 42.8 dB from the plan's own error term (section
+       4.3). The conv bench is not built. Pending rows ``hrm8:spec:*``.
    * - R3
      - A self-biased inverter at moderate gm/Id needs almost the whole 1.2 V
        supply. A cascoded pMOS source above it then has no headroom, and the
@@ -257,8 +263,9 @@ The finding of the random draw is given in the following table.
        the 5 nm grid on fingers of an odd multiple of 5 nm (sweep set
        sw_w2005 fails without the fix), and gate bars 205 nm under the tap
        strip, which failed M1.e in one run of twelve cells but passed
-       alone. The n-tap ring and pMOS switch arrays are pending row
-       ``own:ring_ntap``.
+       alone. The n-tap ring is drawn and signed off on the unit-array
+       sweep (common-centroid unit array datasheet). pMOS switch arrays are
+       still refused, pending row ``own:switch_pmos``.
 
 The findings of the review of the change are given in the following table.
 
@@ -342,8 +349,10 @@ table.
      - Measured. With the shared source the unit gives 0.6019, 0.6188 and
        0.6506 mS at 220, 620 and 1,020 MHz at tt, a rise of 8.10%
        (``scripts/gm_sizing.py``, hrm8 transconductors datasheet,
-       section 3). Its HRR cost is for the behavioural sweep and the conv
-       bench. Pending row ``own:sizing_study``.
+       section 3). In the behavioural sweep at the design point it is
+       taken with the unit's output resistance and capacitance (HRR3
+       42.70 dB, hrm8 behavioural harmonic rejection datasheet, section
+       3.4). Its cost in the mixer is for the conv bench.
    * - P3
      - The 15 ns of settling is shorter than the coupling time constant, so
        a cosine start leaves a DC step behind the coupling capacitors.

@@ -157,6 +157,44 @@ unit (hrm8 switch core datasheet, section 3). The junctions of the switches,
 the drains of the transconductor units and the coupling capacitors add to
 this, and their sum is not known yet.
 
+3.4 Design point
+----------------
+
+The transconductor sizing study (hrm8 transconductors datasheet) gives the
+unit's own figures, measured by ``python3 scripts/gm_sizing.py --out DIR
+--candidate design``: 0.6019, 0.6188 and 0.6506 mS at 220, 620 and
+1,020 MHz at tt, an output resistance of 49.70 kΩ per unit at its least
+corner (ff and −40 °C) and an output capacitance of 16.85 fF per unit at
+tt (16.83 to 16.96 fF over the corners). A second run of the same bench
+with the output admittance taken at 200 MHz instead of 1 MHz gave 16.85 fF
+per unit as well. With these figures the sweep is given in the following
+table, from the command below, which ``make check`` runs. The switch
+junctions, the path wiring and the coupling capacitors are still left out.
+
+.. code-block:: sh
+
+   python3 scripts/hrr_sweep.py --gm-ms 0.6019,0.6188,0.6506 \
+       --c-unit-ff 16.85 --r-out-kohm 10,20,40,49.7,80 \
+       --c-pair-pf 1,2,4,8 --point 49.7,4
+
+==============  ==============  ==============  ==============  ==============
+R_out per unit  1 pF            2 pF            4 pF            8 pF
+==============  ==============  ==============  ==============  ==============
+10 kΩ           32.27 / 39.89   35.17 / 42.50   39.29 / 45.90   43.09 / 48.58
+20 kΩ           35.38 / 41.42   37.96 / 43.90   41.45 / 46.81   44.37 / 49.01
+40 kΩ           37.24 / 42.22   39.51 / 44.58   42.51 / 47.22   44.91 / 49.19
+49.7 kΩ         37.62 / 42.38   39.81 / 44.71   42.70 / 47.29   45.00 / 49.22
+80 kΩ           38.20 / 42.63   40.27 / 44.91   42.99 / 47.41   45.14 / 49.27
+==============  ==============  ==============  ==============  ==============
+
+At the chosen point, 49.7 kΩ and 4 pF, HRR3 is 42.70 dB and HRR5 47.29 dB,
+so the 42 dB bound holds with 0.70 dB to spare. The unit's own output
+capacitance costs 3.9 dB of HRR3 there (46.61 dB without it), more than
+its output resistance does (43.40 dB with no output conductance), and
+doubling the buffer input capacitance to 8 pF recovers 2.3 dB.
+Since the path wiring adds about 3.5 fF per unit and the switches and
+coupling capacitors more, the margin at 4 pF is small.
+
 4 Comparisons
 =============
 

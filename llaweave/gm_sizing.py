@@ -12,7 +12,7 @@ F_RF_HZ     = (220e6, 620e6, 1020e6)
 PAIRS       = (1, 2, 3)
 PAIR_RE     = re.compile(r"^\s*(gm_pair[123]|yin)_(\S+)\s+=\s+(\S+)\s+(\S+)"
                          r"\s*$")
-OUTPUT_RE   = re.compile(r"^\s*gout_pair([123])\s+=\s+(\S+)\s*$")
+OUTPUT_RE   = re.compile(r"^\s*([gb])out_pair([123])\s+=\s+(\S+)\s*$")
 
 GM_RF_LEAST_S    = 0.5e-3
 FEED_LEAST_OHM   = 10e3
@@ -47,8 +47,9 @@ def parse_ac(text):
             continue
         match = OUTPUT_RE.match(line)
         if match:
-            pair, value = match.groups()
-            outputs[int(pair)] = _number(value, f"gout_pair{pair}")
+            part, pair, value = match.groups()
+            name = f"{part}out_pair{pair}"
+            outputs[name] = _number(value, name)
     return admittances, outputs
 
 
@@ -72,6 +73,7 @@ class UnitFigures:
     gm_low_s: float
     gm_rf_s: tuple          # magnitude at each of F_RF_HZ
     r_unit_ohm: float
+    c_unit_f: float         # output capacitance per unit, at F_LOW_HZ
     op_gm_s: float          # sum of device gm per unit, operating point
     op_r_unit_ohm: float    # 1 / (gds_n + gds_p) per unit, operating point
     cin_f: float            # RF pin capacitance at the first RF frequency
@@ -108,9 +110,12 @@ def unit_figures(text, params, label, pair=2):
                and d.role in ("unit_n", "unit_p")]
     gm_sum = sum(d.gm for d in devices)
     gds_sum = sum(d.gds for d in devices)
-    if pair not in outputs:
-        raise SizingError(f"{label}: gout_pair{pair} is missing")
-    if outputs[pair] <= 0 or gds_sum <= 0:
+    for part in "gb":
+        if f"{part}out_pair{pair}" not in outputs:
+            raise SizingError(f"{label}: {part}out_pair{pair} is missing")
+    conductance = outputs[f"gout_pair{pair}"]
+    susceptance = outputs[f"bout_pair{pair}"]
+    if conductance <= 0 or gds_sum <= 0:
         raise SizingError(f"{label}: output conductance is not positive")
     name = f"gm_pair{pair}"
     low = _admittance(admittances, name, F_LOW_HZ, label)
@@ -122,7 +127,8 @@ def unit_figures(text, params, label, pair=2):
         unit_current_a=side.unit_current_a,
         gm_low_s=abs(low) / units,
         gm_rf_s=rf,
-        r_unit_ohm=units / outputs[pair],
+        r_unit_ohm=units / conductance,
+        c_unit_f=susceptance / (2 * math.pi * F_LOW_HZ) / units,
         op_gm_s=gm_sum / units,
         op_r_unit_ohm=units / gds_sum,
         cin_f=yin.imag / (2 * math.pi * F_RF_HZ[0]),

@@ -110,6 +110,7 @@ def lines_of(name, figure):
         f"{key}_gm_1mhz_ms = {figure.gm_low_s * 1e3:.4f}",
         f"{key}_gm_per_id = {figure.gm_per_id:.2f}",
         f"{key}_r_unit_kohm = {figure.r_unit_ohm / 1e3:.2f}",
+        f"{key}_c_unit_ff = {figure.c_unit_f * 1e15:.2f}",
         f"{key}_op_gm_ms = {figure.op_gm_s * 1e3:.4f}",
         f"{key}_op_r_unit_kohm = {figure.op_r_unit_ohm / 1e3:.2f}",
         f"{key}_gm_220_620_1020_ms = {rf}",

@@ -5,6 +5,8 @@ import copy
 import sys
 from pathlib import Path
 
+import math
+
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,7 +83,7 @@ def test_netlist_repeats_units_without_m():
 # Reading the unit bench
 # ---------------------------------------------------------------------------
 
-def _ac_text(gm_s=0.6e-3, gout_s=1 / 56e3, units=2):
+def _ac_text(gm_s=0.6e-3, gout_s=1 / 56e3, units=2, c_unit_f=17e-15):
     lines = []
     for frequency in (gm_sizing.F_LOW_HZ,) + gm_sizing.F_RF_HZ:
         for pair in gm_sizing.PAIRS:
@@ -92,6 +94,8 @@ def _ac_text(gm_s=0.6e-3, gout_s=1 / 56e3, units=2):
     for pair in gm_sizing.PAIRS:
         count = PARAMS.units[pair - 1]
         lines.append(f"gout_pair{pair} = {gout_s * count:.6e}")
+        susceptance = 2 * math.pi * gm_sizing.F_LOW_HZ * c_unit_f * count
+        lines.append(f"bout_pair{pair} = {susceptance:.6e}")
     return "\n".join(lines)
 
 
@@ -101,13 +105,14 @@ def test_unit_figures_hand_values():
     assert figure.units == 2
     assert figure.gm_low_s == pytest.approx(0.6e-3, rel=1e-4)
     assert figure.r_unit_ohm == pytest.approx(56e3, rel=1e-4)
+    assert figure.c_unit_f == pytest.approx(17e-15, rel=1e-4)
     assert figure.gm_per_id == pytest.approx(30, rel=1e-3)
     assert figure.op_gm_s == pytest.approx(6e-4)
     assert figure.op_r_unit_ohm == pytest.approx(5e4)
 
 
 @pytest.mark.parametrize("drop", ["gm_pair2_2.2e+08", "gout_pair2",
-                                  "yin_2.2e+08"])
+                                  "bout_pair2", "yin_2.2e+08"])
 def test_missing_ac_value_fails(drop):
     text = "\n".join(line for line in _ac_text().splitlines()
                      if not line.startswith(drop + " "))
@@ -142,7 +147,8 @@ def _figure(label="tt", gm_rf=0.6e-3, gm_per_id=30.0, r_unit=56e3,
     return gm_sizing.UnitFigures(
         label=label, pair=2, units=7, unit_current_a=20e-6,
         gm_low_s=gm_per_id * 20e-6, gm_rf_s=(gm_rf, gm_rf, gm_rf),
-        r_unit_ohm=r_unit, op_gm_s=0.6e-3, op_r_unit_ohm=r_unit,
+        r_unit_ohm=r_unit, c_unit_f=17e-15, op_gm_s=0.6e-3,
+        op_r_unit_ohm=r_unit,
         cin_f=1.8e-12, bias_a=20e-6, feed_ohm=feed)
 
 
