@@ -4,7 +4,8 @@
 import tomllib
 from pathlib import Path
 
-from .params import ParamError, switch_array_from, unit_array_from
+from .params import (ParamError, gm_cell_from, switch_array_from,
+                     unit_array_from)
 
 DESIGN_FILE = Path(__file__).resolve().parent.parent / "design" / "hrm8.toml"
 
@@ -27,7 +28,11 @@ def load(path=DESIGN_FILE):
     tables = _tables(path)
     if "switch_array" not in tables:
         raise ParamError(f"{path.name}.switch_array", "missing")
-    return {"switch_array": switch_array_from(tables["switch_array"])}
+    cells = {"switch_array": switch_array_from(tables["switch_array"])}
+    # a design file without the transconductor cell holds the core alone
+    if "gm_cell" in tables:
+        cells["gm_cell"] = gm_cell_from(tables["gm_cell"], tables)
+    return cells
 
 
 # primitive named at the top of a sweep file -> reader of its sets

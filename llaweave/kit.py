@@ -24,6 +24,7 @@ VIA4      = (66, 0)
 METAL5    = (67, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
+POLYRES   = (128, 0)
 
 # keyed by the kit's LEF layer names, from the bottom up
 METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3,

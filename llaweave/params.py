@@ -37,6 +37,13 @@ GROUPS_MAX       = 8
 UNITS_MAX        = 16
 UNIT_AREA_FIELDS = ("UnitArray.groups, fingers, unit_w_nm, unit_l_nm, "
                     "dummies, guard")
+GAP_MIN_NM       = 600
+GAP_MAX_NM       = 5000
+FEED_W_MIN_NM    = 500
+FEED_W_MAX_NM    = 5000
+FEED_L_MIN_NM    = 500
+FEED_L_MAX_NM    = 60000
+GM_AREA_FIELDS   = "GmCell.sizes, dummies, ring_width_nm, gap_nm"
 
 
 class ParamError(ValueError):
@@ -290,6 +297,65 @@ class UnitArray:
         return sum(entry[1] for entry in self.groups)
 
 
+@dataclass(frozen=True)
+class GmCell:
+    """The transconductor cell; its device sizes come from a block table."""
+    name: str
+    kit: str
+    sizes: object
+    dummies: int
+    ring_width_nm: int
+    contact_pitch_nm: int
+    gap_nm: int
+
+    def __post_init__(self):
+        owner = "GmCell"
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ParamError(f"{owner}.name",
+                             f"must be a cell name, got {self.name!r}")
+        _choice(owner, "kit", self.kit, {KIT})
+        from .gm_block import Transconductor
+        if not isinstance(self.sizes, Transconductor):
+            raise ParamError(f"{owner}.sizes",
+                             f"must be a Transconductor, got {self.sizes!r}")
+        # one n-well holds every unit pMOS, so their bulks share VDD
+        if self.sizes.well != "vdd":
+            raise ParamError(f"{owner}.sizes",
+                             f"well = {self.sizes.well!r} needs an n-well for "
+                             f"each source node, which the unit array does "
+                             f"not draw")
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        _size(owner, "ring_width_nm", self.ring_width_nm,
+              RING_W_MIN_NM, RING_W_MAX_NM)
+        _size(owner, "contact_pitch_nm", self.contact_pitch_nm,
+              PITCH_MIN_NM, PITCH_MAX_NM)
+        _size(owner, "gap_nm", self.gap_nm, GAP_MIN_NM, GAP_MAX_NM)
+        feed = self.sizes.feed
+        _size(owner, "sizes.feed.w_nm", feed.w_nm, FEED_W_MIN_NM,
+              FEED_W_MAX_NM)
+        _size(owner, "sizes.feed.l_nm", feed.l_nm, FEED_L_MIN_NM,
+              FEED_L_MAX_NM)
+
+        # every array is a unit-array set, refused by its own checks
+        from . import gm_plan
+        try:
+            gm_plan.arrays(self)
+        except ParamError as error:
+            raise ParamError(f"{owner}.sizes", f"({error.field}) {error}")
+        try:
+            outline = gm_plan.plan(self).outline
+        except gm_plan.PlanError as error:
+            raise ParamError(GM_AREA_FIELDS, str(error))
+        width, height = outline[2] - outline[0], outline[3] - outline[1]
+        area = width * height / 1e6
+        if area > AREA_MAX_UM2:
+            raise ParamError(GM_AREA_FIELDS,
+                             f"the cell would measure {width / 1000:.2f} x "
+                             f"{height / 1000:.2f} um ({area:,.1f} um2), over "
+                             f"the {AREA_MAX_UM2:,} um2 that its sign-off can "
+                             f"run within CI's time")
+
+
 def ideal_weights(phases, phi0_deg):
     """Exact sine-law weights |sin(2 pi i / N + phi0)|."""
     phi0 = math.radians(phi0_deg)
@@ -343,3 +409,20 @@ def unit_array_from(table):
                          f"must be a table, got {values['guard']!r}")
     values["guard"] = guard_ring_from(values["guard"])
     return UnitArray(**values)
+
+
+def gm_cell_from(table, tables):
+    """The transconductor cell from its table and the block table it names."""
+    values = _build(GmCell, table, "GmCell")
+    sizes = values["sizes"]
+    if not isinstance(sizes, str) or not sizes.isidentifier():
+        raise ParamError("GmCell.sizes",
+                         f"must name a table, got {sizes!r}")
+    from .gm_block import BlockError, from_table
+    if sizes not in tables:
+        raise ParamError("GmCell.sizes", f"no table [{sizes}]")
+    try:
+        values["sizes"] = from_table(tables[sizes], sizes)
+    except BlockError as error:
+        raise ParamError("GmCell.sizes", str(error))
+    return GmCell(**values)

@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from llaweave import design, layout, switch_array, unit_array  # noqa: E402
+from llaweave import design, gm_cell, layout, switch_array  # noqa: E402
+from llaweave import unit_array  # noqa: E402
 from llaweave.params import UnitArray  # noqa: E402
 
 
@@ -20,11 +21,13 @@ def _report(top, path):
 
 def draw_design(out, design_file):
     cells = design.load(design_file)
-    sheet = layout.new_layout()
-    top = switch_array.draw(sheet, cells["switch_array"])
-    path = os.path.join(out, f"{top.name}.gds")
-    sheet.write(path)
-    _report(top, path)
+    drawers = {"switch_array": switch_array.draw, "gm_cell": gm_cell.draw}
+    for key, p in cells.items():
+        sheet = layout.new_layout()
+        top = drawers[key](sheet, p)
+        path = os.path.join(out, f"{top.name}.gds")
+        sheet.write(path)
+        _report(top, path)
 
 
 def draw_sweep(out, sweep_file):
