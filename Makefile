@@ -9,7 +9,7 @@ export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS    := hrm8_sw
+CELLS    := hrm8_sw hrm8_gm
 SOURCES  := $(wildcard llaweave/*.py) design/hrm8.toml
 GDS      := $(CELLS:%=build/gds/%.gds)
 VIEWS    := $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
@@ -36,6 +36,10 @@ SWEEPS           := $(SWEEP_GDS) $(SWEEP_VIEWS) $(UNIT_SWEEP_GDS) \
 # what the benches simulate: Magic's extraction of every cell (hrm8_sw with
 # wire resistance) with the parallel fingers of each drawn device merged
 MERGED      := build/merged/.done
+
+# cells of separate unit devices, which a merge would join: signed off on
+# Magic's netlist as it is
+UNMERGED    := $(UNIT_CELLS) hrm8_gm
 
 .PHONY: all gds lef sweep merged views check test signoff pending clean
 
@@ -112,9 +116,10 @@ $(MERGED): $(GDS) $(VIEWS) $(SWEEPS) llaweave/merged.py \
 	signoff extract build/extract.toml
 	mkdir -p build/merged
 	# the ground's own wire resistance carries no signal: it is shorted;
-	# the unit arrays are signed off on Magic's netlist and not merged
+	# the unit arrays and hrm8_gm are signed off on Magic's netlist and not
+	# merged
 	for netlist in build/extracted/*.spice; do \
-	    case " $(UNIT_CELLS) " in \
+	    case " $(UNMERGED) " in \
 	        *" $$(basename $$netlist .spice) "*) continue ;; \
 	    esac; \
 	    $(PYTHON) scripts/merge_extracted.py --short VSS $$netlist \

@@ -19,6 +19,17 @@ class Device:
     b: str
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    w_nm: int
+    l_nm: int
+    plus: str
+    minus: str
+    body: str
+
+
 # ---------------------------------------------------------------------------
 # Weighted switch array
 # ---------------------------------------------------------------------------
@@ -115,3 +126,26 @@ def unit_array_groups(p):
         ring = ring_net(p)
         groups[(ring, (ring, ring))] = dummies * p.fingers
     return groups
+
+
+# ---------------------------------------------------------------------------
+# Transconductor cell
+# ---------------------------------------------------------------------------
+
+def gm_cell_ports(cell):
+    from .gm_block import PINS
+    return list(PINS)
+
+
+def gm_cell_devices(cell):
+    """Every kit device of the transconductor block, units apart."""
+    from .gm_block import feeds, instances
+    devices = [Device(name=i.name, model=i.model, w_nm=i.size.w_nm,
+                      l_nm=i.size.l_nm, ng=i.size.fingers, d=i.drain,
+                      g=i.gate, s=i.source, b=i.bulk)
+               for i in instances(cell.sizes)]
+    feed = cell.sizes.feed
+    devices += [Resistor(name=name, model="rppd", w_nm=feed.w_nm,
+                         l_nm=feed.l_nm, plus=plus, minus=minus, body=body)
+                for name, plus, minus, body in feeds(cell.sizes)]
+    return devices

@@ -1,12 +1,12 @@
 # ---------------------------------------------------------------------------
 # xschem.py  xschem symbols, schematics and subcircuit netlist reader
 # ---------------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 import re
 
-from .netlist import Device
+from .netlist import Device, Resistor
 from .params import DEVICES, ParamError
 
 # ---------------------------------------------------------------------------
@@ -25,7 +25,10 @@ KIT_SYMBOLS = {
     "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym",
                      {"d": (20, 30), "g": (-20, 0), "s": (20, -30),
                       "b": (20, 0)}),
+    "rppd":         ("sg13g2_pr/rppd.sym",
+                     {"plus": (0, -30), "minus": (0, 30)}),
 }
+RESISTORS = {"rppd"}
 
 LABEL_SYMBOL = "devices/lab_pin.sym"
 PORT_SYMBOL  = "devices/iopin.sym"
@@ -107,20 +110,30 @@ def _check_cell(cell, ports):
         raise ParamError("ports", "a port is listed twice")
 
 
+def _terminals(device):
+    return ("plus", "minus", "body") if isinstance(device, Resistor) \
+        else tuple("dgsb")
+
+
 def _check_device(device):
-    if not isinstance(device, Device):
+    if not isinstance(device, (Device, Resistor)):
         raise ParamError("devices", f"{device!r} is not a Device")
-    if device.model not in KIT_SYMBOLS:
+    kind_fits = (device.model in RESISTORS) == isinstance(device, Resistor)
+    if device.model not in KIT_SYMBOLS or not kind_fits:
         raise ParamError("Device.model",
                          f"unknown {device.model!r} in {device.name}, "
                          f"expected one of {', '.join(sorted(KIT_SYMBOLS))}")
     if not NAME.match(device.name):
         raise ParamError("Device.name", f"{device.name!r} is not a name")
-    for terminal in "dgsb":
+    for terminal in _terminals(device):
         net = getattr(device, terminal)
         if not isinstance(net, str) or not NAME.match(net):
             raise ParamError(f"Device.{terminal}",
                              f"{net!r} of {device.name} is not a net name")
+    if isinstance(device, Resistor):
+        micrometres(device.w_nm)
+        micrometres(device.l_nm)
+        return
     if isinstance(device.ng, bool) or not isinstance(device.ng, int) \
             or device.ng < 1:
         raise ParamError("Device.ng",
@@ -243,16 +256,29 @@ def write_schematic(cell, ports, devices, path, generator=GENERATOR):
         x = DEVICE_X + column * DEVICE_PITCH[0]
         y = row * DEVICE_PITCH[1]
         symbol, pins = KIT_SYMBOLS[device.model]
-        lines.append(f"C {{{symbol}}} {x} {y} 0 0 " + _attributes([
-            ("name",        device.name),
-            ("l",           micrometres(device.l_nm)),
-            ("w",           micrometres(device.w_nm)),
-            ("ng",          device.ng),
-            ("m",           1),
-            ("model",       device.model),
-            ("spiceprefix", "X")]))
+        if isinstance(device, Resistor):
+            attributes = [("name",        device.name),
+                          ("w",           micrometres(device.w_nm)),
+                          ("l",           micrometres(device.l_nm)),
+                          ("model",       device.model),
+                          ("body",        device.body),
+                          ("spiceprefix", "X"),
+                          ("b",           0),
+                          ("m",           1)]
+        else:
+            attributes = [("name",        device.name),
+                          ("l",           micrometres(device.l_nm)),
+                          ("w",           micrometres(device.w_nm)),
+                          ("ng",          device.ng),
+                          ("m",           1),
+                          ("model",       device.model),
+                          ("spiceprefix", "X")]
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 "
+                     + _attributes(attributes))
 
-        for position, terminal in enumerate("dgsb"):
+        # the body of a resistor is an attribute, not a pin
+        for position, terminal in enumerate(t for t in _terminals(device)
+                                            if t in pins):
             dx, dy = pins[terminal]
             label = 4 * k + position + 1
             flip = 1 if dx > 0 else 0
@@ -321,6 +347,36 @@ def _device(number, words):
                   ng=int(ng), d=d, g=g, s=s, b=b)
 
 
+def _resistor(number, words):
+    if len(words) < 5:
+        raise NetlistError(f"line {number}: resistor line too short")
+    name, plus, minus, body, model = words[:5]
+    values = {}
+    for word in words[5:]:
+        key, equals, value = word.partition("=")
+        key = key.lower()
+        if not equals or key not in ("w", "l", "m", "b") or key in values:
+            raise NetlistError(f"line {number}: unexpected {word!r}")
+        values[key] = value
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"line {number}: {name} has no {key}=")
+    try:
+        w_nm = nanometres(values["w"])
+        l_nm = nanometres(values["l"])
+        m = spice_number(values.get("m", "1"))
+        bends = spice_number(values.get("b", "0"))
+    except ValueError as error:
+        raise NetlistError(f"line {number}: {error}")
+    if m != 1:
+        raise NetlistError(f"line {number}: m={values['m']} is not 1")
+    # a bent resistor is not drawn, so its length would not compare
+    if bends != 0:
+        raise NetlistError(f"line {number}: b={values['b']} is not 0")
+    return Resistor(name=name[1:], model=model, w_nm=w_nm, l_nm=l_nm,
+                    plus=plus, minus=minus, body=body)
+
+
 def read_subckt(path, cell=None):
     """Ports and kit devices of one subcircuit in a SPICE file."""
     path = Path(path)
@@ -353,6 +409,12 @@ def read_subckt(path, cell=None):
         elif words[0][0] in "XxMm" and len(words) > 5 and words[5] in DEVICES:
             try:
                 current[2].append(_device(number, words))
+            except NetlistError as error:
+                raise NetlistError(f"{path}:{error}")
+        elif words[0][0] in "Xx" and len(words) > 4 and \
+                words[4] in RESISTORS:
+            try:
+                current[2].append(_resistor(number, words))
             except NetlistError as error:
                 raise NetlistError(f"{path}:{error}")
         else:
@@ -390,10 +452,15 @@ def subckt_problems(subckt, cell, ports, devices):
         problems.append(f"device {name} is not in the device list")
     for name in sorted(set(read) & set(wanted)):
         got, expected = read[name], wanted[name]
+        if type(got) is not type(expected):
+            problems.append(f"device {name} is a {type(got).__name__}, "
+                            f"expected a {type(expected).__name__}")
+            continue
+        compared = [item.name for item in fields(expected)
+                    if item.name != "name"]
         differences = [f"{field}={getattr(got, field)} instead of "
                        f"{getattr(expected, field)}"
-                       for field in ("model", "w_nm", "l_nm", "ng",
-                                     "d", "g", "s", "b")
+                       for field in compared
                        if getattr(got, field) != getattr(expected, field)]
         if differences:
             problems.append(f"device {name} has {', '.join(differences)}")

@@ -11,9 +11,11 @@ import sys
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from llaweave import design
-from llaweave.netlist import (switch_array_devices, switch_array_ports,
+from llaweave.gm_plan import RIGHT_PORTS
+from llaweave.netlist import (gm_cell_devices, gm_cell_ports,
+                              switch_array_devices, switch_array_ports,
                               unit_array_devices, unit_array_ports)
-from llaweave.params import ParamError, UnitArray
+from llaweave.params import GmCell, ParamError, UnitArray
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
 
@@ -88,6 +90,10 @@ def write_cell_views(cell, out, program="xschem"):
         ports = unit_array_ports(cell)
         devices = unit_array_devices(cell)
         right = {device.d for device in devices}
+    elif isinstance(cell, GmCell):
+        ports = gm_cell_ports(cell)
+        devices = gm_cell_devices(cell)
+        right = set(RIGHT_PORTS)
     else:
         ports = switch_array_ports(cell)
         devices = switch_array_devices(cell)
@@ -117,8 +123,10 @@ def write_cell_views(cell, out, program="xschem"):
 
 def write_views(out, program="xschem"):
     """Views of every cell of the design, below out."""
-    cells = design.load()
-    return write_cell_views(cells["switch_array"], out, program)
+    written = []
+    for cell in design.load().values():
+        written += write_cell_views(cell, out, program)
+    return written
 
 
 def write_sweep_views(out, sweep_file, program="xschem"):
