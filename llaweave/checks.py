@@ -75,11 +75,19 @@ def _taps_and_diffusion(layout, top, kind):
     return ((activ & well) - implant).merged(), activ & implant
 
 
-def guard_ring_problems(layout, top, kind="ptap"):
-    """Why the tap ring is open, missing or leaves a gate outside."""
+def guard_ring_problems(layout, top, kind="ptap", guarded=None):
+    """Why the tap ring is open, missing or leaves a gate outside.
+
+    guarded is a layer whose shapes the ring must hold instead of the gates,
+    such as the resistor body of a ring around resistors.
+    """
     taps, diffusion = _taps_and_diffusion(layout, top, kind)
     poly = _region(layout, top, kit.GATPOLY)
     gates = poly & diffusion
+    what = "gate"
+    if guarded is not None:
+        gates = _region(layout, top, guarded)
+        what = f"{guarded[0]}/{guarded[1]}"
     name = {"ptap": "p-tap", "ntap": "n-tap"}[kind]
 
     rings = [p for p in taps.each() if p.holes() > 0]
@@ -94,12 +102,12 @@ def guard_ring_problems(layout, top, kind="ptap"):
     if ring.holes() != 1:
         return [f"the {name} ring has {ring.holes()} holes, one is expected"]
     if gates.is_empty():
-        return ["no gate lies inside the ring: the cell has no gate"]
+        return [f"no {what} lies inside the ring: the cell has no {what}"]
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
     outside = gates - hole
     if not outside.is_empty():
         box = outside.bbox()
-        return [f"{outside.count()} gate shapes lie outside the ring, the "
+        return [f"{outside.count()} {what} shapes lie outside the ring, the "
                 f"first near ({box.center().x / 1000:.3f}, "
                 f"{box.center().y / 1000:.3f}) um"]
     return []
@@ -114,11 +122,12 @@ METALS = ((1, kit.METAL1), (2, kit.METAL2), (3, kit.METAL3), (4, kit.METAL4),
 VIAS   = ((1, kit.VIA1), (2, kit.VIA2), (3, kit.VIA3), (4, kit.VIA4))
 
 
-def device_groups(layout, top, kind="ptap"):
+def device_groups(layout, top, kind="ptap", probes=None):
     """Gates of the cell grouped by gate net and other two nets.
 
     kind is the ring's: nMOS gates are read inside a p-tap ring, pMOS gates
-    inside an n-tap ring.
+    inside an n-tap ring. probes names unlabelled nets: {name: (metal
+    number, x_nm, y_nm)} of a point on one of the net's top-level wires.
     """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     made = {}
@@ -143,6 +152,9 @@ def device_groups(layout, top, kind="ptap"):
         diffusion, tap = activ - implant, activ & implant
     else:
         diffusion, tap = activ & implant, activ - implant
+    # a device of the other kind is read as tap, so its channel is cut out
+    # to keep its source and drain apart
+    tap = tap - poly
     gate = poly & diffusion
     source_drain = diffusion - poly
     for region, name in ((gate, "gate"), (source_drain, "sd"), (tap, "tap")):
@@ -162,6 +174,8 @@ def device_groups(layout, top, kind="ptap"):
     for k in metals:
         extractor.connect(metals[k], texts[k])
     extractor.extract_netlist()
+    for name, (level, x, y) in sorted((probes or {}).items()):
+        _name_net(extractor, metals, name, level, x, y)
 
     netlist = extractor.netlist()
     netlist.flatten()
@@ -169,6 +183,19 @@ def device_groups(layout, top, kind="ptap"):
     if circuit is None:
         raise CheckError(f"{top.name}: nothing was extracted")
     return _groups(circuit, layout.dbu)
+
+
+def _name_net(extractor, metals, name, level, x, y):
+    """Gives the net under a probe point its name, or CheckError."""
+    where = f"({x / 1000:.3f}, {y / 1000:.3f}) um on Metal{level}"
+    if level not in metals:
+        raise CheckError(f"{name}: no Metal{level} to probe")
+    net = extractor.probe_net(metals[level], db.Point(x, y))
+    if net is None:
+        raise CheckError(f"no wire of {name} at {where}")
+    if net.name and net.name != name:
+        raise CheckError(f"the {name} wire at {where} is on net {net.name}")
+    net.name = name
 
 
 def _net_name(net):
@@ -272,6 +299,33 @@ def centroid_problems(groups, matched, tolerance_nm=CENTROID_TOLERANCE_NM):
         if off > tolerance_nm:
             problems.append(f"{_key(key)}: centroid {off:.1f} nm from the "
                             f"array's, limit {tolerance_nm} nm")
+    return problems
+
+
+def block_problems(groups, arrays, dummy_key, dummy_fingers):
+    """Counts and centroids of several arrays read from one extraction.
+
+    arrays holds (name, expected, finger, fingers per unit) for each array,
+    expected mapping (gate, pair) to fingers. The dummies of every array
+    share dummy_key and are judged by their total.
+    """
+    problems = []
+    known = {dummy_key}
+    for name, expected, finger, per_unit in arrays:
+        known |= set(expected)
+        drawn = {key: groups[key] for key in expected if key in groups}
+        found = ratio_problems(drawn, expected, finger, per_unit)
+        if not found:
+            found = centroid_problems(groups, list(expected))
+        problems += [f"{name}: {problem}" for problem in found]
+    for key in sorted(set(groups) - known):
+        problems.append(f"{_key(key)}: {groups[key].fingers} fingers drawn "
+                        f"that no array holds")
+    dummy = groups.get(dummy_key)
+    drawn = dummy.fingers if dummy else 0
+    if drawn != dummy_fingers:
+        problems.append(f"{_key(dummy_key)}: {drawn} dummy fingers drawn, "
+                        f"{dummy_fingers} expected")
     return problems
 
 

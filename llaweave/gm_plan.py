@@ -339,6 +339,46 @@ def _check_stubs(stubs):
                                 f"overlap")
 
 
+# ---------------------------------------------------------------------------
+# What the own checks expect
+# ---------------------------------------------------------------------------
+
+ARRAY_OF_ROLE = {"unit_n": "n", "unit_p": "p", "source": "source",
+                 "diode_p": "source", "mirror_n": "mirror"}
+
+
+def expected_groups(cell):
+    """Expected arrays and dummies of each ring kind.
+
+    Returns {kind: ([(array name, {(gate, pair): fingers}, (finger w, l),
+    fingers per unit)], dummy key, dummy fingers)}, counted from the
+    block's transistor list, so that the drawn counts are judged against
+    the netlist that the benches simulate.
+    """
+    from .gm_block import instances
+    sets = arrays(cell)
+    expected = {role: {} for role in sets}
+    for device in instances(cell.sizes):
+        role = ARRAY_OF_ROLE[device.role]
+        key = (device.gate, tuple(sorted((device.drain, device.source))))
+        table = expected[role]
+        table[key] = table.get(key, 0) + device.size.fingers
+    found = {}
+    for kind, ring in (("ptap", "VSS"), ("ntap", "VDD")):
+        chosen = [role for role, p in sets.items() if p.guard.kind == kind]
+        entries = [(sets[role].name, expected[role],
+                    (sets[role].unit_w_nm, sets[role].unit_l_nm),
+                    sets[role].fingers) for role in chosen]
+        dummies = 0
+        for role in chosen:
+            p = sets[role]
+            rows, _, slots = grid(p)
+            fillers = sum(1 for group in slots.values() if group is None)
+            dummies += (2 * rows * p.dummies + fillers) * p.fingers
+        found[kind] = (entries, (ring, (ring, ring)), dummies)
+    return found
+
+
 def outline_nm(cell):
     """Width and height of the drawn cell."""
     left, bottom, right, top = plan(cell).outline

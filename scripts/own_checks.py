@@ -12,10 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from llaweave import checks, design  # noqa: E402
+from llaweave import checks, design, gm_plan, kit  # noqa: E402
 from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
                               switch_array_groups, unit_array_groups)
-from llaweave.params import ParamError, UnitArray  # noqa: E402
+from llaweave.params import GmCell, ParamError, UnitArray  # noqa: E402
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
 CHECKS     = ("ring", "ratio", "sine")
@@ -54,10 +54,42 @@ def judge_units(p, gds, only):
     return results
 
 
+def judge_gm(p, gds, only):
+    """Problems of the transconductor cell: each block's ring, then the
+    unit counts and centroids of every array, read at the top level."""
+    layout_plan = gm_plan.plan(p)
+    layout, top = checks.read_cell(gds, p.name)
+    results = {}
+    if "ring" in only:
+        problems = []
+        for block in layout_plan.blocks.values():
+            sub = layout.cell(block.name)
+            if sub is None:
+                raise checks.CheckError(f"{gds}: no cell {block.name!r}")
+            guarded = kit.POLYRES if block.role == "feed" else None
+            problems += [f"{block.name}: {problem}" for problem in
+                         checks.guard_ring_problems(layout, sub, block.kind,
+                                                    guarded)]
+        results["ring"] = problems
+    if "ratio" in only:
+        probes = {net: (4, x, y)
+                  for net, (x, y) in layout_plan.probes().items()}
+        problems = []
+        for kind, (arrays, dummy_key, dummies) in \
+                gm_plan.expected_groups(p).items():
+            groups = checks.device_groups(layout, top, kind, probes)
+            problems += checks.block_problems(groups, arrays, dummy_key,
+                                              dummies)
+        results["ratio"] = problems
+    return results
+
+
 def judge(p, gds, sine, only):
     """Problems of one cell, by check."""
     if isinstance(p, UnitArray):
         return judge_units(p, gds, only)
+    if isinstance(p, GmCell):
+        return judge_gm(p, gds, only)
     layout, top = checks.read_cell(gds, p.name)
     results = {}
     if "ring" in only:
