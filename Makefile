@@ -147,8 +147,9 @@ check: all
 	$(PYTHON) scripts/phase_load.py $(EXTRACTED)/hrm8_sw.spice
 	$(PYTHON) scripts/switch_phase.py $(EXTRACTED)/hrm8_sw.spice \
 	    --out build/benches/switch_phase_tt
-	# transconductor block at transistor level, not drawn yet; the 40
-	# mismatch samples miss the unit-current bound (signoff/pending)
+	# transconductor block at transistor level, not yet on the drawn cell's
+	# extraction; the 40 mismatch samples miss the unit-current bound
+	# (signoff/pending)
 	$(PYTHON) scripts/gm_sizing.py --out build/benches/gm_sizing \
 	    --candidate design
 	$(PYTHON) scripts/gm_op.py --out build/benches/gm_op --samples 0

@@ -64,6 +64,17 @@ hrm8's, so it judges the weighted arrays of ``design/hrm8.toml``. The sweep
 holds weights that follow no law on purpose, and its cells are judged for
 ring and ratio only.
 
+The transconductor cell hrm8_gm holds nMOS and pMOS blocks, so each block's
+ring is judged in its own cell, and the feed resistors' ring must hold the
+rppd bodies (PolyRes) instead of gates. Its devices are read at the top
+level, once as nMOS and once as pMOS, where a device of the other kind is
+read as tap with its channel cut out. Its internal nets (REP, PB and the
+source nodes) carry no label, so each is named by a probe on its Metal4
+channel track, and a probe that finds no wire or a net of another name fails
+the check. The groups of every array are judged against the transistor
+netlist of the block, and the dummies of the arrays under one kind of ring
+are judged by their total.
+
 2 Tests
 =======
 
@@ -76,6 +87,13 @@ in both directions, and unequal groups are judged in both orders. Moving two
 units of one group by 20 nm puts each centroid exactly 5 nm from the array's
 and passes, and 40 nm (10 nm) fails. Weights of 4.5 and 5.5 on a law of 1
 and 1 pass at exactly half a unit, and 4.49 with 5.52 fail, in both orders.
+
+The test ``tests/test_gm_cell.py`` judges the drawn hrm8_gm. Its groups read
+against a block of 5, 5 and 5 units fail with 7 units drawn, and against
+7, 7 and 7 units with 5 drawn. A probe off every wire, a probe on the RFN
+track named RFP, a gap in the feed ring and a ring that holds no resistor
+body fail. A group 5 nm from its array's centroid passes, and 6 nm fails on
+either side.
 
 3 Planted faults
 ================

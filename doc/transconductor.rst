@@ -290,14 +290,88 @@ side output DC                   V(REP)                           0.3413 V     0
 The device gm/Id and gds are read from the operating point of the same run,
 while the bench values come from the AC analysis at the pins.
 
-7 Layout needs
-==============
+7 Layout
+========
 
-The common-centroid unit array of the plan can draw the units if each group
-carries its own gate and source net as well as its drain net. The nMOS
-array has the groups T1P, T1N, T3P and T3N of 5 units and T2P, T2N and REP
-of 7 units, with gates on RFP, RFN or REP and sources on VSS. The pMOS array
-has the same groups with sources on SP1, SP2, SP3 or SPR in one n-well at
-VDD. The source array has groups of 10, 14, 10 and 7 devices on SP1, SP2,
-SP3 and SPR, and the diode, all with gates on PB. The IBIAS mirror is two
-pairs of 4/8 µm nMOS, and the feed is two rppd resistors of 0.5 by 24 µm.
+7.1 Floorplan
+-------------
+
+The cell hrm8_gm is drawn by ``llaweave/gm_cell.py`` from the table
+``gm_cell`` of ``design/hrm8.toml``, which names the table ``transconductor``
+for every device size and count, so the sizes are given once. It holds five
+blocks, each inside its own closed ring. The blocks stand in two rows on
+either side of a wiring channel, with their pins facing the channel. The
+bottom row holds the IBIAS mirror and the source array. The top row is turned
+by 180 degrees and holds the nMOS unit array, the pMOS unit array and the two
+feed resistors. The blocks are given in the following table, with the sizes
+planned by ``llaweave/gm_plan.py`` (the drawn outlines are equal to them, by
+``tests/test_gm_cell.py``).
+
+=================  ======================  =========  ===========  ==============
+Block              Devices                 Grid       Ring         Size (µm)
+=================  ======================  =========  ===========  ==============
+hrm8_gm_n          41 nMOS units 8/0.6     3 × 15     p-tap, VSS   43.20 × 23.79
+hrm8_gm_p          41 pMOS units 20/0.5    5 × 9      n-tap, VDD   45.90 × 44.83
+hrm8_gm_source     41 sources, diode       5 × 9      n-tap, VDD   85.50 × 50.73
+hrm8_gm_mirror     4 nMOS 4/8              4 × 1      p-tap, VSS   27.74 × 23.40
+hrm8_gm_feed       2 rppd 0.5 × 24         (none)     p-tap, VSS   4.66 × 27.08
+=================  ======================  =========  ===========  ==============
+
+Each array is a common-centroid unit array with one dummy column at each row
+end. The nMOS and pMOS unit arrays hold the groups T1P, T1N, T2P, T2N, T3P,
+T3N and REP with 5, 5, 7, 7, 5, 5 and 7 units. The source array groups its
+devices by drain node (10 on SP1, 14 on SP2, 10 on SP3 and 7 on SPR) with
+the pMOS diode on the centre slot. The mirror places its input pair and its
+output pair on one centroid. The feed resistors stand side by side, the one
+to RFP on the left and the one to RFN on the right, with their far heads
+joined to REP.
+
+7.2 Wiring
+----------
+
+Every array brings its gate, drain and own source nets to Metal3 at its
+channel edge. Each net of the block has one Metal4 track across the channel,
+and each Metal3 stub ends on its own track with a Via3. The rings reach the
+VDD and VSS tracks through two via stacks each. Ports are pinned on Metal4 at
+the cell edge, the inputs (RFP, RFN, IBIAS, VDD and VSS) on the left and the
+side outputs on the right. The P and N tracks of each pair lie next to each
+other and carry the same number of stubs, so both sides of a transconductor
+see the same wiring.
+
+The tracks are given from the bottom of the channel up in the following
+table. Every track is 0.2 µm wide, except VDD and VSS at 0.6 µm.
+
+======================================  ============================================
+Tracks                                  Joins
+======================================  ============================================
+VSS                                     rings of the nMOS array, mirror and feeds
+IBIAS                                   mirror input drains and every mirror gate
+PB                                      mirror output, diode, every source gate
+SP1, SP2, SP3, SPR                      source drains and unit pMOS sources
+VDD                                     rings of the pMOS and source arrays
+REP                                     replica gates and drains, the feed heads
+RFP, RFN                                unit gates of each side, the near feed heads
+T1P, T1N, T2P, T2N, T3P, T3N            nMOS and pMOS unit drains of each side
+======================================  ============================================
+
+7.3 Results
+-----------
+
+The cell measures 114.24 × 106.56 µm, or 12,173 µm² (``make``, which prints
+the outline, and the figure hrm8_gm.area_um2 of ``signoff run
+signoff/hrm8.toml --only drc,lvs,pex,lef,rebuilt``). The five blocks alone
+take 8,198 µm², and the rest is the channel and the space beside the shorter
+blocks of each row. The source array takes more than a third of the cell.
+
+The cell passes drc, lvs, pex, lef and rebuilt in that sign-off run, where
+netgen matched 130 devices and 11 ports. It is signed off on Magic's netlist,
+because a merge of parallel fingers would also join the parallel units. The
+own checks (``python3 scripts/own_checks.py``) find every ring closed around
+its devices or resistor bodies, and read the unit count and centroid of every
+group from the drawn cell. The expected counts are those of the transistor
+netlist of ``llaweave/gm_block.py``, so the 5:7:5 ratio of each side is read
+from the layout. The schematic lists exactly the devices of that netlist.
+
+The operating-point and sizing benches still run on the transistor netlist.
+Magic writes every finger as its own device, and no step yet maps them back
+to the units whose currents the operating-point bench judges.
