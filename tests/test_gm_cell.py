@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_gm_cell.py  transconductor cell parameters, layout, checks and views
 # ---------------------------------------------------------------------------
-import copy
 import json
 import sys
 import tomllib
