@@ -9,7 +9,7 @@ export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS    := hrm8_sw
+CELLS    := hrm8_sw hrm8_gm
 SOURCES  := $(wildcard llaweave/*.py) design/hrm8.toml
 GDS      := $(CELLS:%=build/gds/%.gds)
 VIEWS    := $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
@@ -36,6 +36,10 @@ SWEEPS           := $(SWEEP_GDS) $(SWEEP_VIEWS) $(UNIT_SWEEP_GDS) \
 # what the benches simulate: Magic's extraction of every cell (hrm8_sw with
 # wire resistance) with the parallel fingers of each drawn device merged
 MERGED      := build/merged/.done
+
+# cells of separate unit devices, which a merge would join: signed off on
+# Magic's netlist as it is
+UNMERGED    := $(UNIT_CELLS) hrm8_gm
 
 .PHONY: all gds lef sweep merged views check test signoff pending clean
 
@@ -112,9 +116,10 @@ $(MERGED): $(GDS) $(VIEWS) $(SWEEPS) llaweave/merged.py \
 	signoff extract build/extract.toml
 	mkdir -p build/merged
 	# the ground's own wire resistance carries no signal: it is shorted;
-	# the unit arrays are signed off on Magic's netlist and not merged
+	# the unit arrays and hrm8_gm are signed off on Magic's netlist and not
+	# merged
 	for netlist in build/extracted/*.spice; do \
-	    case " $(UNIT_CELLS) " in \
+	    case " $(UNMERGED) " in \
 	        *" $$(basename $$netlist .spice) "*) continue ;; \
 	    esac; \
 	    $(PYTHON) scripts/merge_extracted.py --short VSS $$netlist \
@@ -142,8 +147,9 @@ check: all
 	$(PYTHON) scripts/phase_load.py $(EXTRACTED)/hrm8_sw.spice
 	$(PYTHON) scripts/switch_phase.py $(EXTRACTED)/hrm8_sw.spice \
 	    --out build/benches/switch_phase_tt
-	# transconductor block at transistor level, not drawn yet; the 40
-	# mismatch samples miss the unit-current bound (signoff/pending)
+	# transconductor block at transistor level, not yet on the drawn cell's
+	# extraction; the 40 mismatch samples miss the unit-current bound
+	# (signoff/pending)
 	$(PYTHON) scripts/gm_sizing.py --out build/benches/gm_sizing \
 	    --candidate design
 	$(PYTHON) scripts/gm_op.py --out build/benches/gm_op --samples 0
