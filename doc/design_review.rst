@@ -209,10 +209,15 @@ The findings of the second review are given in the following table.
        resistors. The place and area of the RF input coupling capacitors are
        stated and taken into the area budget. All benches drive RF through
        capacitors, and the source sets no DC level.
-     - The rule is written into the pending rows. The transconductor array is
-       not drawn yet.
-     - Not built yet. Pending rows ``own:cell_gm`` and
-       ``own:benches_ac_coupled``.
+     - The rule is written into the pending rows. The operating-point
+       bench drives RFP and RFN only through series capacitors.
+     - Built in the cell. hrm8_gm biases its RF gates from a seven-unit
+       replica through two rppd feeds of 12.33 kΩ at tt (at least 11.01 kΩ
+       over the corners), drawn in the cell and signed off with drc, lvs,
+       pex and lef (hrm8 transconductors datasheet, section 7). Each RF pin
+       carries 1.87 pF of gates against the plan's 1.2 to 1.3 pF. Pending
+       rows ``own:cell_gm`` (area and RF pin load) and
+       ``own:benches_ac_coupled`` (no mixer bench exists yet).
    * - S2
      - The plan defines neither the order of the LO phases nor which buffer
        pair forms each output, and no bench measures output phase. A mirrored
