@@ -162,6 +162,14 @@ fs       20.042   0.6002     29.95     56.03     0.6027     +8.01    1.858    12
 gm/Id stays at or above 25.98 per volt and the output resistance at or above
 49.70 kΩ per unit at every corner. Each feed resistor stays over 10 kΩ.
 
+The same run prints the output capacitance of a unit, taken from the
+imaginary part of the same output admittance. It is 16.85 fF at tt and
+16.83 to 16.96 fF over the corners (``design.CORNER.pair2_c_unit_ff``). A
+copy of the tt deck with the admittance taken at 200 MHz gave 16.85 fF per
+unit as well. The behavioural harmonic-rejection sweep takes these figures
+with the transconductance of section 3 (hrm8 behavioural harmonic rejection
+datasheet, section 3.4).
+
 5 Operating point
 =================
 
