@@ -216,7 +216,7 @@ The findings of the second review are given in the following table.
        over the corners), drawn in the cell and signed off with drc, lvs,
        pex and lef (hrm8 transconductors datasheet, section 7). Each RF pin
        carries 1.87 pF of gates against the plan's 1.2 to 1.3 pF. Pending
-       rows ``own:cell_gm`` (area and RF pin load) and
+       rows ``own:gm_area``, ``own:gm_rf_load`` and
        ``own:benches_ac_coupled`` (no mixer bench exists yet).
    * - S2
      - The plan defines neither the order of the LO phases nor which buffer
@@ -308,8 +308,9 @@ The findings of the review of the change are given in the following table.
        in 40 samples, the sides of one transconductor 20.2 mV rms apart
        (hrm8 transconductors datasheet, section 5). Single unit currents
        miss their 5% bound in the samples (pending row
-       ``own:gm_unit_spread``). Not drawn yet (pending row
-       ``own:cell_gm``).
+       ``own:gm_unit_spread``). The replica is drawn in hrm8_gm (section 7
+       of the same datasheet). The bench does not yet judge the extracted
+       cell (pending row ``own:op_bench``).
    * - V3
      - A switch-weight fault entry on the typical HRR3 row is never caught,
        so it would hold the sign-off open for ever.
@@ -343,8 +344,8 @@ table.
        and the conv bench's gain at every corner.
      - The sizing study gives 0.6019 mS per unit at 220 MHz at tt with the
        shared source (``scripts/gm_sizing.py``, hrm8 transconductors
-       datasheet, section 3). The conv bench is not built yet. Pending rows
-       ``own:cell_gm`` and ``hrm8:spec:conversion_gain``.
+       datasheet, section 3). The conv bench is not built yet. Pending row
+       ``hrm8:spec:conversion_gain``.
    * - P2
      - The unit transconductance rises with frequency, which costs about
        0.9 dB of HRR3 and 1.7 dB of HRR5.
@@ -392,8 +393,8 @@ table.
      - Met at transistor level. The shared source keeps 120.2 mV over
        V_dsat at ss and 85 °C and 78.4 mV at ss and −40 °C, the least of
        all corners and crossings (hrm8 transconductors datasheet,
-       section 5.2). Pending rows ``own:op_bench`` and ``own:cell_gm``
-       until it runs on the drawn cell.
+       section 5.2). Pending row ``own:op_bench`` until it runs on the
+       drawn cell.
    * - W1
      - Capacitance-only extraction hides the resistance of the phase tracks
        (HRR3 43.0 to 41.1 dB and image rejection 98.8 to 61.7 dB on the first
