@@ -28,17 +28,21 @@ the signal path was run outside the project at the review after the first cell
 2 Findings
 ==========
 
-The status column gives the state of this repository today. The only cell
-of hrm8 drawn so far is the switch core hrm8_sw. It holds 48 multi-finger
+The status column gives the state of this repository today. Two cells of
+hrm8 are drawn, the transconductor cell hrm8_gm (hrm8 transconductors
+datasheet) and the switch core hrm8_sw. The switch core holds 48 multi-finger
 sg13_lv_nmos switches of 5 or 7 fingers of 2 µm × 0.13 µm (272 fingers, 34 on
 each LO phase), 12 dummies, a p-tap strip along every row and a closed p-tap
 guard ring, with its pins on metal. It is drawn by KLayout from
 design/hrm8.toml and passes the drc (the kit's main and extra rule decks,
 without the antenna rules and without density), lvs (Magic and netgen with
-device sizes) and pex checks of signoff. The same checks pass on the 33 cells
-of the switch-array sweep (finding H1 below). The xschem symbol, schematic
-and SPICE netlist of hrm8_sw are written from the same parameter set by
-scripts/views.py. A bad parameter set is refused field by field
+device sizes), pex and lef checks of signoff. hrm8_gm holds 41 inverter
+units, their 41 pMOS sources, the pMOS diode, the IBIAS mirror and two rppd
+feeds, each block in its own closed ring, and passes the same checks. So do
+the 33 cells of the switch-array sweep (finding H1 below) and the 20 cells
+of the unit-array sweep. The xschem symbol, schematic, SPICE netlist and
+LEF of each cell are written from the same parameter set by
+scripts/views.py and scripts/write_lef.py. A bad parameter set is refused field by field
 (tests/test_params.py). A part that is not built yet is held as a pending row of
 signoff, and the rows are named in the tables.
 
