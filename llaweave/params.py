@@ -75,6 +75,13 @@ def _size(owner, name, value, low, high):
     return value
 
 
+def _cell_name(owner, value):
+    if not isinstance(value, str) or not value.isidentifier():
+        raise ParamError(f"{owner}.name",
+                         f"must be a cell name, got {value!r}")
+    return value
+
+
 def _choice(owner, name, value, allowed):
     field = f"{owner}.{name}"
     if not isinstance(value, str):
@@ -129,9 +136,7 @@ class SwitchArray:
 
     def __post_init__(self):
         owner = "SwitchArray"
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ParamError(f"{owner}.name",
-                             f"must be a cell name, got {self.name!r}")
+        _cell_name(owner, self.name)
         _choice(owner, "device", self.device, set(DEVICES))
         # the switch array's tap strips, shields and straps are drawn for
         # the p-tap ring and the substrate only
@@ -209,9 +214,7 @@ class UnitArray:
 
     def __post_init__(self):
         owner = "UnitArray"
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ParamError(f"{owner}.name",
-                             f"must be a cell name, got {self.name!r}")
+        _cell_name(owner, self.name)
         _choice(owner, "device", self.device, set(DEVICES))
         finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
         _size(owner, "unit_l_nm", self.unit_l_nm,
@@ -310,9 +313,7 @@ class GmCell:
 
     def __post_init__(self):
         owner = "GmCell"
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ParamError(f"{owner}.name",
-                             f"must be a cell name, got {self.name!r}")
+        _cell_name(owner, self.name)
         _choice(owner, "kit", self.kit, {KIT})
         from .gm_block import Transconductor
         if not isinstance(self.sizes, Transconductor):
