@@ -82,6 +82,15 @@ def _cell_name(owner, value):
     return value
 
 
+def _fitting_ring(owner, guard, device):
+    if not isinstance(guard, GuardRing):
+        raise ParamError(f"{owner}.guard",
+                         f"must be a GuardRing, got {guard!r}")
+    if guard.kind != DEVICES[device]["ring"]:
+        raise ParamError(f"{owner}.guard",
+                         f"{guard.kind} ring does not fit {device}")
+
+
 def _choice(owner, name, value, allowed):
     field = f"{owner}.{name}"
     if not isinstance(value, str):
@@ -171,13 +180,7 @@ class SwitchArray:
         if not any(self.weights):
             raise ParamError(f"{owner}.weights", "every weight is zero")
         _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
-        if not isinstance(self.guard, GuardRing):
-            raise ParamError(f"{owner}.guard",
-                             f"must be a GuardRing, got {self.guard!r}")
-        if self.guard.kind != DEVICES[self.device]["ring"]:
-            raise ParamError(f"{owner}.guard",
-                             f"{self.guard.kind} ring does not fit "
-                             f"{self.device}")
+        _fitting_ring(owner, self.guard, self.device)
         self._check_area(owner)
 
     def _check_area(self, owner):
@@ -222,13 +225,7 @@ class UnitArray:
         _integer(owner, "fingers", self.fingers, 1, 8)
         self._check_groups(owner)
         _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
-        if not isinstance(self.guard, GuardRing):
-            raise ParamError(f"{owner}.guard",
-                             f"must be a GuardRing, got {self.guard!r}")
-        if self.guard.kind != DEVICES[self.device]["ring"]:
-            raise ParamError(f"{owner}.guard",
-                             f"{self.guard.kind} ring does not fit "
-                             f"{self.device}")
+        _fitting_ring(owner, self.guard, self.device)
         self._check_routing(owner)
         self._check_area(owner)
 
