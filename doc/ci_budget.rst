@@ -78,6 +78,13 @@ two cores by ``taskset``, while other work shared the machine.
      - two cores, while four other jobs shared the machine; pytest 158 s,
        drc 107 s, lvs and pex 118 s, faults 8 s, the switch-phase check
        91 s of CPU
+   * - the same, with the 20 unit-array cells, the LEF views and the
+       transconductor benches (commit 5068b82)
+     - ``CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run``
+     - 9 min 25 s
+     - two cores, while other jobs shared the machine; pytest 210 s,
+       drc 110 s, lvs and pex 136 s, lef 20 s, faults 11 s, the
+       switch-phase check 76 s of CPU
 
 The largest sweep cell (sw_p16_cap) lies at the area limit of the
 switch-array check, 40,000 µm², so no accepted set is larger than what was
