@@ -149,6 +149,10 @@ class Instance:
     role: str           # unit_n, unit_p, source, diode_p, mirror_n
     side: str           # T1P ... T3N, REP, or BIAS
 
+    @property
+    def element(self):
+        return f"x{self.name}"
+
     def spice(self):
         return (f"x{self.name} {self.drain} {self.gate} {self.source} "
                 f"{self.bulk} {self.model} {self.size.spice()}")

@@ -24,7 +24,7 @@ class OperatingPointError(ValueError):
 def vector(instance, field, block="xblk"):
     """ngspice's name of one operating-point value of a kit MOS."""
     model = "nsg13_lv_nmos" if instance.model == NMOS else "nsg13_lv_pmos"
-    return f"@n.{block}.x{instance.name}.{model}[{field}]"
+    return f"@n.{block}.{instance.element}.{model}[{field}]"
 
 
 def node(name, block="xblk"):
@@ -42,10 +42,10 @@ def node_names(params):
     return list(dict.fromkeys(names))
 
 
-def print_lines(params):
+def print_lines(params, devices=None):
     """The .control lines that print every value the check reads."""
     lines = ["print " + " ".join(node(name) for name in node_names(params))]
-    for instance in instances(params):
+    for instance in devices or instances(params):
         lines.append("print " + " ".join(vector(instance, field)
                                          for field in DEVICE_FIELDS))
     return "\n".join(lines)
@@ -116,6 +116,7 @@ class OperatingPoint:
     devices: tuple
     sides: tuple
     nodes: dict
+    part: str = "unit"  # what one unit device is: a unit or a finger
 
     def side(self, name):
         for side in self.sides:
@@ -131,33 +132,42 @@ def _value(values, name, label):
     return values[name.lower()]
 
 
-def operating_point(values, params, label):
+def operating_point(values, params, label, fingers=None):
     """The block's operating point from parsed values, or error."""
     nodes = {name: _value(values, node(name), label)
              for name in node_names(params)}
     devices = []
-    for instance in instances(params):
+    for instance in fingers or instances(params):
         fields = {field: _value(values, vector(instance, field), label)
                   for field in DEVICE_FIELDS}
-        devices.append(DevicePoint(instance.name, instance.role,
-                                   instance.side, **fields))
+        name = instance.name
+        if fingers:
+            name = f"{instance.name}/{instance.side}"
+        devices.append(DevicePoint(name, instance.role, instance.side,
+                                   **fields))
+    # an extraction's fingers are judged one by one, while a side's
+    # current is still divided by its units
+    per_n, per_p = ((params.nmos.fingers, params.pmos.fingers) if fingers
+                    else (1, 1))
     points = []
     for side, _, source, count in sides(params):
         units_n = [d for d in devices
                    if d.side == side and d.role == "unit_n"]
         units_p = [d for d in devices
                    if d.side == side and d.role == "unit_p"]
-        if len(units_n) != count or len(units_p) != count:
+        if len(units_n) != count * per_n or len(units_p) != count * per_p:
             raise OperatingPointError(f"{label}: side {side} has "
                                       f"{len(units_n)} nMOS and "
-                                      f"{len(units_p)} pMOS units, "
-                                      f"expected {count}")
+                                      f"{len(units_p)} pMOS devices, "
+                                      f"expected {count * per_n} and "
+                                      f"{count * per_p}")
         low = max(d.vdss for d in units_n) + LEAST_MARGIN_V
         high = (nodes[source] - max(d.vdss for d in units_p)
                 - LEAST_MARGIN_V)
         points.append(SidePoint(side, count, nodes[side], nodes[source],
                                 sum(d.ids for d in units_n), low, high))
-    return OperatingPoint(label, tuple(devices), tuple(points), nodes)
+    part = "finger" if fingers else "unit"
+    return OperatingPoint(label, tuple(devices), tuple(points), nodes, part)
 
 
 # ---------------------------------------------------------------------------
@@ -214,8 +224,8 @@ def unit_failures(point, typical, limit=CURRENT_LIMIT):
                                       "carries no current")
         move = device.ids / reference[device.name] - 1
         if abs(move) > limit:
-            failures.append(f"{point.label}: unit {device.name} current "
-                            f"{device.ids * 1e6:.3f} uA moved "
+            failures.append(f"{point.label}: {point.part} {device.name} "
+                            f"current {device.ids * 1e6:.3f} uA moved "
                             f"{move * 100:+.2f}% from typical, over "
                             f"{limit * 100:.0f}%")
     return failures

@@ -2,7 +2,9 @@
 # gm_op.py  transconductor block operating point over corners and samples
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/gm_op.py --out DIR [--samples 40] [--jobs 3]
-# --samples 0 runs the corners and crossings alone.
+#             [--netlist FILE]
+# --samples 0 runs the corners and crossings alone. --netlist runs an
+# extraction of hrm8_gm instead of the transistor netlist.
 import argparse
 import math
 import sys
@@ -13,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from llaweave import corners, gm_block, gm_op  # noqa: E402
+from llaweave import corners, gm_block, gm_extracted, gm_op  # noqa: E402
 from llaweave.ngspice import (NgspiceError, check_errors,  # noqa: E402
                               fill_template, run_batch)
 
@@ -70,10 +72,32 @@ def cases(samples=SAMPLES, limits=corners.LIMITS_FILE):
 # Runs
 # ---------------------------------------------------------------------------
 
-def write_deck(case, params, folder):
+@dataclass(frozen=True)
+class Block:
+    """The netlist under test, with its fingers if it is an extraction."""
+    text: str
+    fingers: tuple = ()
+    dummies: int = 0
+
+
+def transistor_block(params):
+    return Block(gm_block.netlist(params))
+
+
+def extracted_block(path, params):
+    try:
+        extraction = gm_extracted.read(path, params)
+    except gm_extracted.ExtractionError as error:
+        raise BenchError(f"netlist: {error}")
+    return Block(extraction.text, extraction.fingers,
+                 len(extraction.dummies))
+
+
+def write_deck(case, params, folder, block=None):
+    block = block or transistor_block(params)
     folder.mkdir(parents=True, exist_ok=True)
-    block = folder / "hrm8_gm.spice"
-    block.write_text(gm_block.netlist(params))
+    netlist = folder / "hrm8_gm.spice"
+    netlist.write_text(block.text)
     options = f".option seed={case.seed}" if case.seed else ""
     fields = {
         "MOS":     case.mos,
@@ -82,33 +106,36 @@ def write_deck(case, params, folder):
         "VDD":     f"{case.vdd:g}",
         "IBIAS":   f"{params.ibias_ua:g}u",
         "OPTIONS": options,
-        "BLOCK":   str(block),
-        "PRINTS":  gm_op.print_lines(params),
+        "BLOCK":   str(netlist),
+        "PRINTS":  gm_op.print_lines(params, block.fingers),
     }
     text = fill_template(TEMPLATE, fields, BenchError)
     (folder / "gm_op.sp").write_text(text)
 
 
-def run_case(case, params, out):
+def run_case(case, params, out, block=None):
     """One operating point, read and checked for completeness."""
+    block = block or transistor_block(params)
     folder = out / case.label
-    write_deck(case, params, folder)
+    write_deck(case, params, folder, block)
     log, status, _, _ = run_batch(folder, "gm_op.sp", BenchError)
     check_errors(log, BenchError)
     if status != 0:
         raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
     try:
         values = gm_op.parse_values(log)
-        return gm_op.operating_point(values, params, case.label)
+        return gm_op.operating_point(values, params, case.label,
+                                     block.fingers)
     except gm_op.OperatingPointError as error:
         raise BenchError(f"{folder}: {error}")
 
 
-def run_all(selected, params, out, jobs):
+def run_all(selected, params, out, jobs, block=None):
     if not 1 <= jobs <= JOBS_MAX:
         raise BenchError(f"jobs: {jobs} is outside 1 to {JOBS_MAX}")
+    block = block or transistor_block(params)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_case, case, params, out)
+        futures = [pool.submit(run_case, case, params, out, block)
                    for case in selected]
         return [future.result() for future in futures]
 
@@ -180,12 +207,16 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--jobs", type=int, default=JOBS_MAX)
     parser.add_argument("--design", default=str(gm_block.DESIGN_FILE))
+    parser.add_argument("--netlist")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out).resolve()
     try:
         params = gm_block.load(arguments.design)
+        block = transistor_block(params)
+        if arguments.netlist:
+            block = extracted_block(arguments.netlist, params)
         selected = cases(arguments.samples)
-        points = run_all(selected, params, out, arguments.jobs)
+        points = run_all(selected, params, out, arguments.jobs, block)
     except (BenchError, gm_block.BlockError) as error:
         print(f"gm_op.py: {error}", file=sys.stderr)
         return 1
@@ -194,6 +225,9 @@ def main(argv=None):
         print("gm_op.py: the first case is not tt", file=sys.stderr)
         return 1
     lines, found = [], []
+    if block.fingers:
+        lines.append(f"netlist.fingers = {len(block.fingers)} "
+                     f"({block.dummies} dummies left out)")
     for point in points:
         lines += case_lines(point, typical)
         found += gm_op.failures(point, typical)
@@ -208,7 +242,8 @@ def main(argv=None):
         return 1
     print(f"gm_op.py: PASS {len(points)} runs, every device at least "
           f"{gm_op.LEAST_MARGIN_V * 1e3:.0f} mV over V_dsat, every side "
-          f"output inside its window, every unit's current and every "
+          f"output inside its window, every {typical.part}'s current and "
+          f"every "
           f"side's current per unit within "
           f"{gm_op.CURRENT_LIMIT * 100:.0f}% of tt")
     return 0
