@@ -166,7 +166,9 @@ def assign(path, number, text, params, rules=None):
     if "ng" in parameters and parameters["ng"] != "1":
         raise _fault(path, number, text, "a finger must have ng=1")
 
-    # drain and source are one diffusion each: either order is the role's
+    # Magic writes either diffusion first, so both orders are tried. The
+    # kit's PSP model reports vds, vdss and ids in its own orientation, so a
+    # finger written source-first reads the same as one written drain-first.
     for rule in rules or _rules(params):
         for first, second in ((drain, source), (source, drain)):
             if _fits(rule, model, width, length, first, gate, second, bulk):

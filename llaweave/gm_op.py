@@ -280,6 +280,17 @@ def worst_current(points, typical):
     return best
 
 
+def unit_moves(points, typical, role):
+    """Relative current moves from typical of every unit device of a role."""
+    reference = {d.name: d.ids for d in typical.devices}
+    moves = [device.ids / reference[device.name] - 1
+             for point in points for device in point.devices
+             if device.role == role]
+    if not moves:
+        raise OperatingPointError(f"no {role} device to take moves from")
+    return moves
+
+
 def worst_unit_spread(points, typical):
     """(run, device, move) of the unit device furthest from typical."""
     reference = {d.name: d.ids for d in typical.devices}

@@ -178,6 +178,13 @@ def summary_lines(points, typical, title):
     label, device, move = gm_op.worst_unit_spread(points, typical)
     lines.append(f"{title}.largest_single_unit_move_pct = {move * 100:+.2f} "
                  f"({device.name} in {label})")
+    for role in ("unit_n", "unit_p"):
+        moves = gm_op.unit_moves(points, typical, role)
+        rms = math.sqrt(sum(move * move for move in moves) / len(moves))
+        over = sum(abs(move) > gm_op.CURRENT_LIMIT for move in moves)
+        lines.append(f"{title}.{role}_move_rms_pct = {rms * 100:.2f} "
+                     f"({over} of {len(moves)} over "
+                     f"{gm_op.CURRENT_LIMIT * 100:.0f}%)")
     outputs = [s.output_v for p in points for s in p.sides]
     lines.append(f"{title}.output_range_v = {min(outputs):.4f} "
                  f"{max(outputs):.4f}")

@@ -302,3 +302,27 @@ def test_pair_differences():
                             gm_op.node("T2N"): 0.33})
     found = bench.pair_differences([point])
     assert ("mc07", 2, pytest.approx(0.03)) in found
+
+
+def test_unit_moves_of_one_role():
+    typical = _point()
+    point = _point("mc02", {gm_op.vector(_instance("t2pu1p"), "ids"): 22e-6,
+                            gm_op.vector(_instance("t2pu2n"), "ids"): 19e-6})
+    moves = gm_op.unit_moves([point], typical, "unit_p")
+    assert len(moves) == 10
+    assert sorted(moves)[-1] == pytest.approx(0.10)
+    assert sum(abs(move) for move in moves) == pytest.approx(0.10)
+    with pytest.raises(gm_op.OperatingPointError, match="no nobody"):
+        gm_op.unit_moves([point], typical, "nobody")
+
+
+def test_summary_counts_units_over_the_bound():
+    typical = _point()
+    points = [_point("mc01", {gm_op.vector(_instance("t1pu1n"), "ids"):
+                              21.2e-6}),
+              _point("mc02", {gm_op.vector(_instance("t1nu1n"), "ids"):
+                              20.8e-6})]
+    lines = bench.summary_lines(points, typical, "sample")
+    line = next(l for l in lines if l.startswith("sample.unit_n_move_rms"))
+    # 10 nMOS units in each of 2 runs, moves of 6% and 4%
+    assert line == "sample.unit_n_move_rms_pct = 1.61 (1 of 20 over 5%)"
