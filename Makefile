@@ -147,12 +147,14 @@ check: all
 	$(PYTHON) scripts/phase_load.py $(EXTRACTED)/hrm8_sw.spice
 	$(PYTHON) scripts/switch_phase.py $(EXTRACTED)/hrm8_sw.spice \
 	    --out build/benches/switch_phase_tt
-	# transconductor block at transistor level, not yet on the drawn cell's
-	# extraction; the 40 mismatch samples miss the unit-current bound
-	# (signoff/pending)
+	# transconductor block at transistor level, then its operating point on
+	# the drawn cell's extraction; the 40 mismatch samples miss the
+	# unit-current bound (signoff/pending)
 	$(PYTHON) scripts/gm_sizing.py --out build/benches/gm_sizing \
 	    --candidate design
 	$(PYTHON) scripts/gm_op.py --out build/benches/gm_op --samples 0
+	$(PYTHON) scripts/gm_op.py --out build/benches/gm_op_extracted \
+	    --samples 0 --netlist build/extracted/hrm8_gm.spice
 	# behavioural HRR at the transconductor's measured figures
 	$(PYTHON) scripts/hrr_sweep.py --gm-ms 0.6019,0.6188,0.6506 \
 	    --c-unit-ff 16.85 --r-out-kohm 10,20,40,49.7,80 \

@@ -184,8 +184,9 @@ for the coupling capacitors. ``scripts/gm_op.py`` runs the operating point
 at the five corners, at four crossings and in 40 mismatch samples at tt
 (``.lib cornerMOSlv.lib mos_tt_mismatch`` with ``.option seed=1`` to
 ``seed=40``), three runs at a time on one thread each. ``make check`` runs
-the corners and crossings alone (``--samples 0``), because the samples miss
-the unit-current bound (section 5.3).
+the corners and crossings alone (``--samples 0``), on the transistor netlist
+and on the extraction of the drawn cell (section 5.4), because the samples
+miss the unit-current bound (section 5.3).
 
 The checks are in ``llaweave/gm_op.py``. A run fails when any device has
 V_DS under V_dsat + 50 mV, when a side output lies outside its window, or
@@ -274,6 +275,113 @@ sigma). Keeping every one of them within 5% needs about 1.4%, and so about
 with it (1.87 pF on each RF pin today). This was worked out by hand and not
 simulated. The miss is the pending row ``own:gm_unit_spread``. All
 other checks pass in every sample.
+
+5.4 After extraction
+--------------------
+
+The option ``--netlist FILE`` runs the same cases on an extraction of
+hrm8_gm in place of the transistor netlist. Magic's extraction
+(``build/extracted/hrm8_gm.spice``, written by ``make``) holds every finger
+as its own kit device (X0, X1 and so on) with the wiring capacitance and no
+resistors, so no unit names are left. Each finger is given its part by
+``llaweave/gm_extracted.py`` from its model, its width and length, and its
+nets, as given in the following table. The bulk must be VSS for an nMOS
+finger and VDD for a pMOS finger (or the unit's source node when the unit
+wells are tied to it).
+
+===========  =============  ====================  =================  ===========  =================
+Part         Model          Drain                 Gate               Source       Fingers
+===========  =============  ====================  =================  ===========  =================
+unit nMOS    sg13_lv_nmos   side output or REP    RFP, RFN or REP    VSS          2 per unit
+unit pMOS    sg13_lv_pmos   side output or REP    RFP, RFN or REP    SP1 to SPR   4 per unit
+source       sg13_lv_pmos   SP1 to SPR            PB                 VDD          4 per source
+diode        sg13_lv_pmos   PB                    PB                 VDD          4
+mirror       sg13_lv_nmos   IBIAS or PB           IBIAS              VSS          1 per device
+===========  =============  ====================  =================  ===========  =================
+
+The gate of a unit finger must be the gate of the side its drain is on, and
+the source of a unit pMOS finger must be that side's source node. Magic
+writes either diffusion of a finger first, so both orders are tried. The
+kit's PSP model reports vds, vdss and ids in its own orientation, so a finger
+written source first reads like any other (X1 is written VSS, RFP, T2P and
+gives the least unit nMOS margin of 201.0 mV at tt, equal to the transistor
+netlist). A device whose four terminals are on one net is a dummy and is
+left out of every check. The extraction is refused, naming the file and
+line, when a device fits no part, when a line is neither a device, a
+capacitor nor a tie of a floating net (1 TΩ or more), or when the subcircuit
+ports differ from the block's in name or order. It is refused as well when
+a side, source node or mirror half holds another number of fingers than its
+units times the fingers of the table ``transconductor``. The extraction of
+the cell gives 418 fingers and 136 dummies.
+
+The margin is judged on every finger. The window of a side is taken from
+the largest V_dsat of its nMOS and pMOS fingers, by the rule of section 5.1.
+The current per unit of a side is the sum over its nMOS fingers divided by
+its units. The single-device bound is applied to every finger against the
+same finger at tt. A unit nMOS is two fingers of 4 µm and a unit pMOS four
+fingers of 5 µm, so a finger is half of a unit nMOS and a quarter of a unit
+pMOS. The kit draws mismatch for every device line, and the current of a
+finger spreads more than that of its unit, by about √2 for the nMOS and 2
+for the pMOS if the spread scales with the inverse root of the gate area.
+The 5% bound on a finger is therefore stricter than on a unit. It
+corresponds to about 3.5% on a unit nMOS and 2.5% on a unit pMOS.
+
+At tt the nMOS finger X1 carries 10.040 µA and the pMOS finger X16
+carries 5.020 µA, which are a half and a quarter of the 20.080 µA of the
+units t2pu1n and repu1p of the transistor netlist (``ngspice.log`` of the tt
+runs below).
+
+The corners and crossings are given in the following table (``PYTHONPATH=$PWD
+python3 scripts/gm_op.py --out build/gm_op_t --samples 0`` and the same with
+``--out build/gm_op_x --netlist build/extracted/hrm8_gm.spice``). Both runs
+pass.
+
+======================================  ========================  ========================
+Figure, corners and crossings           Transistor netlist        Extraction
+======================================  ========================  ========================
+least V_DS − V_dsat, any device         78.4 mV (ss_cold)         78.4 mV (ss_cold)
+least margin of a unit nMOS             102.2 mV (ff_hot_low)     102.2 mV (ff_hot_low)
+least margin of a unit pMOS             280.6 mV (ff_hot_low)     280.6 mV (ff_hot_low)
+least distance to a window edge         52.2 mV (T1P, ff_hot_low) 52.2 mV (T1P, ff_hot_low)
+side outputs                            0.2675 to 0.4179 V        0.2675 to 0.4179 V
+largest move of a side's unit current   −3.59% (REP, ss_cold)     −3.59% (REP, ss_cold)
+largest move of one unit or finger      −3.59% (ss_cold)          −3.59% (ss_cold)
+======================================  ========================  ========================
+
+Every figure printed for every corner and crossing is equal on both
+netlists, except the unit-current moves at sf and fs (0.01 points), the REP
+unit current at ss_cold and ff_hot_low (1 nA) and the least unit nMOS margin
+at ff_cold and ss_cold (0.1 mV). The comparison was made on the two printed
+outputs with the device names taken out.
+
+The 40 samples are given in the following table (the same two commands
+with ``--samples 40`` and the folders ``build/gm_op_t40`` and
+``build/gm_op_x40``). The draws of one seed differ between the two
+netlists, as the figures show, so the samples of one seed are not compared
+with each other.
+
+======================================  ========================  ==========================
+Figure, 40 samples at tt                Transistor netlist        Extraction
+======================================  ========================  ==========================
+least V_DS − V_dsat, any device         136.9 mV (t1pu3n, mc04)   146.9 mV (X180/T3P, mc39)
+least distance to a window edge         86.9 mV (T1P, mc04)       96.9 mV (T3P, mc39)
+largest move of a side's unit current   −1.67% (REP, mc28)        −2.16% (T1N, mc18)
+side outputs                            0.2790 to 0.4028 V        0.2891 to 0.4054 V
+V_P − V_N of one transconductor, rms    20.2 mV                   20.9 mV
+largest V_P − V_N                       −54.4 mV (TCA3, mc26)     −58.8 mV (TCA1, mc17)
+largest move of one unit or finger      +8.29% (t2pu5n, mc12)     −14.23% (X487/REP, mc06)
+rms move of unit nMOS devices           2.56%                     3.74%
+rms move of unit pMOS devices           1.14%                     2.11%
+devices over 5%, nMOS                   92 of 1,640 units         565 of 3,280 fingers
+devices over 5%, pMOS                   0 of 1,640 units          125 of 6,560 fingers
+======================================  ========================  ==========================
+
+On the extraction the rms move of a finger is 1.46 times that of a unit for
+the nMOS and 1.85 times for the pMOS, close to the √2 and 2 expected from
+the finger area. The samples on the extraction therefore miss the
+single-device bound in 690 fingers, while the current per unit of every side
+stays within 2.16% and every other check passes. The miss is the same as that
+of section 5.3 and belongs to the pending row ``own:gm_unit_spread``.
 
 6 Comparison with hand values
 =============================
@@ -380,6 +488,6 @@ group from the drawn cell. The expected counts are those of the transistor
 netlist of ``llaweave/gm_block.py``, so the 5:7:5 ratio of each side is read
 from the layout. The schematic lists exactly the devices of that netlist.
 
-The operating-point and sizing benches still run on the transistor netlist.
-Magic writes every finger as its own device, and no step yet maps them back
-to the units whose currents the operating-point bench judges.
+The operating-point bench also runs on Magic's netlist of the cell, finger
+by finger (section 5.4). The sizing bench still runs on the transistor
+netlist.
