@@ -251,17 +251,17 @@ ff_hot_low, 52.2 mV over the lower edge. The pMOS diode keeps at least
 The worst cases of the 40 samples at tt are given in the following table
 (``PYTHONPATH=$PWD python3 scripts/gm_op.py --out build/gm_op``).
 
-=====================================  ================  =================
-Figure                                 Value             Where
-=====================================  ================  =================
-least V_DS − V_dsat, any device        136.9 mV          t1pu3n, mc04
-least distance to a window edge        86.9 mV           T1P, mc04
-largest move of a side's unit current  −1.67%            REP, mc28
+=====================================  ==================  =================
+Figure                                 Value               Where
+=====================================  ==================  =================
+least V_DS − V_dsat, any device        136.9 mV            t1pu3n, mc04
+least distance to a window edge        86.9 mV             T1P, mc04
+largest move of a side's unit current  −1.67%              REP, mc28
 side outputs                           0.2790 to 0.4028 V
 V_P − V_N of one transconductor, rms   20.2 mV
-largest V_P − V_N                      −54.4 mV          TCA3, mc26
-largest move of one unit's current     +8.29%            t2pu5n, mc12
-=====================================  ================  =================
+largest V_P − V_N                      −54.4 mV            TCA3, mc26
+largest move of one unit's current     +8.29%              t2pu5n, mc12
+=====================================  ==================  =================
 
 The samples fail the unit-current bound. In the run of this table, 92
 unit currents in the 40 samples move more than 5% from tt, the largest by
@@ -336,17 +336,17 @@ python3 scripts/gm_op.py --out build/gm_op_t --samples 0`` and the same with
 ``--out build/gm_op_x --netlist build/extracted/hrm8_gm.spice``). Both runs
 pass.
 
-======================================  ========================  ========================
-Figure, corners and crossings           Transistor netlist        Extraction
-======================================  ========================  ========================
-least V_DS − V_dsat, any device         78.4 mV (ss_cold)         78.4 mV (ss_cold)
-least margin of a unit nMOS             102.2 mV (ff_hot_low)     102.2 mV (ff_hot_low)
-least margin of a unit pMOS             280.6 mV (ff_hot_low)     280.6 mV (ff_hot_low)
-least distance to a window edge         52.2 mV (T1P, ff_hot_low) 52.2 mV (T1P, ff_hot_low)
-side outputs                            0.2675 to 0.4179 V        0.2675 to 0.4179 V
-largest move of a side's unit current   −3.59% (REP, ss_cold)     −3.59% (REP, ss_cold)
-largest move of one unit or finger      −3.59% (ss_cold)          −3.59% (ss_cold)
-======================================  ========================  ========================
+======================================  ===========================  ===========================
+Figure, corners and crossings           Transistor netlist           Extraction
+======================================  ===========================  ===========================
+least V_DS − V_dsat, any device         78.4 mV (ss_cold)            78.4 mV (ss_cold)
+least margin of a unit nMOS             102.2 mV (ff_hot_low)        102.2 mV (ff_hot_low)
+least margin of a unit pMOS             280.6 mV (ff_hot_low)        280.6 mV (ff_hot_low)
+least distance to a window edge         52.2 mV (T1P, ff_hot_low)    52.2 mV (T1P, ff_hot_low)
+side outputs                            0.2675 to 0.4179 V           0.2675 to 0.4179 V
+largest move of a side's unit current   −3.59% (REP, ss_cold)        −3.59% (REP, ss_cold)
+largest move of one unit or finger      −3.59% (ss_cold)             −3.59% (ss_cold)
+======================================  ===========================  ===========================
 
 Every figure printed for every corner and crossing is equal on both
 netlists, except the unit-current moves at sf and fs (0.01 points), the REP
