@@ -111,11 +111,11 @@ The findings of the design review of the plan are given in the following table.
        architecture, section 2.3).
      - An operating-point bench at 5 corners and 3 crossings that fails when
        a device leaves saturation.
-     - Met at transistor level. Units at gm/Id of at least 25.98 and a
-       shared long-channel source; ``scripts/gm_op.py`` finds every device
-       at least 78.4 mV over V_dsat at every corner and crossing (hrm8
-       transconductors datasheet, section 5.2). Not yet run on a drawn
-       cell. Pending row ``own:op_bench``.
+     - Met. Units at gm/Id of at least 25.98 and a shared long-channel
+       source; ``scripts/gm_op.py`` finds every device at least 78.4 mV
+       over V_dsat at every corner and crossing, on the transistor netlist
+       and on the extraction of hrm8_gm (hrm8 transconductors datasheet,
+       sections 5.2 and 5.4), both in ``make check``.
    * - R4
      - Because KLayout assigns source and drain by geometry, a mirrored
        transconductor unit or a switch is counted in the wrong group, and a
@@ -313,8 +313,8 @@ The findings of the review of the change are given in the following table.
        (hrm8 transconductors datasheet, section 5). Single unit currents
        miss their 5% bound in the samples (pending row
        ``own:gm_unit_spread``). The replica is drawn in hrm8_gm (section 7
-       of the same datasheet). The bench does not yet judge the extracted
-       cell (pending row ``own:op_bench``).
+       of the same datasheet), and the same bench passes at every corner
+       and crossing on its extraction (section 5.4).
    * - V3
      - A switch-weight fault entry on the typical HRR3 row is never caught,
        so it would hold the sign-off open for ever.
@@ -397,8 +397,8 @@ table.
      - Met at transistor level. The shared source keeps 120.2 mV over
        V_dsat at ss and 85 °C and 78.4 mV at ss and −40 °C, the least of
        all corners and crossings (hrm8 transconductors datasheet,
-       section 5.2). Pending row ``own:op_bench`` until it runs on the
-       drawn cell.
+       section 5.2), the same figure on the extraction of the drawn cell
+       (section 5.4).
    * - W1
      - Capacitance-only extraction hides the resistance of the phase tracks
        (HRR3 43.0 to 41.1 dB and image rejection 98.8 to 61.7 dB on the first
