@@ -30,8 +30,26 @@ UNIT_SWEEP_VIEWS := build/unit_sweep/.views
 UNIT_SWEEP_LEFS  := build/unit_sweep/lef/.done
 UNIT_CELLS       := $(shell sed -n 's/^name *= *"\(.*\)"$$/\1/p' \
                       $(UNIT_SWEEP))
+
+# common-gate pair and cascoded mirror sweeps, likewise
+CG_SWEEP         := tests/cases/sweep/cg_pair.toml
+CG_SWEEP_GDS     := build/gds/sweep_cg_pair.gds
+CG_SWEEP_VIEWS   := build/cg_sweep/.views
+CG_SWEEP_LEFS    := build/cg_sweep/lef/.done
+CG_CELLS         := $(shell sed -n 's/^name *= *"\(.*\)"$$/\1/p' \
+                      $(CG_SWEEP))
+CM_SWEEP         := tests/cases/sweep/cascode_mirror.toml
+CM_SWEEP_GDS     := build/gds/sweep_cascode_mirror.gds
+CM_SWEEP_VIEWS   := build/cm_sweep/.views
+CM_SWEEP_LEFS    := build/cm_sweep/lef/.done
+CM_CELLS         := $(shell sed -n 's/^name *= *"\(.*\)"$$/\1/p' \
+                      $(CM_SWEEP))
+
 SWEEPS           := $(SWEEP_GDS) $(SWEEP_VIEWS) $(UNIT_SWEEP_GDS) \
-                    $(UNIT_SWEEP_VIEWS)
+                    $(UNIT_SWEEP_VIEWS) $(CG_SWEEP_GDS) $(CG_SWEEP_VIEWS) \
+                    $(CM_SWEEP_GDS) $(CM_SWEEP_VIEWS)
+SWEEP_LEFSETS    := $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS) $(CG_SWEEP_LEFS) \
+                    $(CM_SWEEP_LEFS)
 
 # what the benches simulate: Magic's extraction of every cell (hrm8_sw with
 # wire resistance) with the parallel fingers of each drawn device merged
@@ -39,7 +57,7 @@ MERGED      := build/merged/.done
 
 # cells of separate unit devices, which a merge would join: signed off on
 # Magic's netlist as it is
-UNMERGED    := $(UNIT_CELLS) hrm8_gm
+UNMERGED    := $(UNIT_CELLS) $(CG_CELLS) $(CM_CELLS) hrm8_gm
 
 .PHONY: all gds lef sweep merged views check test signoff pending clean
 
@@ -47,8 +65,7 @@ UNMERGED    := $(UNIT_CELLS) hrm8_gm
 # Build
 # ---------------------------------------------------------------------------
 
-all: $(GDS) $(VIEWS) $(LEFS) $(SWEEPS) $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS) \
-     $(MERGED)
+all: $(GDS) $(VIEWS) $(LEFS) $(SWEEPS) $(SWEEP_LEFSETS) $(MERGED)
 
 $(SETUP): pyproject.toml
 	mkdir -p build
@@ -58,9 +75,9 @@ $(SETUP): pyproject.toml
 
 gds: $(GDS)
 
-lef: $(LEFS) $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS)
+lef: $(LEFS) $(SWEEP_LEFSETS)
 
-sweep: $(SWEEPS) $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS)
+sweep: $(SWEEPS) $(SWEEP_LEFSETS)
 
 merged: $(MERGED)
 
@@ -105,6 +122,38 @@ $(UNIT_SWEEP_LEFS): $(UNIT_SWEEP_GDS) $(UNIT_SWEEP_VIEWS) llaweave/lef.py \
                     llaweave/kit.py scripts/write_lef.py
 	rm -rf build/unit_sweep/lef
 	$(PYTHON) scripts/write_lef.py $(UNIT_SWEEP_GDS) --out build/unit_sweep/lef
+	touch $@
+
+$(CG_SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(CG_SWEEP) \
+                 scripts/draw.py
+	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(CG_SWEEP)
+
+$(CG_SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(CG_SWEEP) \
+                   scripts/views.py
+	rm -rf build/cg_sweep
+	$(PYTHON) scripts/views.py --out build/cg_sweep --sweep $(CG_SWEEP)
+	touch $@
+
+$(CG_SWEEP_LEFS): $(CG_SWEEP_GDS) $(CG_SWEEP_VIEWS) llaweave/lef.py \
+                  llaweave/kit.py scripts/write_lef.py
+	rm -rf build/cg_sweep/lef
+	$(PYTHON) scripts/write_lef.py $(CG_SWEEP_GDS) --out build/cg_sweep/lef
+	touch $@
+
+$(CM_SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(CM_SWEEP) \
+                 scripts/draw.py
+	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(CM_SWEEP)
+
+$(CM_SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(CM_SWEEP) \
+                   scripts/views.py
+	rm -rf build/cm_sweep
+	$(PYTHON) scripts/views.py --out build/cm_sweep --sweep $(CM_SWEEP)
+	touch $@
+
+$(CM_SWEEP_LEFS): $(CM_SWEEP_GDS) $(CM_SWEEP_VIEWS) llaweave/lef.py \
+                  llaweave/kit.py scripts/write_lef.py
+	rm -rf build/cm_sweep/lef
+	$(PYTHON) scripts/write_lef.py $(CM_SWEEP_GDS) --out build/cm_sweep/lef
 	touch $@
 
 $(MERGED): $(GDS) $(VIEWS) $(SWEEPS) llaweave/merged.py \

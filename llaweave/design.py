@@ -4,8 +4,8 @@
 import tomllib
 from pathlib import Path
 
-from .params import (ParamError, gm_cell_from, switch_array_from,
-                     unit_array_from)
+from .params import (ParamError, cascode_mirror_from, cg_pair_from,
+                     gm_cell_from, switch_array_from, unit_array_from)
 
 DESIGN_FILE = Path(__file__).resolve().parent.parent / "design" / "hrm8.toml"
 
@@ -36,8 +36,10 @@ def load(path=DESIGN_FILE):
 
 
 # primitive named at the top of a sweep file -> reader of its sets
-PRIMITIVES = {"switch_array": switch_array_from,
-              "unit_array":   unit_array_from}
+PRIMITIVES = {"switch_array":   switch_array_from,
+              "unit_array":     unit_array_from,
+              "cg_pair":        cg_pair_from,
+              "cascode_mirror": cascode_mirror_from}
 
 
 def load_sweep(path):

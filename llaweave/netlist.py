@@ -86,10 +86,12 @@ def switch_array_groups(p, dummy_fingers):
 
 def unit_array_ports(p):
     """Port order of the unit array: gates, drains, sources, ring net."""
-    from .unit_plan import group_nets, ring_net
+    from .unit_plan import gate_nets, group_nets, ring_net
     nets = group_nets(p)
-    ports = [gate for _, _, gate, _, _ in nets]
-    ports += [drain for _, _, _, drain, _ in nets]
+    ports = list(gate_nets(p))
+    for _, _, _, drain, _ in nets:
+        if drain not in ports:
+            ports.append(drain)
     for _, _, _, _, source in nets:
         if source not in ports and source != ring_net(p):
             ports.append(source)
@@ -148,4 +150,32 @@ def gm_cell_devices(cell):
     devices += [Resistor(name=name, model="rppd", w_nm=feed.w_nm,
                          l_nm=feed.l_nm, plus=plus, minus=minus, body=body)
                 for name, plus, minus, body in feeds(cell.sizes)]
+    return devices
+
+
+# ---------------------------------------------------------------------------
+# Matched common-gate pair and cascoded mirror
+# ---------------------------------------------------------------------------
+
+def cg_pair_ports(p):
+    from .cg_pair import ports
+    return ports(p)
+
+
+def cg_pair_devices(p):
+    from .cg_pair import devices
+    return devices(p)
+
+
+def cascode_mirror_ports(p):
+    from .cascode_plan import ports
+    return ports(p)
+
+
+def cascode_mirror_devices(p):
+    """Mirror units, then cascode units; one kit device each."""
+    from .cascode_plan import arrays
+    devices = []
+    for q in arrays(p).values():
+        devices += unit_array_devices(q)
     return devices

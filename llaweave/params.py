@@ -44,6 +44,12 @@ FEED_W_MAX_NM    = 5000
 FEED_L_MIN_NM    = 500
 FEED_L_MAX_NM    = 60000
 GM_AREA_FIELDS   = "GmCell.sizes, dummies, ring_width_nm, gap_nm"
+PAIR_UNITS_MIN   = 2
+PAIR_AREA_FIELDS = "CgPair.units, fingers, unit_w_nm, unit_l_nm, dummies, guard"
+OUTPUTS_MAX      = GROUPS_MAX - 1
+MIRROR_AREA_FIELDS = ("CascodeMirror.reference, outputs, fingers, unit_w_nm, "
+                      "unit_l_nm, cascode_fingers, cascode_w_nm, "
+                      "cascode_l_nm, dummies, guard")
 
 
 class ParamError(ValueError):
@@ -238,16 +244,16 @@ class UnitArray:
                                     f"{GROUPS_MAX} fit the gate tracks")
         for k, entry in enumerate(self.groups):
             where = f"{field}[{k}]"
-            if not isinstance(entry, tuple) or len(entry) not in (2, 3):
-                raise ParamError(where, f"must be (name, units) or (name, "
-                                        f"units, source net), got {entry!r}")
+            if not isinstance(entry, tuple) or not 2 <= len(entry) <= 5:
+                raise ParamError(where, f"must be (name, units[, source[, "
+                                        f"gate[, drain]]]), got {entry!r}")
             name = entry[0]
             if not isinstance(name, str) or not name.isidentifier():
                 raise ParamError(where, f"{name!r} is not a group name")
             _integer(owner, f"groups[{k}].units", entry[1], 1, UNITS_MAX)
-            if len(entry) == 3 and (not isinstance(entry[2], str)
-                                    or not entry[2].isidentifier()):
-                raise ParamError(where, f"{entry[2]!r} is not a net name")
+            for net in entry[2:]:
+                if not isinstance(net, str) or not net.isidentifier():
+                    raise ParamError(where, f"{net!r} is not a net name")
         names = [entry[0] for entry in self.groups]
         for name in names:
             if names.count(name) > 1:
@@ -255,16 +261,29 @@ class UnitArray:
 
         from .unit_plan import group_nets
         ring = "VDD" if DEVICES[self.device]["ring"] == "ntap" else "VSS"
-        own = set()
-        for _, _, gate, drain, _ in group_nets(self):
-            own.update((gate, drain))
+        nets = group_nets(self)
+        gates = {gate for _, _, gate, _, _ in nets}
+        drains = {drain for _, _, _, drain, _ in nets}
+        own = gates | drains
         if ring in own:
             raise ParamError(field, f"a gate or drain net is the ring net "
                                     f"{ring}")
-        for name, _, _, _, source in group_nets(self):
+        for name, _, _, _, source in nets:
             if source in own:
                 raise ParamError(field, f"source net {source} of {name} is "
                                         f"a gate or drain net")
+        # a gate on its own drain track would need a diode strap, not drawn
+        for name, _, gate, _, _ in nets:
+            if gate in drains:
+                raise ParamError(field, f"gate net {gate} of {name} is a "
+                                        f"drain net")
+        terminals = [(gate, drain, source) for _, _, gate, drain, source
+                     in nets]
+        for name, _, gate, drain, source in nets:
+            if terminals.count((gate, drain, source)) > 1:
+                raise ParamError(field, f"group {name} shares its gate, "
+                                        f"drain and source with another "
+                                        f"group")
 
     def _check_routing(self, owner):
         from .unit_plan import finger_w_min, track_nets
@@ -354,6 +373,111 @@ class GmCell:
                              f"run within CI's time")
 
 
+def _derived(owner, p, fields_of, area_fields, make):
+    """A unit-array set built from p, its refusals named by p's fields."""
+    try:
+        return make(p)
+    except ParamError as error:
+        field = error.field
+        if field == UNIT_AREA_FIELDS:
+            raise ParamError(area_fields, str(error).split(": ", 1)[1])
+        name = field.split(".", 1)[1].split("[")[0]
+        raise ParamError(f"{owner}.{fields_of.get(name, name)}",
+                         str(error).split(": ", 1)[1])
+
+
+def _check_area_of(outline, area_fields, what):
+    width, height = outline
+    area = width * height / 1e6
+    if area > AREA_MAX_UM2:
+        raise ParamError(area_fields,
+                         f"the {what} would measure {width / 1000:.2f} x "
+                         f"{height / 1000:.2f} um ({area:,.1f} um2), over "
+                         f"the {AREA_MAX_UM2:,} um2 that its sweep can "
+                         f"sign off within CI's time")
+
+
+@dataclass(frozen=True)
+class CgPair:
+    """Two common-gate halves A and B on one gate net and one centroid."""
+    name: str
+    device: str
+    unit_w_nm: int
+    unit_l_nm: int
+    fingers: int
+    units: int
+    dummies: int
+    guard: GuardRing
+
+    def __post_init__(self):
+        owner = "CgPair"
+        _cell_name(owner, self.name)
+        _choice(owner, "device", self.device, set(DEVICES))
+        finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
+        _size(owner, "unit_l_nm", self.unit_l_nm,
+              DEVICES[self.device]["l_min_nm"], LENGTH_MAX_NM)
+        _integer(owner, "fingers", self.fingers, 1, 8)
+        # one unit a half cannot share a centroid with the other half
+        _integer(owner, "units", self.units, PAIR_UNITS_MIN, UNITS_MAX)
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        _fitting_ring(owner, self.guard, self.device)
+        from .cg_pair import array
+        _derived(owner, self, {"groups": "units"}, PAIR_AREA_FIELDS, array)
+
+
+@dataclass(frozen=True)
+class CascodeMirror:
+    """Low-voltage cascoded mirror: reference, outputs and their cascodes."""
+    name: str
+    device: str
+    unit_w_nm: int
+    unit_l_nm: int
+    fingers: int
+    reference: int
+    outputs: tuple
+    cascode_w_nm: int
+    cascode_l_nm: int
+    cascode_fingers: int
+    dummies: int
+    guard: GuardRing
+
+    def __post_init__(self):
+        owner = "CascodeMirror"
+        _cell_name(owner, self.name)
+        _choice(owner, "device", self.device, set(DEVICES))
+        finger_width(owner, "unit_w_nm", self.unit_w_nm, self.device)
+        _size(owner, "unit_l_nm", self.unit_l_nm,
+              DEVICES[self.device]["l_min_nm"], LENGTH_MAX_NM)
+        _integer(owner, "fingers", self.fingers, 1, 8)
+        _integer(owner, "reference", self.reference, 1, UNITS_MAX)
+        if not isinstance(self.outputs, tuple):
+            raise ParamError(f"{owner}.outputs",
+                             f"must be a tuple, got {self.outputs!r}")
+        if not 1 <= len(self.outputs) <= OUTPUTS_MAX:
+            raise ParamError(f"{owner}.outputs",
+                             f"{len(self.outputs)} outputs, 1 to "
+                             f"{OUTPUTS_MAX} fit the array beside the "
+                             f"reference")
+        for k, units in enumerate(self.outputs):
+            _integer(owner, f"outputs[{k}]", units, 1, UNITS_MAX)
+        finger_width(owner, "cascode_w_nm", self.cascode_w_nm, self.device)
+        _size(owner, "cascode_l_nm", self.cascode_l_nm,
+              DEVICES[self.device]["l_min_nm"], LENGTH_MAX_NM)
+        _integer(owner, "cascode_fingers", self.cascode_fingers, 1, 8)
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        _fitting_ring(owner, self.guard, self.device)
+
+        # a single-unit reference and a single-unit output both want the
+        # centre slot
+        from .cascode_plan import cascode_array, mirror_array, outline_nm
+        _derived(owner, self, {"groups": "outputs"}, MIRROR_AREA_FIELDS,
+                 mirror_array)
+        _derived(owner, self, {"groups": "outputs",
+                               "unit_w_nm": "cascode_w_nm"},
+                 MIRROR_AREA_FIELDS, cascode_array)
+        _check_area_of(outline_nm(self), MIRROR_AREA_FIELDS, "mirror")
+
+
 def ideal_weights(phases, phi0_deg):
     """Exact sine-law weights |sin(2 pi i / N + phi0)|."""
     phi0 = math.radians(phi0_deg)
@@ -424,3 +548,23 @@ def gm_cell_from(table, tables):
     except BlockError as error:
         raise ParamError("GmCell.sizes", str(error))
     return GmCell(**values)
+
+
+def cg_pair_from(table):
+    values = _build(CgPair, table, "CgPair")
+    if not isinstance(values["guard"], dict):
+        raise ParamError("CgPair.guard",
+                         f"must be a table, got {values['guard']!r}")
+    values["guard"] = guard_ring_from(values["guard"])
+    return CgPair(**values)
+
+
+def cascode_mirror_from(table):
+    values = _build(CascodeMirror, table, "CascodeMirror")
+    if isinstance(values["outputs"], list):
+        values["outputs"] = tuple(values["outputs"])
+    if not isinstance(values["guard"], dict):
+        raise ParamError("CascodeMirror.guard",
+                         f"must be a table, got {values['guard']!r}")
+    values["guard"] = guard_ring_from(values["guard"])
+    return CascodeMirror(**values)

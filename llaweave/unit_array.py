@@ -12,7 +12,8 @@ from .switch_array import M1_BAR_Y1, _gate_strap, _place
 from .switch_plan import pcell_strips
 from .unit_plan import (PAD_HALF_H, PAD_HALF_W, PSD_ABOVE, PSD_BELOW,
                         PSD_SIDE, STUB_W, TIE_W, TRACK_END, TRACK_W,
-                        column_pitch, edge_over, gate_y, grid, group_nets,
+                        column_pitch, edge_over, gate_nets, gate_y, grid,
+                        group_nets,
                         inner_box, ring_net, row_pitch, tap_dy, track_nets,
                         track_y, trunk_nets, trunk_x)
 
@@ -66,6 +67,7 @@ def draw(layout, p):
     pitch_x = column_pitch(p)
     pitch_y = row_pitch(p)
     nets = group_nets(p)
+    gate_tracks = gate_nets(p)
     ring = ring_net(p)
     first = -p.dummies
     last = columns - 1 + p.dummies
@@ -101,7 +103,7 @@ def draw(layout, p):
                 _pad(top, x, y0 + track_y(p, net))
 
             # gate bar up to the group's gate track
-            y_gate = y0 + gate_y(p, group)
+            y_gate = y0 + gate_y(p, gate_tracks.index(gate))
             rect(top, kit.METAL1, cx - STUB_W // 2,
                  y0 + height + M1_BAR_Y0, cx + STUB_W // 2,
                  y_gate + PAD_HALF_H)
@@ -126,7 +128,7 @@ def draw(layout, p):
                 via(top, kit.VIA1, ring_x, y)
             rect(top, kit.METAL2, track_left, y - TRACK_W // 2, right,
                  y + TRACK_W // 2)
-        for k in range(len(nets)):
+        for k in range(len(gate_tracks)):
             y = y0 + gate_y(p, k)
             rect(top, kit.METAL2, track_left, y - TRACK_W // 2, track_right,
                  y + TRACK_W // 2)
@@ -144,7 +146,7 @@ def draw(layout, p):
                      x_right, tap_y + half + kit.PSD_ENC_ACTIV)
 
     # Metal3 trunks from the lowest track to pins at the top edge
-    groups_by_gate = {gate: k for k, (_, _, gate, _, _) in enumerate(nets)}
+    groups_by_gate = {gate: k for k, gate in enumerate(gate_tracks)}
     for t, net in enumerate(trunk_nets(p)):
         x = trunk_x(p, x_left, t)
         if net in groups_by_gate:

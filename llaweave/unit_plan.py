@@ -54,12 +54,27 @@ def ring_net(p):
 
 
 def group_nets(p):
-    """(name, units, gate, drain, source) of every group, in order."""
+    """(name, units, gate, drain, source) of every group, in order.
+
+    An entry is (name, units[, source[, gate[, drain]]]); nets it does not
+    name are NAME_S, NAME_G and NAME_D.
+    """
     nets = []
     for entry in p.groups:
         name, units = entry[0], entry[1]
         source = entry[2] if len(entry) > 2 else f"{name}_S"
-        nets.append((name, units, f"{name}_G", f"{name}_D", source))
+        gate = entry[3] if len(entry) > 3 else f"{name}_G"
+        drain = entry[4] if len(entry) > 4 else f"{name}_D"
+        nets.append((name, units, gate, drain, source))
+    return nets
+
+
+def gate_nets(p):
+    """Gate nets in gate-track order; groups may share one."""
+    nets = []
+    for _, _, gate, _, _ in group_nets(p):
+        if gate not in nets:
+            nets.append(gate)
     return nets
 
 
@@ -75,7 +90,7 @@ def track_nets(p):
 
 def trunk_nets(p):
     """Nets brought to pins on Metal3 at the top edge."""
-    nets = [gate for _, _, gate, _, _ in group_nets(p)]
+    nets = list(gate_nets(p))
     nets += [net for net in track_nets(p) if net != ring_net(p)]
     return nets
 
@@ -91,9 +106,9 @@ def track_y(p, net):
     return p.unit_w_nm - PAD_HALF_H - index * TRACK_PITCH
 
 
-def gate_y(p, group):
-    """Metal2 gate track centre of group index, from the finger bottom."""
-    return p.unit_w_nm + GATE_TRACK_DY + group * TRACK_PITCH
+def gate_y(p, index):
+    """Metal2 centre of gate track index, from the finger bottom."""
+    return p.unit_w_nm + GATE_TRACK_DY + index * TRACK_PITCH
 
 
 # ---------------------------------------------------------------------------
@@ -240,7 +255,7 @@ def column_pitch(p):
 
 def tap_dy(p):
     """Tap strip centre above the finger top."""
-    top_pad = gate_y(p, len(p.groups) - 1) - p.unit_w_nm + PAD_HALF_H
+    top_pad = gate_y(p, len(gate_nets(p)) - 1) - p.unit_w_nm + PAD_HALF_H
     above = max(top_pad + WIDE_SPACE, POLY_BAR_TOP + POLY_ACTIV)
     return ceil_grid(above + TAP_H // 2)
 

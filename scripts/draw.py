@@ -9,8 +9,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from llaweave import design, gm_cell, layout, switch_array  # noqa: E402
-from llaweave import unit_array  # noqa: E402
-from llaweave.params import UnitArray  # noqa: E402
+from llaweave import cascode_mirror, cg_pair, unit_array  # noqa: E402
+from llaweave.params import CascodeMirror, CgPair, UnitArray  # noqa: E402
+
+# primitive of a sweep set -> its drawing
+SWEEP_DRAWERS = {UnitArray:     unit_array.draw,
+                 CgPair:        cg_pair.draw,
+                 CascodeMirror: cascode_mirror.draw}
 
 
 def _report(top, path):
@@ -34,8 +39,8 @@ def draw_sweep(out, sweep_file):
     """Every set of a sweep file as a top cell of one GDS."""
     sets = design.load_sweep(sweep_file)
     sheet = layout.new_layout()
-    tops = [(unit_array if isinstance(p, UnitArray) else switch_array)
-            .draw(sheet, p) for p in sets]
+    tops = [SWEEP_DRAWERS.get(type(p), switch_array.draw)(sheet, p)
+            for p in sets]
     name = os.path.splitext(os.path.basename(sweep_file))[0]
     path = os.path.join(out, f"sweep_{name}.gds")
     sheet.write(path)

@@ -12,10 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from llaweave import design
 from llaweave.gm_plan import RIGHT_PORTS
-from llaweave.netlist import (gm_cell_devices, gm_cell_ports,
+from llaweave.netlist import (cascode_mirror_devices, cascode_mirror_ports,
+                              cg_pair_devices, cg_pair_ports,
+                              gm_cell_devices, gm_cell_ports,
                               switch_array_devices, switch_array_ports,
                               unit_array_devices, unit_array_ports)
-from llaweave.params import GmCell, ParamError, UnitArray
+from llaweave.params import (CascodeMirror, CgPair, GmCell, ParamError,
+                             UnitArray)
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
 
@@ -90,6 +93,14 @@ def write_cell_views(cell, out, program="xschem"):
         ports = unit_array_ports(cell)
         devices = unit_array_devices(cell)
         right = {device.d for device in devices}
+    elif isinstance(cell, CgPair):
+        ports = cg_pair_ports(cell)
+        devices = cg_pair_devices(cell)
+        right = {device.d for device in devices}
+    elif isinstance(cell, CascodeMirror):
+        ports = cascode_mirror_ports(cell)
+        devices = cascode_mirror_devices(cell)
+        right = {port for port in ports if port.startswith("OUT")}
     elif isinstance(cell, GmCell):
         ports = gm_cell_ports(cell)
         devices = gm_cell_devices(cell)
