@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/own_checks.py [--only ring,ratio,sine]
 #             [--gds-dir build/gds] [--design FILE]
-#             [--sweep FILE] [--unit-sweep FILE] [--no-sweep]
+#             [--sweep FILE] [--unit-sweep FILE] [--cg-sweep FILE]
+#             [--cm-sweep FILE] [--no-sweep]
 import argparse
 import sys
 from pathlib import Path
@@ -12,16 +13,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from llaweave import checks, design, gm_plan, kit  # noqa: E402
+from llaweave import cascode_plan, cg_pair, checks, design  # noqa: E402
+from llaweave import gm_plan, kit  # noqa: E402
 from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
                               switch_array_groups, unit_array_groups)
-from llaweave.params import GmCell, ParamError, UnitArray  # noqa: E402
+from llaweave.params import (CascodeMirror, CgPair, GmCell,  # noqa: E402
+                             ParamError, UnitArray)
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
 CHECKS     = ("ring", "ratio", "sine")
 SWEEPS     = ROOT / "tests" / "cases" / "sweep"
 SWEEP      = SWEEPS / "switch_array.toml"
 UNIT_SWEEP = SWEEPS / "unit_array.toml"
+CG_SWEEP   = SWEEPS / "cg_pair.toml"
+CM_SWEEP   = SWEEPS / "cascode_mirror.toml"
 
 
 def cells(gds_dir, design_file, sweep_files):
@@ -84,8 +89,39 @@ def judge_gm(p, gds, only):
     return results
 
 
+def judge_mirror(p, gds, only):
+    """Problems of a cascoded mirror: each array's ring, then the unit
+    counts and centroids of both arrays, read at the top level."""
+    layout_plan = cascode_plan.plan(p)
+    layout, top = checks.read_cell(gds, p.name)
+    results = {}
+    if "ring" in only:
+        problems = []
+        for block in layout_plan.blocks.values():
+            sub = layout.cell(block.params.name)
+            if sub is None:
+                raise checks.CheckError(f"{gds}: no cell "
+                                        f"{block.params.name!r}")
+            problems += [f"{block.params.name}: {problem}" for problem in
+                         checks.guard_ring_problems(layout, sub,
+                                                    p.guard.kind)]
+        results["ring"] = problems
+    if "ratio" in only:
+        probes = {net: (4, x, y)
+                  for net, (x, y) in layout_plan.probes().items()}
+        groups = checks.device_groups(layout, top, p.guard.kind, probes)
+        arrays, dummy_key, dummies = cascode_plan.expected_groups(p)
+        results["ratio"] = checks.block_problems(groups, arrays, dummy_key,
+                                                 dummies)
+    return results
+
+
 def judge(p, gds, sine, only):
     """Problems of one cell, by check."""
+    if isinstance(p, CgPair):
+        return judge_units(cg_pair.array(p), gds, only)
+    if isinstance(p, CascodeMirror):
+        return judge_mirror(p, gds, only)
     if isinstance(p, UnitArray):
         return judge_units(p, gds, only)
     if isinstance(p, GmCell):
@@ -121,10 +157,13 @@ def main(argv=None):
     parser.add_argument("--design", default=design.DESIGN_FILE)
     parser.add_argument("--sweep", default=SWEEP)
     parser.add_argument("--unit-sweep", default=UNIT_SWEEP)
+    parser.add_argument("--cg-sweep", default=CG_SWEEP)
+    parser.add_argument("--cm-sweep", default=CM_SWEEP)
     parser.add_argument("--no-sweep", action="store_true",
                         help="judge the design's cells only")
     arguments = parser.parse_args(argv)
-    sweeps = [arguments.sweep, arguments.unit_sweep]
+    sweeps = [arguments.sweep, arguments.unit_sweep, arguments.cg_sweep,
+              arguments.cm_sweep]
     if arguments.no_sweep:
         sweeps = []
     only = set(arguments.only.split(","))
