@@ -130,7 +130,7 @@ REFUSED = [
     ("groups",    [["A", "5"]],                 "UnitArray.groups[0].units"),
     ("groups",    [["A", 2], ["1B", 2]],        "UnitArray.groups[1]"),
     ("groups",    [["A"]],                      "UnitArray.groups[0]"),
-    ("groups",    [["A", 2, "S", "X"]],         "UnitArray.groups[0]"),
+    ("groups",    [["A", 2, "S", "G", "D", "X"]], "UnitArray.groups[0]"),
     ("groups",    [["A", 2, "S-1"]],            "UnitArray.groups[0]"),
     ("groups",    "A",                          "UnitArray.groups"),
     ("groups",    [["A", 2], ["A", 2]],         "UnitArray.groups"),
