@@ -14,10 +14,12 @@ centroid, for the transconductor units that set the mixer's path weights.
 Every unit is its own kit device (one sg13_lv_nmos or sg13_lv_pmos PCell with
 ``fingers`` fingers of ``unit_w_nm`` by ``unit_l_nm``), so the extracted
 netlist and the schematic both carry one device for every unit and a
-mismatch sample draws each unit apart. Each group has its own gate and drain
-nets (``NAME_G``, ``NAME_D``) and a source net that is ``NAME_S`` unless the
-group names it. Groups that name the same source share it, and a source may
-be the ring's own net.
+mismatch sample draws each unit apart. Each group has a gate and a drain
+net (``NAME_G``, ``NAME_D``) and a source net (``NAME_S``) unless the group
+names them. Groups that name the same source share it, and a source may be
+the ring's own net. Groups that name the same gate share one gate track and
+one gate trunk, which is how the common-gate pair and the mirror join their
+gates inside the array.
 
 nMOS units sit inside a closed p-tap ring on VSS. pMOS units sit in one NWell
 inside a closed n-tap ring on VDD, which is the well tie. Dummy units with
@@ -41,14 +43,17 @@ unit_w_nm      0.7 to 20 µm on the 5 nm grid, at least the          unit_w_nm
                routing width of section 4
 unit_l_nm      0.13 to 10 µm on the 5 nm grid                      unit_l_nm
 fingers        1 to 8 fingers a unit                               fingers
-groups         1 to 8 entries of (name, units) or (name, units,     groups
-               source net), 1 to 16 units each
+groups         1 to 8 entries of (name, units), optionally         groups
+               followed by source, gate and drain nets in that
+               order, 1 to 16 units each
 dummies        0 to 4 dummy units at each row end                  dummies
 guard          a GuardRing of kind ptap for nMOS, ntap for pMOS     guard
 =============  ==================================================  ===========
 
 A set whose outline exceeds 40,000 µm² is refused, naming every field that
-sets the size. A gate or drain net may not serve as another group's source.
+sets the size. A gate or drain net may not serve as another group's source,
+a gate net may not be a drain net (no diode strap is drawn), and two groups
+may not have the same gate, drain and source.
 
 3 Placement
 ===========
