@@ -10,7 +10,7 @@ The switch array that draws it is a library primitive, meant to draw a clean cel
 
 The common-centroid unit array is a second primitive, for the transconductor units. Every unit is its own kit device, and each group of units (with its own gate and drain nets and a named or own source) is placed so that its units' offsets from the array centre add up to zero, with dummies at the row ends inside one closed ring. A sweep of 20 sets (`tests/cases/sweep/unit_array.toml`), nMOS and pMOS, spans every field's range and holds an hrm8-like set of groups of 5, 5, 7, 7, 5, 5 and 7 units. The sweep is signed off as one `[[cell]]` table a set, since signoff takes a single `[library]` table. Its datasheet is `doc/unit_array.rst`.
 
-The matched common-gate pair and the cascoded current mirror are built on the unit array, whose groups may now name their gate and drain nets. The pair is two halves A and B of 2 to 16 separate units each on one gate net G and one centroid. The mirror is a low-voltage cascode with a separate cascode bias VCAS: the reference and every output are groups of one mirror array around one centroid, each branch has as many cascode units as mirror units in a second array, and the two arrays stand in their own rings below a Metal4 channel. Their sweeps (`tests/cases/sweep/cg_pair.toml`, 9 sets, and `tests/cases/sweep/cascode_mirror.toml`, 10 sets) pass drc, lvs, pex and lef and the own checks. Their datasheets are `doc/cg_pair.rst` and `doc/cascode_mirror.rst`.
+The matched common-gate pair and the cascoded current mirror are built on the unit array, whose groups may now name their gate and drain nets. The pair is two halves A and B of 2 to 16 separate units each on one gate net G and one centroid. The mirror is a low-voltage cascode with a separate cascode bias VCAS. The reference and every output are groups of one mirror array around one centroid, each branch has as many cascode units as mirror units in a second array, and the two arrays stand in their own rings below a Metal4 channel. Their sweeps (`tests/cases/sweep/cg_pair.toml`, 9 sets, and `tests/cases/sweep/cascode_mirror.toml`, 10 sets) pass drc, lvs, pex and lef and the own checks. Their datasheets are `doc/cg_pair.rst` and `doc/cascode_mirror.rst`.
 
 The transconductor block is sized at transistor level and drawn as the cell `hrm8_gm`. Its nMOS and pMOS unit arrays, pMOS source array, IBIAS mirror and two rppd feeds stand in their own rings on either side of a Metal4 channel, in 12,173 µm². It passes drc, lvs, pex and lef and is signed off on Magic's netlist, since a merge would join parallel units. Its unit (nMOS 8/0.6 µm, pMOS 20/0.5 µm, 20 µA) gives 0.60 mS at 220 MHz with the pMOS counted through the source node that both sides share, and its operating point holds at every corner and crossing of the transistor netlist. Over 40 mismatch samples single unit currents move up to 8.3%, over the 5% bound, which stays a pending row. Its datasheet is `doc/transconductor.rst`. A behavioural model of the switch core with ideal switches, taken with the unit's measured transconductance, output resistance and output capacitance, gives HRR3 42.70 dB with 4 pF across each buffer input pair (`doc/hrr_sweep.rst`).
 
