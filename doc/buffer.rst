@@ -1,0 +1,245 @@
+.. ---------------------------------------------------------------------------
+.. buffer.rst  sizing and operating point of the buffers and bias
+.. ---------------------------------------------------------------------------
+
+============================================
+hrm8 common-gate buffers and bias, datasheet
+============================================
+
+1 Design
+========
+
+The buffer cell hrm8_cb holds the eight common-gate buffers CB0 to CB7. Each
+buffer is one sg13_lv_nmos of 25 fingers with its source on the buffer input
+INj (the switch core's output node), its gate on VCG and its drain on OUTj.
+In the mixer OUTj carries the 1.6 kΩ rppd load to VDD and the baseband
+capacitors.
+
+The bias cell hrm8_bias takes the block's IBIAS (20 µA sunk into the block)
+and makes three things from it: the eight 250 µA sinks on SNK0 to SNK7, the
+gate voltage VCG, and a 20 µA current out of IGM into the IBIAS pin of the
+transconductor cell. Every sink is 25 single-finger mirror units to VSS,
+mirrored from a diode of two units that carries IBIAS. The ratio 2:25 gives
+exactly 250 µA.
+
+VCG comes from a replica stack. A pMOS mirror output of 20 µA feeds a
+diode-connected copy of two buffer fingers, whose source sits on two
+diode-connected sink units. The replica carries 10 µA per finger, the
+density of a buffer at 250 µA, so its V_GS equals a buffer's. The two sink
+units carry 10 µA each, the density of the reference diode, so the replica's
+source sits at the reference diode's V_GS. A buffer source therefore sits at
+the V_GS of the reference diode, and every sink works at the V_DS of its own
+reference. This makes the mirror exact without a cascode, and the buffer
+source follows the sink's needs over corners. The replica's source could
+instead be compared with a fixed 0.30 V by an amplifier, but a fixed level
+takes no account of the sink's V_dsat, which moves by 60 mV over
+temperature, and it needs a reference that the block does not have.
+
+The current for the transconductor is taken from two further mirror units.
+Their drain is held at the sinks' V_DS by a cascode that is a second copy of
+two buffer fingers with its gate on VCG. The cascode feeds a pMOS diode of two
+units, and two pMOS units of the same size give IGM. Two more pMOS units feed
+the replica stack. A cap_cmim of 26 × 26 µm decouples VCG to VSS.
+
+The cells' pins are given in the following table.
+
+===============  =========  ================================================
+Pin              Direction  Description
+===============  =========  ================================================
+IN0 to IN7       in         hrm8_cb buffer inputs, tied to SNK0 to SNK7
+OUT0 to OUT7     out        hrm8_cb buffer outputs, loaded outside the cell
+VCG              in, out    buffer gate voltage, made in hrm8_bias
+IBIAS            in         hrm8_bias, 20 µA sunk into the block
+IGM              out        hrm8_bias, 20 µA sourced into hrm8_gm's IBIAS
+SNK0 to SNK7     out        hrm8_bias, 250 µA sinks
+VDD, VSS         supply     1.2 V and ground, VDD on hrm8_bias alone
+===============  =========  ================================================
+
+The netlists are written by ``llaweave/cb_block.py`` from the table
+``buffer`` of ``design/hrm8.toml``. Every mirror unit is its own instance.
+
+2 Sizing
+========
+
+2.1 Devices
+-----------
+
+The device sizes are given in the following table.
+
+==================  ===========  ======  =====  ==================================
+Device              W/L (µm)     Fingers Count  Current
+==================  ===========  ======  =====  ==================================
+buffer              125/0.5      25      8      250 µA
+sink unit           5/0.8        1       200    10 µA
+reference unit      5/0.8        1       2      10 µA
+replica             10/0.5       2       1      20 µA
+replica sink unit   5/0.8        1       2      10 µA
+IGM mirror unit     5/0.8        1       2      10 µA
+IGM cascode         10/0.5       2       1      20 µA
+pMOS unit           8/2          1       6      10 µA
+VCG capacitor       26 × 26      (MIM)   1
+==================  ===========  ======  =====  ==================================
+
+2.2 Reasons
+-----------
+
+**No cascode in the sinks.** The kit's V_dsat does not fall below about
+five thermal voltages even in weak inversion. A single-device sink scan
+(scratch runs of 2/0.5 to 6/2 µm units at 10 µA and V_DS of 0.30 V, outside
+the committed scripts) read V_dsat of 118 to 138 mV at −40 °C and 172 to
+200 mV at 85 °C. A cascoded sink needs two such V_dsat plus 50 mV each,
+which is about 440 mV at 85 °C, and the buffer source has about 0.30 V. The
+sink is therefore one long-channel device, and its mirror accuracy comes
+from the replica, which sets its V_DS equal to the reference's. A cascode
+fits only where the sink has about 0.44 V, which the switch core's headroom
+does not give.
+
+**Sink unit.** A unit of 5/0.8 µm (W/L 6.25) puts the reference V_GS, and so
+the buffer source, at 0.33 V at tt. A wider unit lowers the source but
+leaves less margin at ff with low supply and 85 °C, where V_DS = V_GS falls
+to 0.27 V. The area is 4 µm² a unit, 800 µm² for the 200 sink units. The
+sink's output resistance is about 6 kΩ, so about 4% of the signal current
+is lost into the sink at 250 Ω of buffer input resistance. A longer unit
+gains little, because the unit's output resistance rose by only 20% from
+3/1 to 6/2 µm in the same scan.
+
+**Buffer length.** The buffer input resistance is
+(1 + g_ds·R_L)/(g_m + g_mb + g_ds). With the review's 80/0.2 µm buffer
+(r_ds about 3.3 kΩ) the R_L/(g_m·r_ds) term adds about 100 Ω. A length of
+0.5 µm at 125 µm raises r_ds to 4.8 kΩ and keeps g_m/I_D at 17 at tt, so the
+input resistance is 253 Ω at tt at low frequency. Longer buffers (1 µm at
+160 to 240 µm) gained under 10% in the same scan at two to four times the
+gate area and input capacitance (scratch scan). The buffer is 25 fingers of 5 µm so that the
+replica and the cascode are whole fingers at the same density.
+
+**Supply current.** The bias cell draws 60 µA from VDD (the pMOS diode, IGM
+and the replica stack, 20 µA each), inside the 0.1 mA budget. The sinks draw
+2.0 mA.
+
+3 Operating point
+=================
+
+3.1 Bench
+---------
+
+The bench ``benches/cb_op.sp`` connects hrm8_bias and hrm8_cb with SNKj on
+INj, a 1.6 kΩ resistor from each OUTj to VDD and an ideal 20 µA IBIAS. IGM
+feeds two diode-connected copies of hrm8_gm's mirror devices (4/8 µm), which
+is the transconductor's own IBIAS input. The switch paths carry no DC in the
+mixer, because the transconductors are AC coupled, so each input gets a 0 A
+source. The source on IN0 also carries a 1 A AC probe, and the input
+impedance is read at 1 kHz, 20 MHz and 600 MHz. Each sink's output
+resistance is the inverse of its units' summed g_ds. V_dsat is read from
+the kit model's vdss.
+
+The bench runs the five corners of the specification and the four crossings
+of the transconductor bench. The check fails when a device has V_DS under
+V_dsat + 50 mV or a sink is more than 2% from 250 µA. It is run as::
+
+    PYTHONPATH=$PWD python3 scripts/cb_op.py --out build/cb_op
+
+3.2 Results
+-----------
+
+The run above passed at every corner and crossing. The results per run are
+given in the following table (all eight buffers read the same at nominal
+devices, so one value is given).
+
+===========  =====  =====  ======  =========================  =====  =====
+Run          VCG    IN     Sink    Least margin               IGM    I_VDD
+             (V)    (V)    (µA)    (mV, device)               (µA)   (mA)
+===========  =====  =====  ======  =========================  =====  =====
+tt           0.687  0.331  250.67  155.5 IGM cascode          20.01  2.085
+ss_hot       0.719  0.345  250.34  84.6 IGM cascode           19.87  2.082
+ff_cold      0.663  0.319  250.89  199.4 IGM mirror unit      20.16  2.087
+sf           0.735  0.351  250.29  160.6 IGM cascode          20.00  2.082
+fs           0.641  0.311  251.03  151.2 IGM cascode          20.01  2.088
+ss_cold      0.849  0.398  249.24  64.1 IGM cascode           19.81  2.073
+ff_hot_low   0.532  0.265  251.71  88.7 reference unit        20.15  2.094
+ss_hot_bcs   0.719  0.345  250.34  84.6 IGM cascode           19.87  2.082
+ff_cold_wcs  0.663  0.319  250.89  199.4 IGM mirror unit      20.16  2.087
+===========  =====  =====  ======  =========================  =====  =====
+
+I_VDD includes the bench's 20 µA IBIAS source. The least sink margin is
+99.0 mV (ff_hot_low), the least buffer margin 298.4 mV (ss_cold), and the
+worst sink current is +0.68% (ff_hot_low). The buffer source lies between
+0.265 V (ff_hot_low) and 0.398 V (ss_cold).
+
+3.3 Resistances
+---------------
+
+The resistances of CB0 are given in the following table. The output
+resistance is r_ds + (g_m + g_mb + g_ds)·r_ds·R_sink, with the sink alone at
+the source.
+
+===========  =====  =====  ======  ======  ======  ======  ======
+Run          r_ds   Sink   Output  Input   Input   Input   Real at
+             (kΩ)   (kΩ)   (kΩ)    1 kHz   20 MHz  600 MHz 600 MHz
+===========  =====  =====  ======  ======  ======  ======  ======
+tt           4.79   5.98   149.3   253.3   285.3   254.5   232.9
+ss_hot       4.89   6.56   143.4   293.5   325.8   284.6   255.6
+ff_cold      4.69   5.40   159.8   210.5   242.2   220.2   204.8
+sf           4.65   6.10   147.3   256.0   288.2   256.1   233.7
+fs           4.95   5.88   152.6   249.7   281.6   252.2   231.4
+ss_cold      4.19   5.84   151.0   221.5   252.1   225.1   207.3
+ff_hot_low   5.25   6.03   144.7   282.0   316.0   279.7   253.1
+ss_hot_bcs   4.89   6.56   143.4   293.5   328.2   287.3   257.8
+ff_cold_wcs  4.69   5.40   159.8   210.5   240.4   217.9   202.6
+===========  =====  =====  ======  ======  ======  ======  ======
+
+Input impedances are in ohms. The input impedance rises by about 12% from
+1 kHz to 20 MHz, because the probe drives one buffer alone and its gate
+capacitance moves VCG, whose impedance is the replica's 1/g_m with the MIM
+capacitor. In the mixer buffers j and j + 4 carry opposite currents, so the
+probe overstates this. With 285 Ω and 4 pF across a pair (8 pF on each side
+to the pair's midpoint) the input pole is near 70 MHz at tt and 61 MHz at
+ss_hot, and the 20 MHz output loses about 0.34 dB at tt (hand figures from
+the 20 MHz impedances above).
+
+4 Hand comparison
+=================
+
+At tt the mirror gives 25/2 × 20 µA = 250.00 µA by hand, and the bench reads
+250.67 µA. The buffer's g_m/I_D of 17.42 at 250 µA gives 1/g_m = 229.6 Ω,
+against 228.9 Ω from the operating point, which differ only by the sink's
+0.27% of extra current. The input resistance from the operating point,
+(1 + g_ds·R_L)/(g_m + g_mb + g_ds) in parallel with the sink, is 253.3 Ω,
+and the AC probe reads 253.3 Ω at 1 kHz. The script prints these lines with
+each run.
+
+5 Layout needs
+==============
+
+The device list of each cell is given in the following table.
+
+==========  ===========================================================
+Cell        Devices
+==========  ===========================================================
+hrm8_cb     mcb0 to mcb7 (125/0.5 µm, 25 fingers)
+hrm8_bias   msk0_1 to msk7_25 (200 sink units), mref1 and mref2,
+            mrs1 and mrs2, mgs1 and mgs2 (all 5/0.8 µm), mrep and mgc
+            (10/0.5 µm, 2 fingers), mpd1, mpd2, mpg1, mpg2, mpr1 and
+            mpr2 (pMOS 8/2 µm), xcvcg (cap_cmim 26 × 26 µm)
+==========  ===========================================================
+
+The nMOS units of hrm8_bias (200 sink units, the two reference units, the
+two replica sink units and the two IGM units) must share one common-centroid
+array with dummies at its edges, because the sink current follows the
+reference diode and the buffer source follows the replica sink units. Each
+sink's 25 units should be spread over the array so that every sink has the
+array's centroid. The replica mrep and the cascode mgc should be drawn with
+the buffers' finger width and placed next to hrm8_cb, or at least in the
+same orientation, because the buffer source follows the replica's V_GS. The
+six pMOS units share one row with a common centroid for the diode and its
+two outputs. The 25 fingers of each buffer are one device, and the eight
+buffers should be drawn identically in one row, with pairs CBj and CBj+4
+side by side.
+
+6 Open items
+============
+
+The sink's output resistance of about 6 kΩ costs about 4% of the signal
+current. The buffer source rises to 0.398 V at ss_cold, above the 0.30 V at
+which the switch core's on-resistance was sized, and the switch
+on-resistance there has not been run. No mismatch samples have been run on
+this bench, and the bench has no option for an extracted netlist yet.
