@@ -66,19 +66,19 @@ The netlists are written by ``llaweave/cb_block.py`` from the table
 
 The device sizes are given in the following table.
 
-==================  ===========  ======  =====  ==================================
-Device              W/L (µm)     Fingers Count  Current
-==================  ===========  ======  =====  ==================================
-buffer              125/0.5      25      8      250 µA
-sink unit           5/0.8        1       200    10 µA
-reference unit      5/0.8        1       2      10 µA
-replica             10/0.5       2       1      20 µA
-replica sink unit   5/0.8        1       2      10 µA
-IGM mirror unit     5/0.8        1       2      10 µA
-IGM cascode         10/0.5       2       1      20 µA
-pMOS unit           8/2          1       6      10 µA
-VCG capacitor       26 × 26      (MIM)   1
-==================  ===========  ======  =====  ==================================
+==================  ===========  =======  =====  =======
+Device              W/L (µm)     Fingers  Count  Current
+==================  ===========  =======  =====  =======
+buffer              125/0.5      25       8      250 µA
+sink unit           5/0.8        1        200    10 µA
+reference unit      5/0.8        1        2      10 µA
+replica             10/0.5       2        1      20 µA
+replica sink unit   5/0.8        1        2      10 µA
+IGM mirror unit     5/0.8        1        2      10 µA
+IGM cascode         10/0.5       2        1      20 µA
+pMOS unit           8/2          1        6      10 µA
+VCG capacitor       26 × 26      MIM      1
+==================  ===========  =======  =====  =======
 
 2.2 Reasons
 -----------
