@@ -172,20 +172,20 @@ The resistances of CB0 are given in the following table. The output
 resistance is r_ds + (g_m + g_mb + g_ds)·r_ds·R_sink, with the sink alone at
 the source.
 
-===========  =====  =====  ======  ======  ======  ======  ======
-Run          r_ds   Sink   Output  Input   Input   Input   Real at
-             (kΩ)   (kΩ)   (kΩ)    1 kHz   20 MHz  600 MHz 600 MHz
-===========  =====  =====  ======  ======  ======  ======  ======
-tt           4.79   5.98   149.3   253.3   285.3   254.5   232.9
-ss_hot       4.89   6.56   143.4   293.5   325.8   284.6   255.6
-ff_cold      4.69   5.40   159.8   210.5   242.2   220.2   204.8
-sf           4.65   6.10   147.3   256.0   288.2   256.1   233.7
-fs           4.95   5.88   152.6   249.7   281.6   252.2   231.4
-ss_cold      4.19   5.84   151.0   221.5   252.1   225.1   207.3
-ff_hot_low   5.25   6.03   144.7   282.0   316.0   279.7   253.1
-ss_hot_bcs   4.89   6.56   143.4   293.5   328.2   287.3   257.8
-ff_cold_wcs  4.69   5.40   159.8   210.5   240.4   217.9   202.6
-===========  =====  =====  ======  ======  ======  ======  ======
+===========  =====  =====  ======  =======  =======  =======  =======
+Run          r_ds   Sink   Output  Input    Input    Input    Real at
+             (kΩ)   (kΩ)   (kΩ)    1 kHz    20 MHz   600 MHz  600 MHz
+===========  =====  =====  ======  =======  =======  =======  =======
+tt           4.79   5.98   149.3   253.3    285.3    254.5    232.9
+ss_hot       4.89   6.56   143.4   293.5    325.8    284.6    255.6
+ff_cold      4.69   5.40   159.8   210.5    242.2    220.2    204.8
+sf           4.65   6.10   147.3   256.0    288.2    256.1    233.7
+fs           4.95   5.88   152.6   249.7    281.6    252.2    231.4
+ss_cold      4.19   5.84   151.0   221.5    252.1    225.1    207.3
+ff_hot_low   5.25   6.03   144.7   282.0    316.0    279.7    253.1
+ss_hot_bcs   4.89   6.56   143.4   293.5    328.2    287.3    257.8
+ff_cold_wcs  4.69   5.40   159.8   210.5    240.4    217.9    202.6
+===========  =====  =====  ======  =======  =======  =======  =======
 
 Input impedances are in ohms. The input impedance rises by about 12% from
 1 kHz to 20 MHz, because the probe drives one buffer alone and its gate
