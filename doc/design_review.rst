@@ -25,6 +25,14 @@ H1 and R1 went to one more reviewer (findings V1 to V3), and a prototype of
 the signal path was run outside the project at the review after the first cell
 (findings P1 to P6 and W1). No severity is entered for these findings.
 
+When the buffers and bias were sized, the plan's cascoded buffer sinks did not
+fit under the buffer source, and the sinks became plain mirrors with the
+buffer source at the sink's own V_GS (hrm8 common-gate buffers and bias
+datasheet, section 2). That change went to one fresh reviewer, who was given
+the requirements, the plan and the change and worked with short ngspice runs
+of its own and hand calculations outside the project. Its findings are
+entered as B1 to B7, with the severity it gave them.
+
 2 Findings
 ==========
 
@@ -418,6 +426,83 @@ table.
        capacitance: pending tool row ``own:rc_piece_placement``.
 
        ``own:check_output_phase``).
+
+The findings of the review of the buffer change are given in the following
+table. The figures are the reviewer's, from its own runs (ran) or by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - With the buffer source at the sink's V_GS, the 7-unit switch has
+       103 Ω at tt, 133 Ω at ss and 85 °C and 191 Ω at ss and −40 °C
+       (ran), so R_sw + \|Z_cb\| at 3·f_LO reaches 166 Ω at ss and 85 °C
+       and 156 Ω at sf, over the plan's 150 Ω, and 223 Ω at ss and −40 °C.
+     - medium
+     - A wider unit switch (2.3 µm covers ss and 85 °C and sf, 3.3 µm
+       ss and −40 °C, at up to 64 fF more gate per phase) or longer sink
+       units, which lower the buffer source.
+     - R_sw + Z_cb printed at each corner's buffer source from the
+       extracted core; the iip3 bench at ss and 85 °C, sf and ss and
+       −40 °C.
+     - Not met. Pending row ``own:path_impedance``.
+   * - B2
+     - The sinks (25 units of 5/0.8 µm at 250 µA) give 94% of the 1/f
+       power at an output, and the flicker corner reaches 210 to 400 kHz
+       over the corners and crossings against the 200 kHz stretch row.
+     - medium
+     - Sink units of 10/1.6 µm (84 to 142 kHz by the reviewer's runs),
+       at about 2,400 µm² more gate and less sink headroom (B5).
+     - The noise bench at the five corners, with the sinks made noiseless
+       once.
+     - Not met by estimate. Pending rows ``own:flicker_sinks`` and
+       ``own:bench_noise``.
+   * - B3
+     - The sinks' 5.4 to 6.6 kΩ against the 211 to 318 Ω buffer input
+       takes 0.34 to 0.43 dB of conversion gain, equal on every buffer, so
+       HRR is not moved.
+     - low
+     - None needed.
+     - The conv bench at ss and 85 °C.
+     - Not built yet. Pending row ``own:bench_conv``.
+   * - B4
+     - At the IIP3 test peak (375 µA) the buffer keeps 71 mV over V_dsat at
+       ss and 85 °C against 101 mV with the source at 0.30 V.
+     - low
+     - None needed. The peak case joins the operating-point bench.
+     - The buffer operating-point bench with ±125 µA injected at the
+       buffer inputs.
+     - Not built yet. Pending row ``own:cb_op_peak``.
+   * - B5
+     - At ff, 85 °C and 1.14 V the sink keeps 98 mV over V_dsat at DC and
+       66 mV at the test peak, and 33 mV with the longer units of B2.
+     - low
+     - Raise the sink W/L at that crossing if the units are lengthened.
+     - The same bench with +125 µA injected.
+     - Not built yet. Pending row ``own:cb_op_peak``.
+   * - B6
+     - The switch threshold follows the buffer source, so the
+       non-overlap gap moves by +5.5 to −2.0 ps over the corners and
+       crossings and the 10 to 40 ps range can become about 8 to 46 ps.
+     - low
+     - Characterise the gap at each corner's buffer source.
+     - The LO driver timing bench.
+     - Not built yet. Pending row ``own:cell_lo_driver``.
+   * - B7
+     - No failing case: sink linearity (+22 dBm), supply current (249.7 to
+       251.6 µA a sink), sink mismatch (3.4 mV rms differential output
+       offset), the bias cascode's headroom and the VCG loop's start-up.
+     - none
+     - None.
+     - None.
+     - Nothing to do.
 
 3 LO order and output map
 =========================

@@ -154,7 +154,13 @@ ss      113.7 Ω      146.8 Ω              118.4 Ω
 
 At ss and 85 °C the sum of magnitudes is 3.2 Ω under the 150 Ω budget. The
 buffer input resistance, which lies in parallel with the 8 pF, is not part
-of these figures.
+of these figures. These resistances were taken with the source at 0.30 V.
+The buffers as sized later put the source at the sink's V_GS, 0.265 to
+0.398 V (hrm8 common-gate buffers and bias datasheet), and the review of
+that change found 133 Ω for the 7-unit switch at ss and 85 °C and a sum of
+166 Ω, over the budget (design review table, finding B1, pending row
+``own:path_impedance``). That figure comes from the reviewer's own runs and
+was not repeated here.
 
 2.4 LO load
 -----------
