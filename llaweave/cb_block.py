@@ -32,6 +32,7 @@ class Buffers:
     sink_units: int
     replica_fingers: int
     gm_units: int
+    units: int          # separate devices that make one buffer
     device: Device
     sink: Device
     pmos: Device
@@ -40,6 +41,13 @@ class Buffers:
     @property
     def unit_ua(self):
         return self.ibias_ua / self.reference_units
+
+    @property
+    def unit(self):
+        """One of the separate devices that make a buffer."""
+        fingers = self.device.fingers // self.units
+        return Device(self.device.w_nm // self.units, self.device.l_nm,
+                      fingers)
 
     @property
     def replica(self):
@@ -79,7 +87,8 @@ def from_table(table, where=TABLE):
     if not isinstance(table, dict):
         raise BlockError(f"{where}: missing")
     keys = ("name", "bias_name", "buffers", "ibias_ua", "sink_ua",
-            "reference_units", "sink_units", "replica_fingers", "gm_units")
+            "reference_units", "sink_units", "replica_fingers", "gm_units",
+            "units")
     for key in keys:
         if key not in table:
             raise BlockError(f"{where}.{key}: missing")
@@ -97,6 +106,7 @@ def from_table(table, where=TABLE):
             replica_fingers=_integer(f"{where}.replica_fingers",
                                      table["replica_fingers"], 1),
             gm_units=_integer(f"{where}.gm_units", table["gm_units"], 1),
+            units=_integer(f"{where}.units", table["units"], 1),
             device=_device(f"{where}.device", table.get("device")),
             sink=_device(f"{where}.sink", table.get("sink")),
             pmos=_device(f"{where}.pmos", table.get("pmos")),
@@ -118,6 +128,10 @@ def from_table(table, where=TABLE):
         raise BlockError(f"{where}.device.fingers: {params.device.fingers} "
                          f"is not the {params.sink_units} sink units, so the "
                          "replica's density differs")
+    if params.device.fingers % params.units:
+        raise BlockError(f"{where}.units: {params.units} devices do not "
+                         f"share the {params.device.fingers} fingers of a "
+                         "buffer equally")
     if params.replica_fingers != params.reference_units:
         raise BlockError(f"{where}.replica_fingers: "
                          f"{params.replica_fingers} is not the "
@@ -164,10 +178,10 @@ class Instance:
 
 
 def cb_instances(params):
-    """The buffers, one multi-finger device each."""
-    return [Instance(f"mcb{j}", NMOS, f"OUT{j}", "VCG", f"IN{j}", "VSS",
-                     params.device, "buffer", f"CB{j}")
-            for j in range(params.buffers)]
+    """The buffers, each as its separate unit devices."""
+    return [Instance(f"mcb{j}_{k + 1}", NMOS, f"OUT{j}", "VCG", f"IN{j}",
+                     "VSS", params.unit, "buffer", f"CB{j}")
+            for j in range(params.buffers) for k in range(params.units)]
 
 
 def bias_instances(params):

@@ -142,6 +142,19 @@ def _value(values, name, label):
     return values[name.lower()]
 
 
+def combined(group, units):
+    """The parallel units of one buffer as one device.
+
+    Currents and conductances add; V_DS and V_dsat are those of the unit
+    with the least margin.
+    """
+    least = min(units, key=lambda d: d.margin)
+    return DevicePoint(group, "buffer", group,
+                       sum(d.ids for d in units), least.vds, least.vdss,
+                       sum(d.gm for d in units), sum(d.gmb for d in units),
+                       sum(d.gds for d in units))
+
+
 def operating_point(values, params, label):
     """The cells' operating point from parsed values, or error."""
     nodes = {name: _value(values, node(name), label)
@@ -158,13 +171,15 @@ def operating_point(values, params, label):
         sinks = [d for d in devices if d.group == group and d.role == "sink"]
         found = [d for d in devices
                  if d.group == group and d.role == "buffer"]
-        if len(sinks) != params.sink_units or len(found) != 1:
+        if len(sinks) != params.sink_units or len(found) != params.units:
             raise OperatingPointError(f"{label}: {group} has {len(found)} "
-                                      f"buffers and {len(sinks)} sink units, "
-                                      f"expected 1 and {params.sink_units}")
+                                      f"buffer units and {len(sinks)} sink "
+                                      f"units, expected {params.units} and "
+                                      f"{params.sink_units}")
         buffers.append(BufferPoint(j, nodes[f"IN{j}"], nodes[f"OUT{j}"],
                                    sum(d.ids for d in sinks),
-                                   sum(d.gds for d in sinks), found[0]))
+                                   sum(d.gds for d in sinks),
+                                   combined(group, found)))
     impedance = {}
     for frequency in PROBE_FREQS_HZ:
         for part in ("mag", "re"):

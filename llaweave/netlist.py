@@ -154,6 +154,24 @@ def gm_cell_devices(cell):
 
 
 # ---------------------------------------------------------------------------
+# Common-gate buffer cell
+# ---------------------------------------------------------------------------
+
+def cb_cell_ports(cell):
+    from .cb_plan import ports
+    return ports(cell)
+
+
+def cb_cell_devices(cell):
+    """The buffer units of the operating-point bench's netlist."""
+    from .cb_block import cb_instances
+    return [Device(name=i.name, model=i.model, w_nm=i.size.w_nm,
+                   l_nm=i.size.l_nm, ng=i.size.fingers, d=i.drain, g=i.gate,
+                   s=i.source, b=i.bulk)
+            for i in cb_instances(cell.sizes)]
+
+
+# ---------------------------------------------------------------------------
 # Matched common-gate pair and cascoded mirror
 # ---------------------------------------------------------------------------
 

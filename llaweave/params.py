@@ -47,6 +47,7 @@ GM_AREA_FIELDS   = "GmCell.sizes, dummies, ring_width_nm, gap_nm"
 PAIR_UNITS_MIN   = 2
 PAIR_AREA_FIELDS = "CgPair.units, fingers, unit_w_nm, unit_l_nm, dummies, guard"
 OUTPUTS_MAX      = GROUPS_MAX - 1
+CB_AREA_FIELDS   = "CbCell.sizes, dummies, ring_width_nm, gap_nm"
 MIRROR_AREA_FIELDS = ("CascodeMirror.reference, outputs, fingers, unit_w_nm, "
                       "unit_l_nm, cascode_fingers, cascode_w_nm, "
                       "cascode_l_nm, dummies, guard")
@@ -373,6 +374,55 @@ class GmCell:
                              f"run within CI's time")
 
 
+@dataclass(frozen=True)
+class CbCell:
+    """The common-gate buffers as matched pairs; sizes from a block table."""
+    kit: str
+    sizes: object
+    dummies: int
+    ring_width_nm: int
+    contact_pitch_nm: int
+    gap_nm: int
+
+    @property
+    def name(self):
+        return self.sizes.name
+
+    def __post_init__(self):
+        owner = "CbCell"
+        _choice(owner, "kit", self.kit, {KIT})
+        from .cb_block import Buffers
+        if not isinstance(self.sizes, Buffers):
+            raise ParamError(f"{owner}.sizes",
+                             f"must be a Buffers, got {self.sizes!r}")
+        _cell_name(f"{owner}.sizes", self.sizes.name)
+        # each pair holds buffer j and buffer j + buffers / 2
+        if self.sizes.buffers % 2:
+            raise ParamError(f"{owner}.sizes.buffers",
+                             f"{self.sizes.buffers} buffers do not pair")
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        _size(owner, "ring_width_nm", self.ring_width_nm,
+              RING_W_MIN_NM, RING_W_MAX_NM)
+        _size(owner, "contact_pitch_nm", self.contact_pitch_nm,
+              PITCH_MIN_NM, PITCH_MAX_NM)
+        _size(owner, "gap_nm", self.gap_nm, GAP_MIN_NM, GAP_MAX_NM)
+
+        # every pair is a common-gate pair set, refused by its own checks
+        from . import cb_plan
+        try:
+            cb_plan.pairs(self)
+        except ParamError as error:
+            raise ParamError(f"{owner}.sizes", f"({error.field}) {error}")
+        width, height = cb_plan.outline_nm(self)
+        area = width * height / 1e6
+        if area > AREA_MAX_UM2:
+            raise ParamError(CB_AREA_FIELDS,
+                             f"the cell would measure {width / 1000:.2f} x "
+                             f"{height / 1000:.2f} um ({area:,.1f} um2), over "
+                             f"the {AREA_MAX_UM2:,} um2 that its sign-off can "
+                             f"run within CI's time")
+
+
 def _derived(owner, p, fields_of, area_fields, make):
     """A unit-array set built from p, its refusals named by p's fields."""
     try:
@@ -568,3 +618,20 @@ def cascode_mirror_from(table):
                          f"must be a table, got {values['guard']!r}")
     values["guard"] = guard_ring_from(values["guard"])
     return CascodeMirror(**values)
+
+
+def cb_cell_from(table, tables):
+    """The buffer cell from its table and the block table it names."""
+    values = _build(CbCell, table, "CbCell")
+    sizes = values["sizes"]
+    if not isinstance(sizes, str) or not sizes.isidentifier():
+        raise ParamError("CbCell.sizes",
+                         f"must name a table, got {sizes!r}")
+    from .cb_block import BlockError, from_table
+    if sizes not in tables:
+        raise ParamError("CbCell.sizes", f"no table [{sizes}]")
+    try:
+        values["sizes"] = from_table(tables[sizes], sizes)
+    except BlockError as error:
+        raise ParamError("CbCell.sizes", str(error))
+    return CbCell(**values)

@@ -13,12 +13,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from llaweave import cascode_plan, cg_pair, checks, design  # noqa: E402
+from llaweave import cascode_plan, cb_plan, cg_pair, checks  # noqa: E402
+from llaweave import design  # noqa: E402
 from llaweave import gm_plan, kit  # noqa: E402
 from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
                               switch_array_groups, unit_array_groups)
-from llaweave.params import (CascodeMirror, CgPair, GmCell,  # noqa: E402
-                             ParamError, UnitArray)
+from llaweave.params import (CascodeMirror, CbCell, CgPair,  # noqa: E402
+                             GmCell, ParamError, UnitArray)
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
 CHECKS     = ("ring", "ratio", "sine")
@@ -116,6 +117,32 @@ def judge_mirror(p, gds, only):
     return results
 
 
+def judge_cb(p, gds, only):
+    """Problems of the buffer cell: each pair's ring, then the unit counts
+    and centroids of every pair, read at the top level."""
+    layout_plan = cb_plan.plan(p)
+    layout, top = checks.read_cell(gds, p.name)
+    results = {}
+    if "ring" in only:
+        problems = []
+        for block in layout_plan.blocks:
+            sub = layout.cell(block.params.name)
+            if sub is None:
+                raise checks.CheckError(f"{gds}: no cell "
+                                        f"{block.params.name!r}")
+            problems += [f"{block.params.name}: {problem}" for problem in
+                         checks.guard_ring_problems(layout, sub, "ptap")]
+        results["ring"] = problems
+    if "ratio" in only:
+        probes = {net: (4, x, y)
+                  for net, (x, y) in layout_plan.probes().items()}
+        groups = checks.device_groups(layout, top, "ptap", probes)
+        arrays, dummy_key, dummies = cb_plan.expected_groups(p)
+        results["ratio"] = checks.block_problems(groups, arrays, dummy_key,
+                                                 dummies)
+    return results
+
+
 def judge(p, gds, sine, only):
     """Problems of one cell, by check."""
     if isinstance(p, CgPair):
@@ -126,6 +153,8 @@ def judge(p, gds, sine, only):
         return judge_units(p, gds, only)
     if isinstance(p, GmCell):
         return judge_gm(p, gds, only)
+    if isinstance(p, CbCell):
+        return judge_cb(p, gds, only)
     layout, top = checks.read_cell(gds, p.name)
     results = {}
     if "ring" in only:

@@ -13,12 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from llaweave import design
 from llaweave.gm_plan import RIGHT_PORTS
 from llaweave.netlist import (cascode_mirror_devices, cascode_mirror_ports,
+                              cb_cell_devices, cb_cell_ports,
                               cg_pair_devices, cg_pair_ports,
                               gm_cell_devices, gm_cell_ports,
                               switch_array_devices, switch_array_ports,
                               unit_array_devices, unit_array_ports)
-from llaweave.params import (CascodeMirror, CgPair, GmCell, ParamError,
-                             UnitArray)
+from llaweave.params import (CascodeMirror, CbCell, CgPair, GmCell,
+                             ParamError, UnitArray)
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
 
@@ -100,6 +101,10 @@ def write_cell_views(cell, out, program="xschem"):
     elif isinstance(cell, CascodeMirror):
         ports = cascode_mirror_ports(cell)
         devices = cascode_mirror_devices(cell)
+        right = {port for port in ports if port.startswith("OUT")}
+    elif isinstance(cell, CbCell):
+        ports = cb_cell_ports(cell)
+        devices = cb_cell_devices(cell)
         right = {port for port in ports if port.startswith("OUT")}
     elif isinstance(cell, GmCell):
         ports = gm_cell_ports(cell)

@@ -15,7 +15,7 @@ from llaweave import cb_block, cb_op  # noqa: E402
 TABLE = {
     "name": "hrm8_cb", "bias_name": "hrm8_bias", "buffers": 2,
     "ibias_ua": 20, "sink_ua": 50, "reference_units": 2, "sink_units": 5,
-    "replica_fingers": 2, "gm_units": 2,
+    "replica_fingers": 2, "gm_units": 2, "units": 1,
     "device":     {"w_nm": 25000, "l_nm": 500, "fingers": 5},
     "sink":       {"w_nm": 5000, "l_nm": 800, "fingers": 1},
     "pmos":       {"w_nm": 8000, "l_nm": 2000, "fingers": 1},
