@@ -10,8 +10,9 @@ hrm8 common-gate buffers and bias, datasheet
 ========
 
 The buffer cell hrm8_cb holds the eight common-gate buffers CB0 to CB7. Each
-buffer is one sg13_lv_nmos of 25 fingers with its source on the buffer input
-INj (the switch core's output node), its gate on VCG and its drain on OUTj.
+buffer is five separate sg13_lv_nmos devices of five 5 µm fingers in
+parallel, with their sources on the buffer input INj (the switch core's
+output node), their gates on VCG and their drains on OUTj.
 In the mixer OUTj carries the 1.6 kΩ rppd load to VDD and the baseband
 capacitors.
 
@@ -69,7 +70,7 @@ The device sizes are given in the following table.
 ==================  ===========  =======  =====  =======
 Device              W/L (µm)     Fingers  Count  Current
 ==================  ===========  =======  =====  =======
-buffer              125/0.5      25       8      250 µA
+buffer unit         25/0.5       5        40     50 µA
 sink unit           5/0.8        1        200    10 µA
 reference unit      5/0.8        1        2      10 µA
 replica             10/0.5       2        1      20 µA
@@ -110,7 +111,9 @@ gains little, because the unit's output resistance rose by only 20% from
 input resistance is 253 Ω at tt at low frequency. Longer buffers (1 µm at
 160 to 240 µm) gained under 10% in the same scan at two to four times the
 gate area and input capacitance (scratch scan). The buffer is 25 fingers of 5 µm so that the
-replica and the cascode are whole fingers at the same density.
+replica and the cascode are whole fingers at the same density. The 25
+fingers are drawn as five units of five fingers, the units of a matched
+common-gate pair (section 6), and the netlist lists the same five devices.
 
 **Supply current.** The bias cell draws 60 µA from VDD (the pMOS diode, IGM
 and the replica stack, 20 µA each), inside the 0.1 mA budget. The sinks draw
@@ -141,7 +144,8 @@ V_dsat + 50 mV or a sink is more than 2% from 250 µA. It is run as::
 3.2 Results
 -----------
 
-The run above passed at every corner and crossing. The results per run are
+The run above passed at every corner and crossing, with each buffer as its
+five unit devices. The results per run are
 given in the following table (all eight buffers read the same at nominal
 devices, so one value is given).
 
@@ -176,22 +180,25 @@ the source.
 Run          r_ds   Sink   Output  Input    Input    Input    Real at
              (kΩ)   (kΩ)   (kΩ)    1 kHz    20 MHz   600 MHz  600 MHz
 ===========  =====  =====  ======  =======  =======  =======  =======
-tt           4.79   5.98   149.3   253.3    285.3    254.5    232.9
-ss_hot       4.89   6.56   143.4   293.5    325.8    284.6    255.6
-ff_cold      4.69   5.40   159.8   210.5    242.2    220.2    204.8
-sf           4.65   6.10   147.3   256.0    288.2    256.1    233.7
-fs           4.95   5.88   152.6   249.7    281.6    252.2    231.4
-ss_cold      4.19   5.84   151.0   221.5    252.1    225.1    207.3
-ff_hot_low   5.25   6.03   144.7   282.0    316.0    279.7    253.1
-ss_hot_bcs   4.89   6.56   143.4   293.5    328.2    287.3    257.8
-ff_cold_wcs  4.69   5.40   159.8   210.5    240.4    217.9    202.6
+tt           4.79   5.98   149.3   253.3    286.3    252.9    230.3
+ss_hot       4.89   6.56   143.4   293.5    326.8    282.4    252.2
+ff_cold      4.69   5.40   159.8   210.5    243.3    219.1    202.9
+sf           4.65   6.10   147.3   256.0    289.2    254.4    231.0
+fs           4.95   5.88   152.6   249.7    282.6    250.7    229.0
+ss_cold      4.19   5.84   151.0   221.5    253.1    223.6    205.0
+ff_hot_low   5.25   6.03   144.7   282.0    317.0    277.9    250.2
+ss_hot_bcs   4.89   6.56   143.4   293.5    329.3    285.1    254.4
+ff_cold_wcs  4.69   5.40   159.8   210.5    241.4    216.7    200.7
 ===========  =====  =====  ======  =======  =======  =======  =======
 
 Input impedances are in ohms. The input impedance rises by about 12% from
 1 kHz to 20 MHz, because the probe drives one buffer alone and its gate
 capacitance moves VCG, whose impedance is the replica's 1/g_m with the MIM
 capacitor. In the mixer buffers j and j + 4 carry opposite currents, so the
-probe overstates this. With 285 Ω and 4 pF across a pair (8 pF on each side
+probe overstates this. Splitting each buffer into five unit devices left
+every DC figure of section 3.2 unchanged and moved the 20 MHz and 600 MHz
+impedances by 1 to 3.4 Ω against the single 25-finger device of the earlier
+run. With 286 Ω and 4 pF across a pair (8 pF on each side
 to the pair's midpoint) the input pole is near 70 MHz at tt and 61 MHz at
 ss_hot, and the 20 MHz output loses about 0.34 dB at tt (hand figures from
 the 20 MHz impedances above).
@@ -215,7 +222,7 @@ The device list of each cell is given in the following table.
 ==========  ===========================================================
 Cell        Devices
 ==========  ===========================================================
-hrm8_cb     mcb0 to mcb7 (125/0.5 µm, 25 fingers)
+hrm8_cb     mcb0_1 to mcb7_5 (25/0.5 µm, 5 fingers), five for each buffer
 hrm8_bias   msk0_1 to msk7_25 (200 sink units), mref1 and mref2,
             mrs1 and mrs2, mgs1 and mgs2 (all 5/0.8 µm), mrep and mgc
             (10/0.5 µm, 2 fingers), mpd1, mpd2, mpg1, mpg2, mpr1 and
@@ -231,15 +238,59 @@ array's centroid. The replica mrep and the cascode mgc should be drawn with
 the buffers' finger width and placed next to hrm8_cb, or at least in the
 same orientation, because the buffer source follows the replica's V_GS. The
 six pMOS units share one row with a common centroid for the diode and its
-two outputs. The 25 fingers of each buffer are one device, and the eight
-buffers should be drawn identically in one row, with pairs CBj and CBj+4
-side by side.
+two outputs. The buffers are drawn as section 6 describes.
 
-6 Open items
+6 Layout of hrm8_cb
+===================
+
+The cell is drawn by llaweave from the table ``cb_cell`` of
+``design/hrm8.toml``, which takes its device sizes, unit count and cell name
+from the table ``buffer``. Each pair of buffers that forms one baseband
+output is one matched common-gate pair (common-gate pair datasheet), whose
+halves A and B are the two buffers. A half is five units of five fingers of
+5/0.5 µm, so it is the buffer of section 2. The four pairs stand in one row
+inside their own closed p-tap rings, with one dummy unit at each row end.
+Their gate trunks end on one Metal4 track that carries VCG, and their source
+and drain trunks rise on Metal3 past that track to the cell's top edge. The
+rings are joined on Metal1 along their bottoms.
+
+The pairs are given in the following table, from left to right.
+
+=============  ======  ======  =================
+Cell           Half A  Half B  Baseband output
+=============  ======  ======  =================
+hrm8_cb_pair0  CB0     CB4     BB0
+hrm8_cb_pair1  CB7     CB3     BB1
+hrm8_cb_pair2  CB6     CB2     BB2
+hrm8_cb_pair3  CB5     CB1     BB3
+=============  ======  ======  =================
+
+The pins are given in the following table.
+
+=============  ======  =============================================
+Pin            Metal   Place
+=============  ======  =============================================
+IN0 to IN7     Metal3  top edge, above the source trunk of each half
+OUT0 to OUT7   Metal3  top edge, above the drain trunk of each half
+VCG            Metal4  left edge
+VSS            Metal1  along the bottom sides of the rings
+=============  ======  =============================================
+
+The cell measures 144.92 × 21.31 µm, which is 3,088.2 µm² (drawn by
+``make``, figure hrm8_cb.area_um2 of ``signoff run signoff/hrm8.toml
+--only drc,lvs,pex,lef,rebuilt``). Each pair is 35.48 × 19.41 µm and the
+pairs are 1 µm apart. The cell is signed off on Magic's netlist without a
+merge of parallel fingers, because a merge would join the separate units.
+The own checks (``python3 scripts/own_checks.py``) find every pair's ring
+closed, each buffer at five units of five fingers and both halves of each
+pair on the pair's centroid.
+
+7 Open items
 ============
 
 The sink's output resistance of about 6 kΩ costs about 4% of the signal
 current. The buffer source rises to 0.398 V at ss_cold, above the 0.30 V at
 which the switch core's on-resistance was sized, and the switch
 on-resistance there has not been run. No mismatch samples have been run on
-this bench, and the bench has no option for an extracted netlist yet.
+this bench, and the bench has no option for the extracted netlist of hrm8_cb
+yet.
