@@ -4,8 +4,9 @@
 import tomllib
 from pathlib import Path
 
-from .params import (ParamError, cascode_mirror_from, cg_pair_from,
-                     gm_cell_from, switch_array_from, unit_array_from)
+from .params import (ParamError, bias_cell_from, cascode_mirror_from,
+                     cg_pair_from, gm_cell_from, switch_array_from,
+                     unit_array_from)
 
 DESIGN_FILE = Path(__file__).resolve().parent.parent / "design" / "hrm8.toml"
 
@@ -32,6 +33,8 @@ def load(path=DESIGN_FILE):
     # a design file without the transconductor cell holds the core alone
     if "gm_cell" in tables:
         cells["gm_cell"] = gm_cell_from(tables["gm_cell"], tables)
+    if "bias_cell" in tables:
+        cells["bias_cell"] = bias_cell_from(tables["bias_cell"], tables)
     return cells
 
 

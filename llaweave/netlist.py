@@ -30,6 +30,16 @@ class Resistor:
     body: str
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    w_nm: int
+    l_nm: int
+    plus: str           # the MIM's top plate
+    minus: str
+
+
 # ---------------------------------------------------------------------------
 # Weighted switch array
 # ---------------------------------------------------------------------------
@@ -150,6 +160,27 @@ def gm_cell_devices(cell):
     devices += [Resistor(name=name, model="rppd", w_nm=feed.w_nm,
                          l_nm=feed.l_nm, plus=plus, minus=minus, body=body)
                 for name, plus, minus, body in feeds(cell.sizes)]
+    return devices
+
+
+# ---------------------------------------------------------------------------
+# Bias cell of the buffers
+# ---------------------------------------------------------------------------
+
+def bias_cell_ports(cell):
+    return list(cell.sizes.bias_pins)
+
+
+def bias_cell_devices(cell):
+    """Every kit device of the bias cell, units apart, then the capacitor."""
+    from .cb_block import bias_instances
+    devices = [Device(name=i.name, model=i.model, w_nm=i.size.w_nm,
+                      l_nm=i.size.l_nm, ng=i.size.fingers, d=i.drain,
+                      g=i.gate, s=i.source, b=i.bulk)
+               for i in bias_instances(cell.sizes)]
+    width, length = cell.sizes.decoupling
+    devices.append(Capacitor(name="cvcg", model="cap_cmim", w_nm=width,
+                             l_nm=length, plus="VCG", minus="VSS"))
     return devices
 
 

@@ -35,6 +35,8 @@ AREA_FIELDS      = ("SwitchArray.phases, weights, fingers, unit_w_nm, "
                     "unit_l_nm, dummies, guard")
 GROUPS_MAX       = 8
 UNITS_MAX        = 16
+ARRAY_GROUPS_MAX = 12            # unit array alone; the bias cell's 11 groups
+ARRAY_UNITS_MAX  = 25            # unit array alone; a bias sink's 25 units
 UNIT_AREA_FIELDS = ("UnitArray.groups, fingers, unit_w_nm, unit_l_nm, "
                     "dummies, guard")
 GAP_MIN_NM       = 600
@@ -44,6 +46,7 @@ FEED_W_MAX_NM    = 5000
 FEED_L_MIN_NM    = 500
 FEED_L_MAX_NM    = 60000
 GM_AREA_FIELDS   = "GmCell.sizes, dummies, ring_width_nm, gap_nm"
+BIAS_AREA_FIELDS = "BiasCell.sizes, dummies, ring_width_nm, gap_nm"
 PAIR_UNITS_MIN   = 2
 PAIR_AREA_FIELDS = "CgPair.units, fingers, unit_w_nm, unit_l_nm, dummies, guard"
 OUTPUTS_MAX      = GROUPS_MAX - 1
@@ -239,9 +242,10 @@ class UnitArray:
         field = f"{owner}.groups"
         if not isinstance(self.groups, tuple):
             raise ParamError(field, f"must be a tuple, got {self.groups!r}")
-        if not 1 <= len(self.groups) <= GROUPS_MAX:
+        if not 1 <= len(self.groups) <= ARRAY_GROUPS_MAX:
             raise ParamError(field, f"{len(self.groups)} groups, 1 to "
-                                    f"{GROUPS_MAX} fit the gate tracks")
+                                    f"{ARRAY_GROUPS_MAX} fit the gate "
+                                    f"tracks")
         for k, entry in enumerate(self.groups):
             where = f"{field}[{k}]"
             if not isinstance(entry, tuple) or not 2 <= len(entry) <= 5:
@@ -250,7 +254,8 @@ class UnitArray:
             name = entry[0]
             if not isinstance(name, str) or not name.isidentifier():
                 raise ParamError(where, f"{name!r} is not a group name")
-            _integer(owner, f"groups[{k}].units", entry[1], 1, UNITS_MAX)
+            _integer(owner, f"groups[{k}].units", entry[1], 1,
+                     ARRAY_UNITS_MAX)
             for net in entry[2:]:
                 if not isinstance(net, str) or not net.isidentifier():
                     raise ParamError(where, f"{net!r} is not a net name")
@@ -367,6 +372,56 @@ class GmCell:
         area = width * height / 1e6
         if area > AREA_MAX_UM2:
             raise ParamError(GM_AREA_FIELDS,
+                             f"the cell would measure {width / 1000:.2f} x "
+                             f"{height / 1000:.2f} um ({area:,.1f} um2), over "
+                             f"the {AREA_MAX_UM2:,} um2 that its sign-off can "
+                             f"run within CI's time")
+
+
+@dataclass(frozen=True)
+class BiasCell:
+    """The buffers' bias cell; its device sizes come from the buffer table."""
+    name: str
+    kit: str
+    sizes: object
+    dummies: int
+    ring_width_nm: int
+    contact_pitch_nm: int
+    gap_nm: int
+
+    def __post_init__(self):
+        owner = "BiasCell"
+        _cell_name(owner, self.name)
+        _choice(owner, "kit", self.kit, {KIT})
+        from .cb_block import Buffers
+        if not isinstance(self.sizes, Buffers):
+            raise ParamError(f"{owner}.sizes",
+                             f"must be a Buffers, got {self.sizes!r}")
+        if self.name != self.sizes.bias_name:
+            raise ParamError(f"{owner}.name",
+                             f"{self.name} is not the buffer table's "
+                             f"bias_name {self.sizes.bias_name}")
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        _size(owner, "ring_width_nm", self.ring_width_nm,
+              RING_W_MIN_NM, RING_W_MAX_NM)
+        _size(owner, "contact_pitch_nm", self.contact_pitch_nm,
+              PITCH_MIN_NM, PITCH_MAX_NM)
+        _size(owner, "gap_nm", self.gap_nm, GAP_MIN_NM, GAP_MAX_NM)
+
+        # every array is a unit-array set, refused by its own checks
+        from . import bias_plan
+        try:
+            bias_plan.arrays(self)
+        except ParamError as error:
+            raise ParamError(f"{owner}.sizes", f"({error.field}) {error}")
+        try:
+            outline = bias_plan.plan(self).outline
+        except bias_plan.PlanError as error:
+            raise ParamError(BIAS_AREA_FIELDS, str(error))
+        width, height = outline[2] - outline[0], outline[3] - outline[1]
+        area = width * height / 1e6
+        if area > AREA_MAX_UM2:
+            raise ParamError(BIAS_AREA_FIELDS,
                              f"the cell would measure {width / 1000:.2f} x "
                              f"{height / 1000:.2f} um ({area:,.1f} um2), over "
                              f"the {AREA_MAX_UM2:,} um2 that its sign-off can "
@@ -548,6 +603,23 @@ def gm_cell_from(table, tables):
     except BlockError as error:
         raise ParamError("GmCell.sizes", str(error))
     return GmCell(**values)
+
+
+def bias_cell_from(table, tables):
+    """The bias cell from its table and the buffer table it names."""
+    values = _build(BiasCell, table, "BiasCell")
+    sizes = values["sizes"]
+    if not isinstance(sizes, str) or not sizes.isidentifier():
+        raise ParamError("BiasCell.sizes",
+                         f"must name a table, got {sizes!r}")
+    from .cb_block import BlockError, from_table
+    if sizes not in tables:
+        raise ParamError("BiasCell.sizes", f"no table [{sizes}]")
+    try:
+        values["sizes"] = from_table(tables[sizes], sizes)
+    except BlockError as error:
+        raise ParamError("BiasCell.sizes", str(error))
+    return BiasCell(**values)
 
 
 def cg_pair_from(table):

@@ -6,7 +6,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 import re
 
-from .netlist import Device, Resistor
+from .netlist import Capacitor, Device, Resistor
 from .params import DEVICES, ParamError
 
 # ---------------------------------------------------------------------------
@@ -27,8 +27,11 @@ KIT_SYMBOLS = {
                       "b": (20, 0)}),
     "rppd":         ("sg13g2_pr/rppd.sym",
                      {"plus": (0, -30), "minus": (0, 30)}),
+    "cap_cmim":     ("sg13g2_pr/cap_cmim.sym",
+                     {"plus": (0, -30), "minus": (0, 30)}),
 }
-RESISTORS = {"rppd"}
+RESISTORS  = {"rppd"}
+CAPACITORS = {"cap_cmim"}
 
 LABEL_SYMBOL = "devices/lab_pin.sym"
 PORT_SYMBOL  = "devices/iopin.sym"
@@ -111,14 +114,19 @@ def _check_cell(cell, ports):
 
 
 def _terminals(device):
-    return ("plus", "minus", "body") if isinstance(device, Resistor) \
-        else tuple("dgsb")
+    if isinstance(device, Resistor):
+        return ("plus", "minus", "body")
+    if isinstance(device, Capacitor):
+        return ("plus", "minus")
+    return tuple("dgsb")
 
 
 def _check_device(device):
-    if not isinstance(device, (Device, Resistor)):
+    if not isinstance(device, (Device, Resistor, Capacitor)):
         raise ParamError("devices", f"{device!r} is not a Device")
-    kind_fits = (device.model in RESISTORS) == isinstance(device, Resistor)
+    kind_fits = ((device.model in RESISTORS) == isinstance(device, Resistor)
+                 and (device.model in CAPACITORS)
+                 == isinstance(device, Capacitor))
     if device.model not in KIT_SYMBOLS or not kind_fits:
         raise ParamError("Device.model",
                          f"unknown {device.model!r} in {device.name}, "
@@ -130,7 +138,7 @@ def _check_device(device):
         if not isinstance(net, str) or not NAME.match(net):
             raise ParamError(f"Device.{terminal}",
                              f"{net!r} of {device.name} is not a net name")
-    if isinstance(device, Resistor):
+    if isinstance(device, (Resistor, Capacitor)):
         micrometres(device.w_nm)
         micrometres(device.l_nm)
         return
@@ -265,6 +273,13 @@ def write_schematic(cell, ports, devices, path, generator=GENERATOR):
                           ("spiceprefix", "X"),
                           ("b",           0),
                           ("m",           1)]
+        elif isinstance(device, Capacitor):
+            attributes = [("name",        device.name),
+                          ("model",       device.model),
+                          ("w",           micrometres(device.w_nm)),
+                          ("l",           micrometres(device.l_nm)),
+                          ("m",           1),
+                          ("spiceprefix", "X")]
         else:
             attributes = [("name",        device.name),
                           ("l",           micrometres(device.l_nm)),
@@ -377,6 +392,32 @@ def _resistor(number, words):
                     plus=plus, minus=minus, body=body)
 
 
+def _capacitor(number, words):
+    if len(words) < 4:
+        raise NetlistError(f"line {number}: capacitor line too short")
+    name, plus, minus, model = words[:4]
+    values = {}
+    for word in words[4:]:
+        key, equals, value = word.partition("=")
+        key = key.lower()
+        if not equals or key not in ("w", "l", "m") or key in values:
+            raise NetlistError(f"line {number}: unexpected {word!r}")
+        values[key] = value
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"line {number}: {name} has no {key}=")
+    try:
+        w_nm = nanometres(values["w"])
+        l_nm = nanometres(values["l"])
+        m = spice_number(values.get("m", "1"))
+    except ValueError as error:
+        raise NetlistError(f"line {number}: {error}")
+    if m != 1:
+        raise NetlistError(f"line {number}: m={values['m']} is not 1")
+    return Capacitor(name=name[1:], model=model, w_nm=w_nm, l_nm=l_nm,
+                     plus=plus, minus=minus)
+
+
 def read_subckt(path, cell=None):
     """Ports and kit devices of one subcircuit in a SPICE file."""
     path = Path(path)
@@ -415,6 +456,12 @@ def read_subckt(path, cell=None):
                 words[4] in RESISTORS:
             try:
                 current[2].append(_resistor(number, words))
+            except NetlistError as error:
+                raise NetlistError(f"{path}:{error}")
+        elif words[0][0] in "Xx" and len(words) > 3 and \
+                words[3] in CAPACITORS:
+            try:
+                current[2].append(_capacitor(number, words))
             except NetlistError as error:
                 raise NetlistError(f"{path}:{error}")
         else:

@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from llaweave import design, gm_cell, layout, switch_array  # noqa: E402
+from llaweave import bias_cell  # noqa: E402
 from llaweave import cascode_mirror, cg_pair, unit_array  # noqa: E402
 from llaweave.params import CascodeMirror, CgPair, UnitArray  # noqa: E402
 
@@ -26,7 +27,8 @@ def _report(top, path):
 
 def draw_design(out, design_file):
     cells = design.load(design_file)
-    drawers = {"switch_array": switch_array.draw, "gm_cell": gm_cell.draw}
+    drawers = {"switch_array": switch_array.draw, "gm_cell": gm_cell.draw,
+               "bias_cell": bias_cell.draw}
     for key, p in cells.items():
         sheet = layout.new_layout()
         top = drawers[key](sheet, p)

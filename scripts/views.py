@@ -12,13 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from llaweave import design
 from llaweave.gm_plan import RIGHT_PORTS
-from llaweave.netlist import (cascode_mirror_devices, cascode_mirror_ports,
+from llaweave.bias_plan import right_ports
+from llaweave.netlist import (bias_cell_devices, bias_cell_ports,
+                              cascode_mirror_devices, cascode_mirror_ports,
                               cg_pair_devices, cg_pair_ports,
                               gm_cell_devices, gm_cell_ports,
                               switch_array_devices, switch_array_ports,
                               unit_array_devices, unit_array_ports)
-from llaweave.params import (CascodeMirror, CgPair, GmCell, ParamError,
-                             UnitArray)
+from llaweave.params import (BiasCell, CascodeMirror, CgPair, GmCell,
+                             ParamError, UnitArray)
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
 
@@ -105,6 +107,10 @@ def write_cell_views(cell, out, program="xschem"):
         ports = gm_cell_ports(cell)
         devices = gm_cell_devices(cell)
         right = set(RIGHT_PORTS)
+    elif isinstance(cell, BiasCell):
+        ports = bias_cell_ports(cell)
+        devices = bias_cell_devices(cell)
+        right = set(right_ports(cell.sizes.buffers))
     else:
         ports = switch_array_ports(cell)
         devices = switch_array_devices(cell)
