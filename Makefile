@@ -9,7 +9,7 @@ export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS    := hrm8_sw hrm8_gm
+CELLS    := hrm8_sw hrm8_gm hrm8_bias
 SOURCES  := $(wildcard llaweave/*.py) design/hrm8.toml
 GDS      := $(CELLS:%=build/gds/%.gds)
 VIEWS    := $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
@@ -57,7 +57,7 @@ MERGED      := build/merged/.done
 
 # cells of separate unit devices, which a merge would join: signed off on
 # Magic's netlist as it is
-UNMERGED    := $(UNIT_CELLS) $(CG_CELLS) $(CM_CELLS) hrm8_gm
+UNMERGED    := $(UNIT_CELLS) $(CG_CELLS) $(CM_CELLS) hrm8_gm hrm8_bias
 
 .PHONY: all gds lef sweep merged views check test signoff pending clean
 

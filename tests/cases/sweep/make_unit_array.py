@@ -37,6 +37,7 @@ BASE = {
 }
 
 EIGHT_FULL = [(f"G{k}", 16) for k in range(8)]
+TWELVE     = [("A", 25, "SN")] + [(f"G{k}", 2, "SN") for k in range(11)]
 
 # name, changes from BASE; the same sets are drawn for nMOS and pMOS
 RANGE = [
@@ -49,6 +50,8 @@ RANGE = [
     # most fingers, most groups of most units, most dummies, widest ring
     ("f8",      dict(fingers=8, groups=[("A", 3), ("B", 3)], dummies=2)),
     ("g8_u16",  dict(unit_w_nm=6440, groups=EIGHT_FULL, dummies=0)),
+    # the bias cell's extremes: twelve groups, one of 25 units
+    ("g12_u25", dict(unit_w_nm=5300, groups=TWELVE, dummies=0)),
     ("d4",      dict(groups=[("A", 4), ("B", 2)], dummies=4,
                      width_nm=5000, pitch_nm=2000)),
     # between: shared and default source nets, odd and even counts

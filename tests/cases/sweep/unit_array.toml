@@ -112,6 +112,29 @@ dummies   = 0
 guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
 
 [[set]]
+name      = "ua_n_g12_u25"
+device    = "sg13_lv_nmos"
+unit_w_nm = 5300
+unit_l_nm = 130
+fingers   = 1
+groups    = [
+    ["A", 25, "SN"],
+    ["G0", 2, "SN"],
+    ["G1", 2, "SN"],
+    ["G2", 2, "SN"],
+    ["G3", 2, "SN"],
+    ["G4", 2, "SN"],
+    ["G5", 2, "SN"],
+    ["G6", 2, "SN"],
+    ["G7", 2, "SN"],
+    ["G8", 2, "SN"],
+    ["G9", 2, "SN"],
+    ["G10", 2, "SN"],
+]
+dummies   = 0
+guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
+
+[[set]]
 name      = "ua_n_d4"
 device    = "sg13_lv_nmos"
 unit_w_nm = 2000
@@ -231,6 +254,29 @@ groups    = [
     ["G5", 16],
     ["G6", 16],
     ["G7", 16],
+]
+dummies   = 0
+guard     = { kind = "ntap", width_nm = 300, contact_pitch_nm = 500 }
+
+[[set]]
+name      = "ua_p_g12_u25"
+device    = "sg13_lv_pmos"
+unit_w_nm = 5300
+unit_l_nm = 130
+fingers   = 1
+groups    = [
+    ["A", 25, "SN"],
+    ["G0", 2, "SN"],
+    ["G1", 2, "SN"],
+    ["G2", 2, "SN"],
+    ["G3", 2, "SN"],
+    ["G4", 2, "SN"],
+    ["G5", 2, "SN"],
+    ["G6", 2, "SN"],
+    ["G7", 2, "SN"],
+    ["G8", 2, "SN"],
+    ["G9", 2, "SN"],
+    ["G10", 2, "SN"],
 ]
 dummies   = 0
 guard     = { kind = "ntap", width_nm = 300, contact_pitch_nm = 500 }
