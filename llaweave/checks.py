@@ -329,6 +329,29 @@ def block_problems(groups, arrays, dummy_key, dummy_fingers):
     return problems
 
 
+def mirror_ratio_problems(groups, reference, outputs, ratio,
+                          tolerance=1e-6):
+    """Outputs whose gate area over the reference's is not the ratio.
+
+    reference and outputs are (gate, pair) keys; the ratio is read from the
+    drawn gate areas, so a unit of the wrong size counts as well as a
+    missing one.
+    """
+    if reference not in groups:
+        return [f"{_key(reference)}: reference not drawn"]
+    base = groups[reference].area_nm2
+    problems = []
+    for key in outputs:
+        if key not in groups:
+            problems.append(f"{_key(key)}: output not drawn")
+            continue
+        drawn = groups[key].area_nm2 / base
+        if abs(drawn - ratio) > tolerance * ratio:
+            problems.append(f"{_key(key)}: {drawn:.4f} times the "
+                            f"reference's gate area, {ratio:g} expected")
+    return problems
+
+
 def _key(key):
     gate, pair = key
     return f"gate {gate}, {pair[0]}/{pair[1]}"

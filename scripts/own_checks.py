@@ -14,11 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from llaweave import cascode_plan, cg_pair, checks, design  # noqa: E402
-from llaweave import gm_plan, kit  # noqa: E402
+from llaweave import bias_plan, gm_plan, kit  # noqa: E402
 from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
                               switch_array_groups, unit_array_groups)
-from llaweave.params import (CascodeMirror, CgPair, GmCell,  # noqa: E402
-                             ParamError, UnitArray)
+from llaweave.params import (BiasCell, CascodeMirror, CgPair,  # noqa: E402
+                             GmCell, ParamError, UnitArray)
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
 CHECKS     = ("ring", "ratio", "sine")
@@ -89,6 +89,43 @@ def judge_gm(p, gds, only):
     return results
 
 
+def judge_bias(p, gds, only):
+    """Problems of the bias cell: each block's ring, the unit counts and
+    centroids of every array, and each sink's ratio to the reference."""
+    layout_plan = bias_plan.plan(p)
+    layout, top = checks.read_cell(gds, p.name)
+    results = {}
+    if "ring" in only:
+        problems = []
+        for block in layout_plan.blocks.values():
+            sub = layout.cell(block.name)
+            if sub is None:
+                raise checks.CheckError(f"{gds}: no cell {block.name!r}")
+            guarded = kit.MIM if block.role == "cap" else None
+            problems += [f"{block.name}: {problem}" for problem in
+                         checks.guard_ring_problems(layout, sub, block.kind,
+                                                    guarded)]
+        results["ring"] = problems
+    if "ratio" in only:
+        probes = {net: (4, x, y)
+                  for net, (x, y) in layout_plan.probes().items()}
+        problems = []
+        for kind, (arrays, dummy_key, dummies) in \
+                bias_plan.expected_groups(p).items():
+            groups = checks.device_groups(layout, top, kind, probes)
+            problems += checks.block_problems(groups, arrays, dummy_key,
+                                              dummies)
+            if kind == "ptap":
+                b = p.sizes
+                sinks = [("IBIAS", ("SNK" + str(j), "VSS"))
+                         for j in range(b.buffers)]
+                problems += checks.mirror_ratio_problems(
+                    groups, ("IBIAS", ("IBIAS", "VSS")), sinks,
+                    b.sink_units / b.reference_units)
+        results["ratio"] = problems
+    return results
+
+
 def judge_mirror(p, gds, only):
     """Problems of a cascoded mirror: each array's ring, then the unit
     counts and centroids of both arrays, read at the top level."""
@@ -126,6 +163,8 @@ def judge(p, gds, sine, only):
         return judge_units(p, gds, only)
     if isinstance(p, GmCell):
         return judge_gm(p, gds, only)
+    if isinstance(p, BiasCell):
+        return judge_bias(p, gds, only)
     layout, top = checks.read_cell(gds, p.name)
     results = {}
     if "ring" in only:

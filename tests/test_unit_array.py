@@ -105,6 +105,7 @@ def test_finger_for_routing_grows_with_tracks():
 
 
 EIGHT = [[f"G{k}", 1 + k % 2 + 2 * (k // 2)] for k in range(8)]
+TWELVE = [[f"G{k}", 2, "SN"] for k in range(12)]
 
 REFUSED = [
     ("name",      "ua-x",                       "UnitArray.name"),
@@ -124,9 +125,9 @@ REFUSED = [
     ("fingers",   9,                            "UnitArray.fingers"),
     ("fingers",   "1",                          "UnitArray.fingers"),
     ("groups",    [],                           "UnitArray.groups"),
-    ("groups",    EIGHT + [["H", 2]],           "UnitArray.groups"),
+    ("groups",    TWELVE + [["M", 2]],          "UnitArray.groups"),
     ("groups",    [["A", 0]],                   "UnitArray.groups[0].units"),
-    ("groups",    [["A", 17]],                  "UnitArray.groups[0].units"),
+    ("groups",    [["A", 26]],                  "UnitArray.groups[0].units"),
     ("groups",    [["A", "5"]],                 "UnitArray.groups[0].units"),
     ("groups",    [["A", 2], ["1B", 2]],        "UnitArray.groups[1]"),
     ("groups",    [["A"]],                      "UnitArray.groups[0]"),
@@ -151,7 +152,14 @@ def test_value_refused(name, value, field):
 
 def test_most_groups_accepted():
     p = unit_array_from(table(groups=EIGHT, unit_w_nm=7000))
-    assert len(p.groups) == params.GROUPS_MAX
+    assert len(p.groups) == 8
+
+
+def test_twelve_groups_of_25_units_accepted():
+    groups = [["A", 25, "SN"]] + TWELVE[1:]
+    p = unit_array_from(table(groups=groups, unit_w_nm=5300))
+    assert len(p.groups) == params.ARRAY_GROUPS_MAX
+    assert p.groups[0][1] == params.ARRAY_UNITS_MAX
 
 
 def test_groups_as_list_refused_in_python():
@@ -242,8 +250,9 @@ def test_every_group_on_the_centre(counts):
 def test_random_counts_place_or_have_two_singles():
     draw = random.Random(11)
     for _ in range(200):
-        counts = tuple(draw.randint(1, params.UNITS_MAX)
-                       for _ in range(draw.randint(1, params.GROUPS_MAX)))
+        counts = tuple(draw.randint(1, params.ARRAY_UNITS_MAX)
+                       for _ in range(draw.randint(1,
+                                                   params.ARRAY_GROUPS_MAX)))
         found = None
         for rows in range(1, unit_plan.ROWS_MAX + 1):
             start = -(-sum(counts) // rows)
@@ -300,9 +309,9 @@ def test_signoff_lists_every_set(sets):
     (lambda p: p.unit_w_nm, 700, params.FINGER_W_MAX_NM),
     (lambda p: p.unit_l_nm, 130, params.LENGTH_MAX_NM),
     (lambda p: p.fingers, 1, 8),
-    (lambda p: len(p.groups), 1, params.GROUPS_MAX),
-    (lambda p: min(g[1] for g in p.groups), 1, params.UNITS_MAX),
-    (lambda p: max(g[1] for g in p.groups), 1, params.UNITS_MAX),
+    (lambda p: len(p.groups), 1, params.ARRAY_GROUPS_MAX),
+    (lambda p: min(g[1] for g in p.groups), 1, params.ARRAY_UNITS_MAX),
+    (lambda p: max(g[1] for g in p.groups), 1, params.ARRAY_UNITS_MAX),
     (lambda p: p.dummies, 0, params.DUMMIES_MAX),
     (lambda p: p.guard.width_nm, params.RING_W_MIN_NM,
      params.RING_W_MAX_NM),

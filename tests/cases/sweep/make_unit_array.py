@@ -52,6 +52,7 @@ RANGE = [
     ("g8_u16",  dict(unit_w_nm=6440, groups=EIGHT_FULL, dummies=0)),
     # the bias cell's extremes: twelve groups, one of 25 units
     ("g12_u25", dict(unit_w_nm=5300, groups=TWELVE, dummies=0)),
+    ("u25",     dict(groups=[("A", 25)])),
     ("d4",      dict(groups=[("A", 4), ("B", 2)], dummies=4,
                      width_nm=5000, pitch_nm=2000)),
     # between: shared and default source nets, odd and even counts

@@ -135,6 +135,18 @@ dummies   = 0
 guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
 
 [[set]]
+name      = "ua_n_u25"
+device    = "sg13_lv_nmos"
+unit_w_nm = 2000
+unit_l_nm = 130
+fingers   = 1
+groups    = [
+    ["A", 25],
+]
+dummies   = 1
+guard     = { kind = "ptap", width_nm = 300, contact_pitch_nm = 500 }
+
+[[set]]
 name      = "ua_n_d4"
 device    = "sg13_lv_nmos"
 unit_w_nm = 2000
@@ -279,6 +291,18 @@ groups    = [
     ["G10", 2, "SN"],
 ]
 dummies   = 0
+guard     = { kind = "ntap", width_nm = 300, contact_pitch_nm = 500 }
+
+[[set]]
+name      = "ua_p_u25"
+device    = "sg13_lv_pmos"
+unit_w_nm = 2000
+unit_l_nm = 130
+fingers   = 1
+groups    = [
+    ["A", 25],
+]
+dummies   = 1
 guard     = { kind = "ntap", width_nm = 300, contact_pitch_nm = 500 }
 
 [[set]]
