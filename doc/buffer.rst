@@ -235,7 +235,49 @@ two outputs. The 25 fingers of each buffer are one device, and the eight
 buffers should be drawn identically in one row, with pairs CBj and CBj+4
 side by side.
 
-6 Open items
+6 Bias cell layout
+==================
+
+The bias cell hrm8_bias is drawn by ``llaweave/bias_cell.py`` from the table
+``bias_cell`` of ``design/hrm8.toml``, which takes every size and count from
+the table ``buffer``. Five blocks stand in their own rings on either side of
+a Metal4 channel, as in the transconductor cell. The blocks are given in the
+following table.
+
+=====  ==========================================  ======  =====  ========
+Block  Devices                                     Ring    Row    Grid
+=====  ==========================================  ======  =====  ========
+n      mref, msk0 to msk7, mrs, mgs (206 units)    p-tap   lower  9 x 23
+cap    xcvcg (cap_cmim 26 x 26 µm)                 p-tap   lower  none
+p      mpd, mpg, mpr (6 units)                     n-tap   upper  2 x 3
+rep    mrep (10/0.5 µm, 2 fingers)                 p-tap   upper  1 x 1
+cas    mgc (10/0.5 µm, 2 fingers)                  p-tap   upper  1 x 1
+=====  ==========================================  ======  =====  ========
+
+The 206 nMOS units share one common-centroid unit array of eleven groups
+(REF, CB0 to CB7, RS and GM), so each sink, the reference diode, the replica
+sink and the IGM units all have the array's centroid. The centre slot of the
+9 by 23 grid is a filler, and one dummy closes each row at both ends. The
+reference, sink and IGM groups share one gate track (IBIAS), and the
+reference's drain joins IBIAS in the channel. The replica and the cascode are
+one-unit arrays of two 5 µm fingers, drawn in the same orientation as each
+other. The three pMOS groups share one gate track (PD) in one n-tap ring.
+
+The capacitor's bottom plate (Metal5) is taken to VSS through a row of Via4
+on its rim. The top plate (TopMetal1) reaches VCG through a TopMetal1 tongue
+over the rim to a Metal5 island beside the plate, a TopVia1 and a Via4. The
+capacitor's p-tap ring holds no transistor. Every port is a Metal4 pin at the
+left (IBIAS, VCG, IGM, VDD, VSS) or right (SNK0 to SNK7) cell edge.
+
+The cell measures 74.40 × 91.23 µm (6,787.5 µm² as signoff reported it). It
+passed drc, lvs and pex in ``signoff run build/bias.toml --only
+drc,lvs,pex`` on a scratch configuration that lists the cell alone, and it is
+signed off on Magic's netlist, like hrm8_gm, because a merge would join its
+parallel units. The own checks (``python3 scripts/own_checks.py``) judge the
+rings, the unit counts and centroids of every array, and each sink's 25:2
+ratio to the reference read from the drawn gate areas.
+
+7 Open items
 ============
 
 The sink's output resistance of about 6 kΩ costs about 4% of the signal

@@ -75,6 +75,13 @@ the check. The groups of every array are judged against the transistor
 netlist of the block, and the dummies of the arrays under one kind of ring
 are judged by their total.
 
+The bias cell hrm8_bias is judged in the same way against the transistor
+netlist of the bias cell. The ring of its capacitor block must hold the MIM
+(36/0) instead of gates. Each sink's ratio to the reference diode is read
+from the layout as the sink's drawn gate area over the reference's, and it
+must equal the ratio of sink units to reference units (25/2) within one part
+in a million.
+
 2 Tests
 =======
 
@@ -94,6 +101,13 @@ against a block of 5, 5 and 5 units fail with 7 units drawn, and against
 track named RFP, a gap in the feed ring and a ring that holds no resistor
 body fail. A group 5 nm from its array's centroid passes, and 6 nm fails on
 either side.
+
+The test ``tests/test_bias_cell.py`` judges the drawn hrm8_bias. Its groups
+read against a set of 24 sink units fail with 25 drawn, and its sinks read
+against a ratio of 12 fail with 12.5 drawn. A ratio one unit of gate area too
+high or too low fails for either of two sinks, and a missing reference or
+sink fails. A gap in the capacitor's ring fails, and so does the pMOS ring
+judged as a ring that must hold a MIM.
 
 3 Planted faults
 ================

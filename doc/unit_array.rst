@@ -43,9 +43,9 @@ unit_w_nm      0.7 to 20 µm on the 5 nm grid, at least the          unit_w_nm
                routing width of section 4
 unit_l_nm      0.13 to 10 µm on the 5 nm grid                      unit_l_nm
 fingers        1 to 8 fingers a unit                               fingers
-groups         1 to 8 entries of (name, units), optionally         groups
+groups         1 to 12 entries of (name, units), optionally        groups
                followed by source, gate and drain nets in that
-               order, 1 to 16 units each
+               order, 1 to 25 units each
 dummies        0 to 4 dummy units at each row end                  dummies
 guard          a GuardRing of kind ptap for nMOS, ntap for pMOS     guard
 =============  ==================================================  ===========
@@ -141,8 +141,8 @@ VSS or VDD             Metal1    ring, tap strips, dummies and the bulk of
 ====================
 
 The sweep ``tests/cases/sweep/unit_array.toml`` is written by
-``tests/cases/sweep/make_unit_array.py`` and holds two hrm8-like sets and nine
-range sets for each device. The hrm8-like sets carry the groups TCA1P 5,
+``tests/cases/sweep/make_unit_array.py`` and holds two hrm8-like sets and
+eleven range sets for each device. The hrm8-like sets carry the groups TCA1P 5,
 TCA1N 5, TCA2P 7, TCA2N 7, TCA3P 5, TCA3N 5 and REP 7 with a unit of 5 µm by
 0.5 µm. The nMOS set has every source on VSS, and the pMOS set joins the
 sources of each transconductor's two sides (TCA1S, TCA2S, TCA3S) and gives
@@ -166,6 +166,14 @@ mid                3.005 x 0.3   2        3       3/3/4                2        
 single             3.5 x 0.135   4        4       1/6/5/9              3        2.5    3 x 7    0        896.54     922.75
 ring_source        2 x 0.13      1        2       2/2                  1        0.3    1 x 4    0        29.58      34.50
 =================  ============  =======  ======  ===================  =======  =====  =======  =======  =========  =========
+
+The limits of 12 groups and 25 units a group are those of the bias cell's
+mirror array (hrm8 common-gate buffers and bias, section 6). They are
+covered by two more sets, which are not in the table above. The set g12_u25
+has one group of 25 units and eleven of 2 units on one shared source (SN),
+with a unit of 5.3 µm by 0.13 µm and no dummies, placed on 3 rows of 17
+slots. The set u25 is one group of 25 units of the base unit (2 µm by
+0.13 µm). Both are signed off as ``[[cell]]`` tables like the others.
 
 The ring contact pitch runs from 0.34 µm (least) through 0.5, 0.8 and 1.2 µm
 to 2 µm (d4). Every set passed drc, lvs and pex in that run (35 s of drc,

@@ -14,6 +14,8 @@ The matched common-gate pair and the cascoded current mirror are built on the un
 
 The transconductor block is sized at transistor level and drawn as the cell `hrm8_gm`. Its nMOS and pMOS unit arrays, pMOS source array, IBIAS mirror and two rppd feeds stand in their own rings on either side of a Metal4 channel, in 12,173 µm². It passes drc, lvs, pex and lef and is signed off on Magic's netlist, since a merge would join parallel units. Its unit (nMOS 8/0.6 µm, pMOS 20/0.5 µm, 20 µA) gives 0.60 mS at 220 MHz with the pMOS counted through the source node that both sides share, and its operating point holds at every corner and crossing of the transistor netlist. Over 40 mismatch samples single unit currents move up to 8.3%, over the 5% bound, which stays a pending row. Its datasheet is `doc/transconductor.rst`. A behavioural model of the switch core with ideal switches, taken with the unit's measured transconductance, output resistance and output capacitance, gives HRR3 42.70 dB with 4 pF across each buffer input pair (`doc/hrr_sweep.rst`).
 
+The buffers' bias is drawn as the cell `hrm8_bias` in 6,787.5 µm². Its 206 nMOS mirror units share one common-centroid array, so every 250 µA sink and its reference diode have one centroid, and the replica, the IGM cascode, the pMOS mirror and the 26 × 26 µm VCG capacitor stand in rings of their own beside a Metal4 channel. It passes drc, lvs and pex and is signed off on Magic's netlist. Its layout is section 6 of `doc/buffer.rst`.
+
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
 ## 2 Commands
@@ -37,7 +39,7 @@ LVS in the sign-off is signoff's Magic extraction matched by netgen, and parasit
 
 | Path | Contents |
 |---|---|
-| `llaweave/` | parameter sets, device lists, one drawing module a primitive (`guard_ring.py`, `switch_array.py`, `unit_array.py`, `cg_pair.py`, `cascode_mirror.py`) and one for the transconductor cell (`gm_cell.py`) over shared helpers (`layout.py`), the plain-Python plans (`switch_plan.py`, `unit_plan.py`, `cascode_plan.py`, `gm_plan.py`), xschem and LEF writers, slot-map model, transconductor block netlist and checks |
+| `llaweave/` | parameter sets, device lists, one drawing module a primitive (`guard_ring.py`, `switch_array.py`, `unit_array.py`, `cg_pair.py`, `cascode_mirror.py`) and one for each of the transconductor and bias cells (`gm_cell.py`, `bias_cell.py`) over shared helpers (`layout.py`), the plain-Python plans (`switch_plan.py`, `unit_plan.py`, `cascode_plan.py`, `gm_plan.py`, `bias_plan.py`), xschem and LEF writers, slot-map model, transconductor block netlist and checks |
 | `design/hrm8.toml` | the block's parameter sets |
 | `xschem/`, `spice/`, `lef/` | generated symbols, schematics, netlists and LEF abstracts (committed) |
 | `benches/` | ngspice decks |
