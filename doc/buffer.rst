@@ -271,9 +271,10 @@ left (IBIAS, VCG, IGM, VDD, VSS) or right (SNK0 to SNK7) cell edge.
 
 The cell measures 74.40 × 91.23 µm (6,787.5 µm² as signoff reported it). It
 passed drc, lvs and pex in ``signoff run build/bias.toml --only
-drc,lvs,pex`` on a scratch configuration that lists the cell alone, and it is
-signed off on Magic's netlist, like hrm8_gm, because a merge would join its
-parallel units. The own checks (``python3 scripts/own_checks.py``) judge the
+drc,lvs,pex`` on a scratch configuration that lists the cell alone, and
+``signoff run signoff/hrm8.toml --only drc,lvs,pex,lef,rebuilt`` then passed
+on all 79 drawn cells. It is signed off on Magic's netlist, like hrm8_gm,
+because a merge would join its parallel units. The own checks (``python3 scripts/own_checks.py``) judge the
 rings, the unit counts and centroids of every array, and each sink's 25:2
 ratio to the reference read from the drawn gate areas.
 

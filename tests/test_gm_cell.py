@@ -108,7 +108,7 @@ def test_table_not_a_table_refused():
     (lambda t: t["feed"].update(w_nm=5005), "GmCell.sizes.feed.w_nm"),
     (lambda t: t["feed"].update(l_nm=60005), "GmCell.sizes.feed.l_nm"),
     (lambda t: t["feed"].update(l_nm=24002), "GmCell.sizes.feed.l_nm"),
-    (lambda t: t.update(units=[5, 9, 5]), "GmCell.sizes"),
+    (lambda t: t.update(units=[5, 13, 5]), "GmCell.sizes"),
     (lambda t: t.update(units=[5, 7]), "GmCell.sizes"),
     (lambda t: t.update(well="source"), "GmCell.sizes"),
     (lambda t: t["pmos"].update(fingers="4"), "GmCell.sizes"),
