@@ -241,6 +241,7 @@ def test_unit_counts_judged_from_the_layout(drawn, cell):
 
     # a set of 24 sink units is judged against the same drawing
     found = with_sizes(lambda t: t.update(sink_units=24, sink_ua=240,
+                                          units=4,
                                           device={"w_nm": 120000,
                                                   "l_nm": 500,
                                                   "fingers": 24}))
