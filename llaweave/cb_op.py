@@ -45,15 +45,16 @@ def probe_name(frequency, part):
     return f"z{part}_{frequency:.0f}hz"
 
 
-def all_instances(params):
-    return cb_instances(params) + bias_instances(params)
+def all_instances(params, fingers=None):
+    """The buffer units, or an extraction's fingers, and the bias."""
+    return list(fingers or cb_instances(params)) + bias_instances(params)
 
 
-def print_lines(params):
+def print_lines(params, fingers=None):
     """The .control lines that print every value the check reads."""
     lines = ["print " + " ".join(node(name) for name in node_names(params)),
              "print i(vdd) i(vigm)"]
-    for instance in all_instances(params):
+    for instance in all_instances(params, fingers):
         lines.append("print " + " ".join(vector(instance, field)
                                          for field in DEVICE_FIELDS))
     return "\n".join(lines)
@@ -155,27 +156,35 @@ def combined(group, units):
                        sum(d.gds for d in units))
 
 
-def operating_point(values, params, label):
+def operating_point(values, params, label, fingers=None):
     """The cells' operating point from parsed values, or error."""
     nodes = {name: _value(values, node(name), label)
              for name in node_names(params)}
     devices = []
-    for instance in all_instances(params):
+    for instance in all_instances(params, fingers):
         fields = {field: _value(values, vector(instance, field), label)
                   for field in DEVICE_FIELDS}
-        devices.append(DevicePoint(instance.name, instance.role,
-                                   instance.group, **fields))
+        name = instance.name
+        if instance.role == "buffer" and fingers:
+            name = f"{instance.name}/{instance.group}"
+        devices.append(DevicePoint(name, instance.role, instance.group,
+                                   **fields))
+
+    # an extraction's buffer is its fingers, judged one by one
+    per_buffer = params.units
+    if fingers:
+        per_buffer = params.units * params.unit.fingers
     buffers = []
     for j in range(params.buffers):
         group = f"CB{j}"
         sinks = [d for d in devices if d.group == group and d.role == "sink"]
         found = [d for d in devices
                  if d.group == group and d.role == "buffer"]
-        if len(sinks) != params.sink_units or len(found) != params.units:
+        if len(sinks) != params.sink_units or len(found) != per_buffer:
             raise OperatingPointError(f"{label}: {group} has {len(found)} "
-                                      f"buffer units and {len(sinks)} sink "
-                                      f"units, expected {params.units} and "
-                                      f"{params.sink_units}")
+                                      f"buffer devices and {len(sinks)} "
+                                      f"sink units, expected {per_buffer} "
+                                      f"and {params.sink_units}")
         buffers.append(BufferPoint(j, nodes[f"IN{j}"], nodes[f"OUT{j}"],
                                    sum(d.ids for d in sinks),
                                    sum(d.gds for d in sinks),

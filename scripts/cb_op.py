@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # cb_op.py  buffer and bias operating point over corners
 # ---------------------------------------------------------------------------
-# Run as: python3 scripts/cb_op.py --out DIR [--jobs 3]
+# Run as: python3 scripts/cb_op.py --out DIR [--jobs 3] [--netlist FILE]
+# --netlist runs the buffers of an extraction of hrm8_cb, with the bias
+# cell still from its transistor netlist.
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from llaweave import cb_block, cb_op, corners, gm_block  # noqa: E402
+from llaweave import cb_block, cb_extracted, cb_op, corners, \
+    gm_block  # noqa: E402
 from llaweave.ngspice import (NgspiceError, check_errors,  # noqa: E402
                               fill_template, run_batch)
 
@@ -64,6 +67,35 @@ def cases(limits=corners.LIMITS_FILE):
 
 
 # ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Block:
+    """The cells under test, with the fingers if hrm8_cb is extracted."""
+    text: str
+    fingers: tuple = ()
+    dummies: int = 0
+
+
+def transistor_block(params):
+    return Block(cb_block.netlist(params))
+
+
+def extracted_block(path, params):
+    """The extracted buffers and the bias cell's transistor netlist."""
+    try:
+        extraction = cb_extracted.read(path, params)
+    except cb_extracted.ExtractionError as error:
+        raise BenchError(f"netlist: {error}")
+    text = extraction.text
+    if not text.endswith("\n"):
+        text += "\n"
+    return Block(text + cb_block.bias_netlist(params), extraction.fingers,
+                 len(extraction.dummies))
+
+
+# ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
@@ -89,10 +121,12 @@ def loads(params):
     return "\n".join(lines)
 
 
-def write_deck(case, params, folder, design=cb_block.DESIGN_FILE):
+def write_deck(case, params, folder, design=cb_block.DESIGN_FILE,
+               block=None):
+    block = block or transistor_block(params)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "hrm8_cb.spice"
-    netlist.write_text(cb_block.netlist(params))
+    netlist.write_text(block.text)
     bias_pins = (["ibias", "igm"]
                  + [f"in{j}" for j in range(params.buffers)]
                  + ["vcg", "vdd", "0"])
@@ -110,33 +144,37 @@ def write_deck(case, params, folder, design=cb_block.DESIGN_FILE):
         "BIAS_PINS": " ".join(bias_pins + [params.bias_name]),
         "CB_PINS":   " ".join(cb_pins + [params.name]),
         "LOADS":     loads(params),
-        "PRINTS":    cb_op.print_lines(params),
+        "PRINTS":    cb_op.print_lines(params, block.fingers),
         "AC":        cb_op.ac_lines(),
     }
     text = fill_template(TEMPLATE, fields, BenchError)
     (folder / "cb_op.sp").write_text(text)
 
 
-def run_case(case, params, out, design=cb_block.DESIGN_FILE):
+def run_case(case, params, out, design=cb_block.DESIGN_FILE, block=None):
     """One operating point, read and checked for completeness."""
+    block = block or transistor_block(params)
     folder = out / case.label
-    write_deck(case, params, folder, design)
+    write_deck(case, params, folder, design, block)
     log, status, _, _ = run_batch(folder, "cb_op.sp", BenchError)
     check_errors(log, BenchError)
     if status != 0:
         raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
     try:
         values = cb_op.parse_values(log)
-        return cb_op.operating_point(values, params, case.label)
+        return cb_op.operating_point(values, params, case.label,
+                                     block.fingers)
     except cb_op.OperatingPointError as error:
         raise BenchError(f"{folder}: {error}")
 
 
-def run_all(selected, params, out, jobs, design=cb_block.DESIGN_FILE):
+def run_all(selected, params, out, jobs, design=cb_block.DESIGN_FILE,
+            block=None):
     if not 1 <= jobs <= JOBS_MAX:
         raise BenchError(f"jobs: {jobs} is outside 1 to {JOBS_MAX}")
+    block = block or transistor_block(params)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_case, case, params, out, design)
+        futures = [pool.submit(run_case, case, params, out, design, block)
                    for case in selected]
         return [future.result() for future in futures]
 
@@ -225,18 +263,25 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--jobs", type=int, default=JOBS_MAX)
     parser.add_argument("--design", default=str(cb_block.DESIGN_FILE))
+    parser.add_argument("--netlist")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out).resolve()
     try:
         params = cb_block.load(arguments.design)
+        block = transistor_block(params)
+        if arguments.netlist:
+            block = extracted_block(arguments.netlist, params)
         selected = cases()
         points = run_all(selected, params, out, arguments.jobs,
-                         arguments.design)
+                         arguments.design, block)
     except (BenchError, cb_block.BlockError) as error:
         print(f"cb_op.py: {error}", file=sys.stderr)
         return 1
     target = params.sink_ua * 1e-6
     lines, found = [], []
+    if block.fingers:
+        lines.append(f"netlist.fingers = {len(block.fingers)} "
+                     f"({block.dummies} dummies left out)")
     for point in points:
         lines += case_lines(point, params)
         found += cb_op.failures(point, target)
