@@ -205,6 +205,8 @@ check: all
 	$(PYTHON) scripts/gm_op.py --out build/benches/gm_op_extracted \
 	    --samples 0 --netlist build/extracted/hrm8_gm.spice
 	$(PYTHON) scripts/cb_op.py --out build/benches/cb_op
+	$(PYTHON) scripts/cb_op.py --out build/benches/cb_op_extracted \
+	    --netlist build/extracted/hrm8_cb.spice
 	# behavioural HRR at the transconductor's measured figures
 	$(PYTHON) scripts/hrr_sweep.py --gm-ms 0.6019,0.6188,0.6506 \
 	    --c-unit-ff 16.85 --r-out-kohm 10,20,40,49.7,80 \

@@ -203,6 +203,90 @@ to the pair's midpoint) the input pole is near 70 MHz at tt and 61 MHz at
 ss_hot, and the 20 MHz output loses about 0.34 dB at tt (hand figures from
 the 20 MHz impedances above).
 
+3.4 After extraction
+--------------------
+
+The option ``--netlist FILE`` runs the same cases with the buffers taken
+from an extraction of hrm8_cb in place of the transistor netlist. The bias
+cell stays at transistor level, from ``llaweave/cb_block.py``. Magic's
+extraction (``build/extracted/hrm8_cb.spice``, written by ``make``) holds
+every finger as its own kit device (X0, X1 and so on) with the wiring
+capacitance and no resistors. It contains 200 buffer fingers, 220 dummy
+fingers and 69 wiring capacitors. Each finger is given its buffer by
+``llaweave/cb_extracted.py`` from its model, size and nets, as given in the
+following table.
+
+=========  =============  =======  =====  ======  =====  ===================
+Part       Model          Drain    Gate   Source  Bulk   Fingers
+=========  =============  =======  =====  ======  =====  ===================
+buffer j   sg13_lv_nmos   OUTj     VCG    INj     VSS    5/0.5 µm, 25 each
+dummy      sg13_lv_nmos   VSS      VSS    VSS     VSS    left out
+=========  =============  =======  =====  ======  =====  ===================
+
+The drain and source of one finger must belong to the same buffer. Magic
+writes either diffusion of a finger first, so both orders are tried. The
+kit's PSP model reports ids, vds and vdss in its own orientation, so a
+finger written source first reads like any other. At tt the finger X1
+(written IN0, VCG, OUT0) gives the same ids, vds, vdss, g_m, g_mb and g_ds
+as X0 (written OUT2, VCG, IN2) to all seven printed digits. The extraction
+is refused, naming the file and line, when a device fits no buffer, when a
+line is neither a kit nMOS nor a capacitor, or when the subcircuit ports
+differ from IN0 to IN7, OUT0 to OUT7, VCG and VSS in name or order. It is
+refused as well when a buffer holds another number of fingers than its
+units times the fingers of a unit (5 × 5) from the table ``buffer``, or
+when the file is missing.
+
+The margin is judged on every finger. The buffer figures are taken per
+buffer as in section 3.1, with currents and conductances summed over the 25
+fingers and V_DS and V_dsat taken from the finger with the least margin. At
+tt the finger X0 carries 10.027 µA, a fifth of the 50.135 µA of the unit
+mcb0_1 of the transistor netlist, and the 25 fingers of a buffer carry its
+sink's 250.67 µA (``ngspice.log`` of the tt runs below).
+
+The two netlists are compared in the following table. It was made by
+
+::
+
+    make
+    PYTHONPATH=$PWD python3 scripts/cb_op.py --out build/cb_op_t
+    PYTHONPATH=$PWD python3 scripts/cb_op.py --out build/cb_op_x \
+        --netlist build/extracted/hrm8_cb.spice
+
+and both runs pass. The margin is the least buffer margin, which is equal
+on every finger of a run to the printed digits. The input impedances are
+the magnitudes at IN0 in ohms.
+
+===========  ======  ======  ======  ==========  ==========  ==========  ==========
+Run          Sink    IN      Buffer  20 MHz      20 MHz      600 MHz     600 MHz
+             (µA)    (V)     (mV)    transistor  extracted   transistor  extracted
+===========  ======  ======  ======  ==========  ==========  ==========  ==========
+tt           250.67  0.3307  338.7   286.3       292.6       252.9       260.9
+ss_hot       250.34  0.3455  303.8   326.8       332.9       282.4       290.5
+ff_cold      250.91  0.3194  373.6   243.3       249.6       219.1       226.6
+sf           250.29  0.3511  319.4   289.2       295.5       254.4       262.0
+fs           251.03  0.3114  357.6   282.6       288.8       250.7       259.0
+ss_cold      249.24  0.3978  298.4   253.1       259.4       223.6       230.2
+ff_hot_low   251.71  0.2651  320.6   317.0       323.0       277.9       286.8
+ss_hot_bcs   250.34  0.3455  303.8   329.3       335.6       285.1       292.8
+ff_cold_wcs  250.91  0.3194  373.6   241.4       247.5       216.7       224.4
+===========  ======  ======  ======  ==========  ==========  ==========  ==========
+
+The sink currents in the table are those of the transistor netlist. Every
+DC figure printed for every run is equal on both netlists, except the sink
+current at ff_cold, ff_cold_wcs and fs (0.02 µA at most), r_ds at fs
+(0.01 kΩ), VCG and the margins of the IGM mirror and cascode (0.1 mV), IGM
+(1 nA) and I_VDD at fs (0.1 µA). The least margin of any device stays
+84.6 mV at the corners and 64.1 mV at the crossings (the IGM cascode, at
+ss_hot and ss_cold), and the input resistance at 1 kHz is equal on both
+netlists at every run. The comparison was made on the two printed
+outputs with the device names taken out.
+
+The input impedance of the extraction is 6.0 to 6.3 Ω higher at 20 MHz and
+6.6 to 8.9 Ω higher at 600 MHz. The extraction adds the wiring capacitance
+(33.9 fF from IN0 to OUT0, 24.2 fF from OUT0 to VCG, 3.4 fF from IN0 to VCG
+and 125 fF from VCG to VSS) and gives each finger its own drain and source
+areas. Which of the two raises the impedance has not been run separately.
+
 4 Hand comparison
 =================
 
@@ -292,5 +376,6 @@ The sink's output resistance of about 6 kΩ costs about 4% of the signal
 current. The buffer source rises to 0.398 V at ss_cold, above the 0.30 V at
 which the switch core's on-resistance was sized, and the switch
 on-resistance there has not been run. No mismatch samples have been run on
-this bench, and the bench has no option for the extracted netlist of hrm8_cb
-yet.
+this bench. The bench runs on the extraction of hrm8_cb (section 3.4), but
+the bias cell hrm8_bias is not drawn yet, so its extraction has not been
+run.

@@ -14,7 +14,7 @@ The matched common-gate pair and the cascoded current mirror are built on the un
 
 The transconductor block is sized at transistor level and drawn as the cell `hrm8_gm`. Its nMOS and pMOS unit arrays, pMOS source array, IBIAS mirror and two rppd feeds stand in their own rings on either side of a Metal4 channel, in 12,173 µm². It passes drc, lvs, pex and lef and is signed off on Magic's netlist, since a merge would join parallel units. Its unit (nMOS 8/0.6 µm, pMOS 20/0.5 µm, 20 µA) gives 0.60 mS at 220 MHz with the pMOS counted through the source node that both sides share, and its operating point holds at every corner and crossing of the transistor netlist. Over 40 mismatch samples single unit currents move up to 8.3%, over the 5% bound, which stays a pending row. Its datasheet is `doc/transconductor.rst`. A behavioural model of the switch core with ideal switches, taken with the unit's measured transconductance, output resistance and output capacitance, gives HRR3 42.70 dB with 4 pF across each buffer input pair (`doc/hrr_sweep.rst`).
 
-The eight common-gate buffers are drawn as the cell `hrm8_cb`, four matched common-gate pairs in one row under a Metal4 VCG track, each pair the two buffers of one baseband output and each buffer five units of five 5/0.5 µm fingers. The cell measures 3,088.2 µm², passes drc, lvs, pex and lef, and is signed off on Magic's netlist. The buffer netlist of the operating-point bench lists the same unit devices, and its operating point holds at every corner and crossing (`doc/buffer.rst`).
+The eight common-gate buffers are drawn as the cell `hrm8_cb`, four matched common-gate pairs in one row under a Metal4 VCG track, each pair the two buffers of one baseband output and each buffer five units of five 5/0.5 µm fingers. The cell measures 3,088.2 µm², passes drc, lvs, pex and lef, and is signed off on Magic's netlist. The buffer netlist of the operating-point bench lists the same unit devices, and its operating point holds at every corner and crossing, on the transistor netlist and with the buffers taken from the cell's extraction (`doc/buffer.rst`).
 
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
