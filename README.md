@@ -27,7 +27,7 @@ On a machine of the `chip` kind the two commands below do all the set-up they ne
 | Command | What it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, writes every view and LEF abstract into `build/`, the sweeps' into `build/sweep/` and `build/unit_sweep/`, and the extracted netlists that the sign-off and the benches use into `build/merged/` |
-| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), two own checks on the extracted switch core (the spread of the LO phase loads and the signed output phases), and the transconductor sizing and operating-point benches at every corner and crossing |
+| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), two own checks on the extracted switch core (the spread of the LO phase loads and the signed output phases), the transconductor sizing and operating-point benches and the buffer operating-point bench at every corner and crossing (on the transistor netlists and on the cells' extractions), and the behavioural harmonic-rejection sweep |
 
 `make views` copies the rebuilt symbols, schematics, netlists and LEF abstracts into `xschem/`, `spice/` and `lef/`, where they are committed. The sign-off's rebuilt check fails when a committed view differs from the rebuilt one.
 
