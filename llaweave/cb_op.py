@@ -45,16 +45,17 @@ def probe_name(frequency, part):
     return f"z{part}_{frequency:.0f}hz"
 
 
-def all_instances(params, fingers=None):
-    """The buffer units, or an extraction's fingers, and the bias."""
-    return list(fingers or cb_instances(params)) + bias_instances(params)
+def all_instances(params, fingers=None, bias=None):
+    """The buffer units and the bias, or the fingers of their extractions."""
+    return (list(fingers or cb_instances(params))
+            + list(bias or bias_instances(params)))
 
 
-def print_lines(params, fingers=None):
+def print_lines(params, fingers=None, bias=None):
     """The .control lines that print every value the check reads."""
     lines = ["print " + " ".join(node(name) for name in node_names(params)),
              "print i(vdd) i(vigm)"]
-    for instance in all_instances(params, fingers):
+    for instance in all_instances(params, fingers, bias):
         lines.append("print " + " ".join(vector(instance, field)
                                          for field in DEVICE_FIELDS))
     return "\n".join(lines)
@@ -156,17 +157,21 @@ def combined(group, units):
                        sum(d.gds for d in units))
 
 
-def operating_point(values, params, label, fingers=None):
+def operating_point(values, params, label, fingers=None, bias=None):
     """The cells' operating point from parsed values, or error."""
     nodes = {name: _value(values, node(name), label)
              for name in node_names(params)}
     devices = []
-    for instance in all_instances(params, fingers):
+    for instance in all_instances(params, fingers, bias):
         fields = {field: _value(values, vector(instance, field), label)
                   for field in DEVICE_FIELDS}
         name = instance.name
         if instance.role == "buffer" and fingers:
             name = f"{instance.name}/{instance.group}"
+
+        # both extractions number their fingers from X0
+        if instance.role != "buffer" and bias:
+            name = f"{block_of(instance)}.{instance.name}/{instance.group}"
         devices.append(DevicePoint(name, instance.role, instance.group,
                                    **fields))
 
@@ -174,17 +179,20 @@ def operating_point(values, params, label, fingers=None):
     per_buffer = params.units
     if fingers:
         per_buffer = params.units * params.unit.fingers
+    per_sink = params.sink_units
+    if bias:
+        per_sink = params.sink_units * params.sink.fingers
     buffers = []
     for j in range(params.buffers):
         group = f"CB{j}"
         sinks = [d for d in devices if d.group == group and d.role == "sink"]
         found = [d for d in devices
                  if d.group == group and d.role == "buffer"]
-        if len(sinks) != params.sink_units or len(found) != per_buffer:
+        if len(sinks) != per_sink or len(found) != per_buffer:
             raise OperatingPointError(f"{label}: {group} has {len(found)} "
                                       f"buffer devices and {len(sinks)} "
-                                      f"sink units, expected {per_buffer} "
-                                      f"and {params.sink_units}")
+                                      f"sink devices, expected {per_buffer} "
+                                      f"and {per_sink}")
         buffers.append(BufferPoint(j, nodes[f"IN{j}"], nodes[f"OUT{j}"],
                                    sum(d.ids for d in sinks),
                                    sum(d.gds for d in sinks),

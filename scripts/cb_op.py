@@ -2,8 +2,9 @@
 # cb_op.py  buffer and bias operating point over corners
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/cb_op.py --out DIR [--jobs 3] [--netlist FILE]
-# --netlist runs the buffers of an extraction of hrm8_cb, with the bias
-# cell still from its transistor netlist.
+#                                  [--bias-netlist FILE]
+# --netlist takes the buffers from an extraction of hrm8_cb and
+# --bias-netlist the bias cell from an extraction of hrm8_bias.
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,8 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from llaweave import cb_block, cb_extracted, cb_op, corners, \
-    gm_block  # noqa: E402
+from llaweave import bias_extracted, cb_block, cb_extracted, cb_op, \
+    corners, gm_block  # noqa: E402
 from llaweave.ngspice import (NgspiceError, check_errors,  # noqa: E402
                               fill_template, run_batch)
 
@@ -72,27 +73,44 @@ def cases(limits=corners.LIMITS_FILE):
 
 @dataclass(frozen=True)
 class Block:
-    """The cells under test, with the fingers if hrm8_cb is extracted."""
+    """The cells under test, with the fingers of either cell if extracted."""
     text: str
     fingers: tuple = ()
     dummies: int = 0
+    bias: tuple = ()
+    bias_dummies: int = 0
 
 
 def transistor_block(params):
     return Block(cb_block.netlist(params))
 
 
-def extracted_block(path, params):
-    """The extracted buffers and the bias cell's transistor netlist."""
-    try:
-        extraction = cb_extracted.read(path, params)
-    except cb_extracted.ExtractionError as error:
-        raise BenchError(f"netlist: {error}")
-    text = extraction.text
-    if not text.endswith("\n"):
-        text += "\n"
-    return Block(text + cb_block.bias_netlist(params), extraction.fingers,
-                 len(extraction.dummies))
+def _ended(text):
+    return text if text.endswith("\n") else text + "\n"
+
+
+def extracted_block(path, params, bias_path=None):
+    """The buffers and the bias cell, each extracted if a file is given."""
+    cb_text = cb_block.cb_netlist(params)
+    fingers, dummies = (), 0
+    if path:
+        try:
+            extraction = cb_extracted.read(path, params)
+        except cb_extracted.ExtractionError as error:
+            raise BenchError(f"netlist: {error}")
+        cb_text, fingers = extraction.text, extraction.fingers
+        dummies = len(extraction.dummies)
+    bias_text = cb_block.bias_netlist(params)
+    bias, bias_dummies = (), 0
+    if bias_path:
+        try:
+            extraction = bias_extracted.read(bias_path, params)
+        except bias_extracted.ExtractionError as error:
+            raise BenchError(f"bias netlist: {error}")
+        bias_text, bias = extraction.text, extraction.fingers
+        bias_dummies = len(extraction.dummies)
+    return Block(_ended(cb_text) + _ended(bias_text), fingers, dummies, bias,
+                 bias_dummies)
 
 
 # ---------------------------------------------------------------------------
@@ -144,7 +162,7 @@ def write_deck(case, params, folder, design=cb_block.DESIGN_FILE,
         "BIAS_PINS": " ".join(bias_pins + [params.bias_name]),
         "CB_PINS":   " ".join(cb_pins + [params.name]),
         "LOADS":     loads(params),
-        "PRINTS":    cb_op.print_lines(params, block.fingers),
+        "PRINTS":    cb_op.print_lines(params, block.fingers, block.bias),
         "AC":        cb_op.ac_lines(),
     }
     text = fill_template(TEMPLATE, fields, BenchError)
@@ -163,7 +181,7 @@ def run_case(case, params, out, design=cb_block.DESIGN_FILE, block=None):
     try:
         values = cb_op.parse_values(log)
         return cb_op.operating_point(values, params, case.label,
-                                     block.fingers)
+                                     block.fingers, block.bias)
     except cb_op.OperatingPointError as error:
         raise BenchError(f"{folder}: {error}")
 
@@ -264,13 +282,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS_MAX)
     parser.add_argument("--design", default=str(cb_block.DESIGN_FILE))
     parser.add_argument("--netlist")
+    parser.add_argument("--bias-netlist")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out).resolve()
     try:
         params = cb_block.load(arguments.design)
         block = transistor_block(params)
-        if arguments.netlist:
-            block = extracted_block(arguments.netlist, params)
+        if arguments.netlist or arguments.bias_netlist:
+            block = extracted_block(arguments.netlist, params,
+                                    arguments.bias_netlist)
         selected = cases()
         points = run_all(selected, params, out, arguments.jobs,
                          arguments.design, block)
@@ -282,6 +302,9 @@ def main(argv=None):
     if block.fingers:
         lines.append(f"netlist.fingers = {len(block.fingers)} "
                      f"({block.dummies} dummies left out)")
+    if block.bias:
+        lines.append(f"bias_netlist.fingers = {len(block.bias)} "
+                     f"({block.bias_dummies} dummies left out)")
     for point in points:
         lines += case_lines(point, params)
         found += cb_op.failures(point, target)
