@@ -207,8 +207,10 @@ the 20 MHz impedances above).
 --------------------
 
 The option ``--netlist FILE`` runs the same cases with the buffers taken
-from an extraction of hrm8_cb in place of the transistor netlist. The bias
-cell stays at transistor level, from ``llaweave/cb_block.py``. Magic's
+from an extraction of hrm8_cb in place of the transistor netlist, and the
+option ``--bias-netlist FILE`` takes the bias cell from an extraction of
+hrm8_bias. Either option can be given alone. Without ``--bias-netlist`` the
+bias cell comes from ``llaweave/cb_block.py``. Magic's
 extraction (``build/extracted/hrm8_cb.spice``, written by ``make``) holds
 every finger as its own kit device (X0, X1 and so on) with the wiring
 capacitance and no resistors. It contains 200 buffer fingers, 220 dummy
@@ -286,6 +288,101 @@ The input impedance of the extraction is 6.0 to 6.3 Ω higher at 20 MHz and
 (33.9 fF from IN0 to OUT0, 24.2 fF from OUT0 to VCG, 3.4 fF from IN0 to VCG
 and 125 fF from VCG to VSS) and gives each finger its own drain and source
 areas. Which of the two raises the impedance has not been run separately.
+
+The bias cell's extraction (``build/extracted/hrm8_bias.spice``, written by
+``make``) holds 216 fingers, 31 dummy fingers (27 nMOS on VSS and 4 pMOS on
+VDD), the cap_cmim and 106 wiring capacitors. It holds no resistors. Each
+finger is given its part by ``llaweave/bias_extracted.py`` from its model,
+size and nets, as given in the following table. The internal nets NR, XG and
+PD carry their labels in the extraction.
+
+============  =============  =====  =====  ======  =====  ==================
+Part          Model          Drain  Gate   Source  Bulk   Fingers
+============  =============  =====  =====  ======  =====  ==================
+reference     sg13_lv_nmos   IBIAS  IBIAS  VSS     VSS    5/0.8 µm, 2
+sink j        sg13_lv_nmos   SNKj   IBIAS  VSS     VSS    5/0.8 µm, 25 each
+replica sink  sg13_lv_nmos   NR     NR     VSS     VSS    5/0.8 µm, 2
+IGM sink      sg13_lv_nmos   XG     IBIAS  VSS     VSS    5/0.8 µm, 2
+replica       sg13_lv_nmos   VCG    VCG    NR      VSS    5/0.5 µm, 2
+IGM cascode   sg13_lv_nmos   PD     VCG    XG      VSS    5/0.5 µm, 2
+pMOS diode    sg13_lv_pmos   PD     PD     VDD     VDD    8/2 µm, 2
+IGM output    sg13_lv_pmos   IGM    PD     VDD     VDD    8/2 µm, 2
+VCG output    sg13_lv_pmos   VCG    PD     VDD     VDD    8/2 µm, 2
+capacitor     cap_cmim       VCG    VSS                   26 × 26 µm, 1
+dummy         sg13_lv_nmos   VSS    VSS    VSS     VSS    left out
+dummy         sg13_lv_pmos   VDD    VDD    VDD     VDD    left out
+============  =============  =====  =====  ======  =====  ==================
+
+The parts and their finger counts are taken from the bias cell's transistor
+netlist, so the two cannot drift apart. Both diffusion orders are tried, as
+for the buffers. At tt the cascode finger X18 (written PD, VCG, XG) and X62
+(written XG, VCG, PD) give the same ids, vds and vdss to all seven printed
+digits, and each carries 9.9715 µA, half of the 19.943 µA of mgc in the
+transistor netlist. The pMOS diode fingers X128 and X228 carry 9.9714 µA
+with 589.4 mV over 227.2 mV, as mpd1 does. The extraction is refused,
+naming the file and line, when a device fits no part, when a line is
+neither a kit MOS, the cap_cmim, a capacitor nor a resistor of at least
+1 TΩ, when the cap_cmim differs from the table ``buffer`` in size or nets,
+or when the subcircuit ports differ from IBIAS, IGM, SNK0 to SNK7, VCG, VDD
+and VSS in name or order. It is refused as well when a part holds another
+number of fingers than the transistor netlist gives it, when the cell holds
+no cap_cmim or more than one, or when the file is missing.
+
+The margin is judged on every finger of both cells, and each sink's current
+is the sum of its 25 fingers, judged within 2% of 250 µA as before. The
+three runs were made by
+
+::
+
+    make
+    PYTHONPATH=$PWD python3 scripts/cb_op.py --out build/cb_op_t
+    PYTHONPATH=$PWD python3 scripts/cb_op.py --out build/cb_op_x \
+        --netlist build/extracted/hrm8_cb.spice
+    PYTHONPATH=$PWD python3 scripts/cb_op.py --out build/cb_op_xb \
+        --netlist build/extracted/hrm8_cb.spice \
+        --bias-netlist build/extracted/hrm8_bias.spice
+
+and all three pass. With both cells extracted every printed DC figure of
+every run differs from the run with the extracted buffers alone by one in
+the last printed digit at most, except IGM, which moves by 2 nA at ff_cold
+and ff_cold_wcs. The eight sink currents of a run are equal to 0.01 µA, and
+they differ from those of the transistor netlist by 0.02 µA at most (ff_cold
+and ff_cold_wcs). The least margin of any device stays 84.6 mV at the
+corners and 64.1 mV at the crossings, on the IGM cascode finger X18 at
+ss_hot and ss_cold. The comparison was made on the printed outputs of the
+three runs.
+
+The input impedance at IN0 is compared in the following table, in ohms,
+between the run with the extracted buffers alone (cb) and the run with both
+cells extracted (both).
+
+===========  ======  ======  =======  =======  ==========  ==========
+Run          20 MHz  20 MHz  600 MHz  600 MHz  600 MHz     600 MHz
+             cb      both    cb       both     real, cb    real, both
+===========  ======  ======  =======  =======  ==========  ==========
+tt           292.6   291.8   260.9    235.5    237.3       194.6
+ss_hot       332.9   331.9   290.5    256.5    258.2       202.9
+ff_cold      249.6   249.3   226.6    209.2    210.2       180.0
+sf           295.5   294.7   262.0    236.1    237.6       194.1
+fs           288.8   288.1   259.0    234.4    236.5       194.7
+ss_cold      259.4   258.9   230.2    211.1    211.1       178.6
+ff_hot_low   323.0   322.2   286.8    254.8    257.4       204.7
+ss_hot_bcs   335.6   334.5   292.8    258.4    260.0       204.1
+ff_cold_wcs  247.5   247.1   224.4    207.3    208.2       178.6
+===========  ======  ======  =======  =======  ==========  ==========
+
+The 600 MHz impedance falls by 17 to 34 Ω and the 20 MHz impedance by 0.3
+to 1.1 Ω. The extraction puts 256.9 fF of wiring capacitance on SNK0, which
+is IN0 in the bench. Of this, 111.2 fF goes to VSS, 115.5 fF to SNK1 and
+18.5 fF to IBIAS. Each other sink carries 264.5 to 265.6 fF, and neighbouring
+sink tracks in the channel are coupled by 115.5 to 116.2 fF. As a hand
+check, the tt impedance of the buffer run (260.9 Ω with a real part of
+237.3 Ω, taken as capacitive) in parallel with 256.9 fF to ground gives
+231.1 Ω with a real part of 186.3 Ω at 600 MHz, against 235.5 Ω and 194.6 Ω
+simulated. The hand figure takes all of the capacitance to ground, while
+SNK1 and IBIAS are not at AC ground in the bench. In the mixer the coupling
+between neighbouring sinks joins buffer inputs of neighbouring phases. Its
+effect on harmonic rejection has not been run.
 
 4 Hand comparison
 =================
@@ -420,6 +517,7 @@ which the switch core's on-resistance was sized, and the switch
 on-resistance there has not been run here; the review of the buffer change
 found the path impedance over its budget at ss and 85 °C (design review
 table, finding B1). No mismatch samples have been run on this bench. The
-bench runs with the buffers taken from the extraction of hrm8_cb (section
-3.4), but the bias cell hrm8_bias is still simulated from its transistor
-netlist, and its extraction has not been run on this bench.
+bench runs with both cells taken from their extractions (section 3.4). The
+115.5 to 116.2 fF between neighbouring sink tracks of hrm8_bias couples the
+buffer inputs of neighbouring phases, and its effect on harmonic rejection
+has not been run.
