@@ -207,7 +207,8 @@ check: all
 	    --samples 0 --netlist build/extracted/hrm8_gm.spice
 	$(PYTHON) scripts/cb_op.py --out build/benches/cb_op
 	$(PYTHON) scripts/cb_op.py --out build/benches/cb_op_extracted \
-	    --netlist build/extracted/hrm8_cb.spice
+	    --netlist build/extracted/hrm8_cb.spice \
+	    --bias-netlist build/extracted/hrm8_bias.spice
 	# behavioural HRR at the transconductor's measured figures
 	$(PYTHON) scripts/hrr_sweep.py --gm-ms 0.6019,0.6188,0.6506 \
 	    --c-unit-ff 16.85 --r-out-kohm 10,20,40,49.7,80 \
