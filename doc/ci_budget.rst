@@ -85,6 +85,13 @@ two cores by ``taskset``, while other work shared the machine.
      - two cores, while other jobs shared the machine; pytest 210 s,
        drc 110 s, lvs and pex 136 s, lef 20 s, faults 11 s, the
        switch-phase check 76 s of CPU
+   * - the same, with the common-gate pair and cascoded mirror sweeps,
+       hrm8_gm, hrm8_cb, hrm8_bias and the buffer benches, 80 cells
+       (commit 7426ce2)
+     - ``CI=true HOME=$(mktemp -d) taskset -c 4,5,6,7 bash .ci/run``
+     - 11 min 59 s
+     - four cores, while other jobs shared the machine; pytest 259 s,
+       drc 120 s, lvs and pex 64 s, lef 20 s, faults 13 s
 
 The largest sweep cell (sw_p16_cap) lies at the area limit of the
 switch-array check, 40,000 µm², so no accepted set is larger than what was
