@@ -110,8 +110,9 @@ gains little, because the unit's output resistance rose by only 20% from
 0.5 µm at 125 µm raises r_ds to 4.8 kΩ and keeps g_m/I_D at 17 at tt, so the
 input resistance is 253 Ω at tt at low frequency. Longer buffers (1 µm at
 160 to 240 µm) gained under 10% in the same scan at two to four times the
-gate area and input capacitance (scratch scan). The buffer is 25 fingers of 5 µm so that the
-replica and the cascode are whole fingers at the same density. The 25
+gate area and input capacitance (scratch scan). The buffer is 25 fingers
+of 5 µm so that the replica and the cascode are whole fingers at the same
+density. The 25
 fingers are drawn as five units of five fingers, the units of a matched
 common-gate pair (section 6), and the netlist lists the same five devices.
 

@@ -5,12 +5,10 @@
 
 import pya
 
-from . import guard_ring, kit, unit_array
-from .bias_plan import (LEFT_PORTS, PAD4_HALF, TOPVIA_W, cap_plan,
-                        plan)
-from .gm_cell import _stack, _strip_pins
-from .gm_plan import PIN_L, RING_PAD_H, RING_PAD_W, STUB_W
-from .layout import DrawError, pin, rect, via
+from . import guard_ring, kit
+from .bias_plan import PAD4_HALF, TOPVIA_W, cap_plan, plan
+from .gm_cell import draw_channel_cell
+from .layout import DrawError, rect, via
 from .params import GuardRing
 from .unit_plan import PAD_HALF_H, TRACK_W
 
@@ -77,53 +75,5 @@ def draw_cap(layout, cell, name):
 
 def draw(layout, cell):
     """The bias cell as one top cell with pins on metal."""
-    layout_plan = plan(cell)
-    top = layout.create_cell(cell.name)
-
-    # blocks
-    for role, block in layout_plan.blocks.items():
-        if role == "cap":
-            sub = draw_cap(layout, cell, block.name)
-        else:
-            sub = unit_array.draw(layout, block.params)
-        _strip_pins(sub)
-        drawn = sub.bbox()
-        wanted = pya.Box(*block.bbox)
-        if drawn != wanted:
-            raise DrawError(f"{block.name}: drawn outline {drawn} differs "
-                            f"from the planned {wanted}")
-        rotation = 2 if block.turned else 0
-        top.insert(pya.CellInstArray(sub.cell_index(),
-                                     pya.Trans(rotation, False, block.dx,
-                                               block.dy)))
-
-        # ring taps: Via1 on the ring, Metal2 pad, Via2 under the stub
-        for own_x in block.taps:
-            x, y = block.to_top(own_x, block.tap_y)
-            _stack(top, x, y, RING_PAD_W, RING_PAD_H)
-
-    # stubs down or up to their tracks
-    for net, x, start, end, _ in layout_plan.stubs:
-        if start < end:
-            start -= PAD_HALF_H
-        else:
-            start += PAD_HALF_H
-        rect(top, kit.METAL3, x - STUB_W // 2, start, x + STUB_W // 2, end)
-        y = layout_plan.tracks[net][0]
-        via(top, kit.VIA3, x, y)
-
-    # channel tracks, ports with a pin at the cell edge
-    for net, (y, width, x1, x2) in layout_plan.tracks.items():
-        half = width // 2
-        rect(top, kit.METAL4, x1, y - half, x2, y + half)
-        if net in LEFT_PORTS:
-            pin(top, "Metal4", net, x1, y - half, x1 + PIN_L, y + half)
-        elif net in layout_plan.right_ports:
-            pin(top, "Metal4", net, x2 - PIN_L, y - half, x2, y + half)
-
-    drawn = top.bbox()
-    wanted = pya.Box(*layout_plan.outline)
-    if drawn != wanted:
-        raise DrawError(f"{cell.name}: drawn outline {drawn} differs from "
-                        f"the planned {wanted}")
-    return top
+    return draw_channel_cell(layout, cell.name, plan(cell), {
+        "cap": lambda name: draw_cap(layout, cell, name)})

@@ -3,15 +3,10 @@
 # ---------------------------------------------------------------------------
 """Plain Python, shared by the drawing, the parameter check and the checks."""
 
-from dataclasses import dataclass
-
 from .cb_block import NMOS, PMOS, bias_instances
-from .gm_plan import (CHANNEL_MARGIN, PIN_L, SUPPLIES, SUPPLY_W, TRACK_SPACE,
-                      TRACK_W, Block, PlanError, _array_block, _check_stubs,
-                      _choose_taps)
+from .gm_plan import Block, PlanError, _array, _array_block, channel_plan
 from .grid import ceil_grid, floor_grid
-from .params import GuardRing, UnitArray
-from .unit_plan import PAD_HALF_H, edge_over, grid
+from .unit_plan import grid
 
 __all__ = ["PlanError", "plan", "arrays", "top_nets", "cap_plan"]
 
@@ -59,14 +54,6 @@ def track_order(buffers):
 # ---------------------------------------------------------------------------
 # Arrays
 # ---------------------------------------------------------------------------
-
-def _array(cell, role, device, size, groups, kind):
-    return UnitArray(f"{cell.name}_{role}", device,
-                     size.w_nm // size.fingers, size.l_nm, size.fingers,
-                     tuple(groups), cell.dummies,
-                     GuardRing(kind, cell.ring_width_nm,
-                               cell.contact_pitch_nm))
-
 
 def arrays(cell):
     """The four unit-array sets of the cell, by role."""
@@ -155,31 +142,6 @@ def _cap_block(cell, nets):
 # Cell plan
 # ---------------------------------------------------------------------------
 
-@dataclass
-class Plan:
-    blocks: dict
-    channel: tuple              # bottom and top y of the channel
-    tracks: dict                # net -> (y, width, x1, x2)
-    stubs: list                 # (net, x, y from, y to, role)
-    outline: tuple
-    right_ports: tuple
-
-    def probes(self):
-        """A point on the channel track of every top net, Metal4."""
-        return {net: (x1 + PIN_L // 2, y)
-                for net, (y, _, x1, _) in self.tracks.items()}
-
-
-def _tracks(channel_bottom, order):
-    tracks = {}
-    y = channel_bottom + CHANNEL_MARGIN
-    for net in order:
-        width = SUPPLY_W if net in SUPPLIES else TRACK_W
-        tracks[net] = (y + width // 2, width)
-        y += width + TRACK_SPACE
-    return tracks, y - TRACK_SPACE + CHANNEL_MARGIN
-
-
 def plan(cell):
     """Blocks, channel tracks, stubs and outline of the cell."""
     nets = top_nets(cell)
@@ -190,69 +152,9 @@ def plan(cell):
     blocks = {role: _array_block(role, sets[role], nets[role])
               for role in sets}
     blocks["cap"] = _cap_block(cell, nets["cap"])
-    gap = cell.gap_nm
-    order = track_order(cell.sizes.buffers)
-    right = right_ports(cell.sizes.buffers)
-
-    # bottom row hangs from the channel, the top row stands on it
-    low = max(b.bbox[3] - b.bbox[1] for b in
-              (blocks[r] for r in BOTTOM_ROW))
-    channel_bottom = low + gap
-    raw, channel_top = _tracks(channel_bottom, order)
-    channel_top += gap
-    x = 0
-    for role in BOTTOM_ROW:
-        block = blocks[role]
-        block.dx = x - block.bbox[0]
-        block.dy = channel_bottom - gap - block.bbox[3]
-        x = block.placed[2] + gap
-    x = 0
-    for role in TOP_ROW:
-        block = blocks[role]
-        block.turned = True
-        block.dx = x + block.bbox[2]
-        block.dy = channel_top + block.bbox[3]
-        x = block.placed[2] + gap
-    right_edge = max(b.placed[2] for b in blocks.values())
-    top = max(b.placed[3] for b in blocks.values())
-    outline = (0, 0, right_edge, top)
-
-    # trunk stubs, then ring taps clear of them
-    stubs = []
-    for block in blocks.values():
-        for net, own_x in block.trunks:
-            top_x, edge = block.to_top(own_x, block.bbox[3])
-            stubs.append((net, top_x, edge, block.role))
-    taken = [x for _, x, _, _ in stubs]
-    for role in BOTTOM_ROW + TOP_ROW:
-        block = blocks[role]
-        block.taps = _choose_taps(block, taken)
-        for own_x in block.taps:
-            top_x, ring_y = block.to_top(own_x, block.tap_y)
-            stubs.append((block.ring, top_x, ring_y, role))
-
-    # each stub runs to its net's track
-    found = {net for net, _, _, _ in stubs}
-    missing = [net for net in order if net not in found]
-    if missing:
-        raise PlanError(f"no block reaches the nets {', '.join(missing)}")
-    tracks = {}
-    placed_stubs = []
-    for net, (y, width) in raw.items():
-        xs = [x for name, x, _, _ in stubs if name == net]
-        x1, x2 = min(xs) - PAD_HALF_H, max(xs) + PAD_HALF_H
-        if net in LEFT_PORTS:
-            x1 = outline[0]
-        if net in right:
-            x2 = outline[2]
-        tracks[net] = (y, width, x1, x2)
-    for net, x, start, role in stubs:
-        y = tracks[net][0]
-        end = y + PAD_HALF_H if start < y else y - PAD_HALF_H
-        placed_stubs.append((net, x, start, end, role))
-    _check_stubs(placed_stubs)
-    return Plan(blocks, (channel_bottom, channel_top - gap), tracks,
-                placed_stubs, outline, right)
+    return channel_plan(blocks, (BOTTOM_ROW, TOP_ROW), cell.gap_nm,
+                        track_order(cell.sizes.buffers), LEFT_PORTS,
+                        right_ports(cell.sizes.buffers))
 
 
 # ---------------------------------------------------------------------------

@@ -6,9 +6,8 @@
 import pya
 
 from . import guard_ring, kit, unit_array
-from .gm_plan import (HEAD_HALF_H, HEAD_INSET, HEAD_Y, LEFT_PORTS, PIN_L,
-                      RIGHT_PORTS, RING_PAD_H, RING_PAD_W, STUB_W, feed_plan,
-                      plan)
+from .gm_plan import (HEAD_HALF_H, HEAD_INSET, HEAD_Y, PIN_L, RING_PAD_H,
+                      RING_PAD_W, STUB_W, feed_plan, plan)
 from .layout import DrawError, pin, rect, via
 from .params import GuardRing
 from .unit_plan import PAD_HALF_H
@@ -93,13 +92,22 @@ def draw_feeds(layout, cell, name):
 
 def draw(layout, cell):
     """The transconductor cell as one top cell with pins on metal."""
-    layout_plan = plan(cell)
-    top = layout.create_cell(cell.name)
+    return draw_channel_cell(layout, cell.name, plan(cell), {
+        "feed": lambda name: draw_feeds(layout, cell, name)})
+
+
+def draw_channel_cell(layout, name, layout_plan, special):
+    """The blocks of a channel plan, their stubs, tracks and edge pins.
+
+    special maps a block role to the function that draws it from its cell
+    name; every other block is a unit array.
+    """
+    top = layout.create_cell(name)
 
     # blocks
     for role, block in layout_plan.blocks.items():
-        if role == "feed":
-            sub = draw_feeds(layout, cell, block.name)
+        if role in special:
+            sub = special[role](block.name)
         else:
             sub = unit_array.draw(layout, block.params)
         _strip_pins(sub)
@@ -132,14 +140,14 @@ def draw(layout, cell):
     for net, (y, width, x1, x2) in layout_plan.tracks.items():
         half = width // 2
         rect(top, kit.METAL4, x1, y - half, x2, y + half)
-        if net in LEFT_PORTS:
+        if net in layout_plan.left_ports:
             pin(top, "Metal4", net, x1, y - half, x1 + PIN_L, y + half)
-        elif net in RIGHT_PORTS:
+        elif net in layout_plan.right_ports:
             pin(top, "Metal4", net, x2 - PIN_L, y - half, x2, y + half)
 
     drawn = top.bbox()
     wanted = pya.Box(*layout_plan.outline)
     if drawn != wanted:
-        raise DrawError(f"{cell.name}: drawn outline {drawn} differs from "
+        raise DrawError(f"{name}: drawn outline {drawn} differs from "
                         f"the planned {wanted}")
     return top

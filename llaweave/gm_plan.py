@@ -221,6 +221,8 @@ class Plan:
     tracks: dict                # net -> (y, width, x1, x2)
     stubs: list                 # (net, x, y from, y to, role)
     outline: tuple
+    left_ports: tuple = LEFT_PORTS
+    right_ports: tuple = RIGHT_PORTS
 
     def probes(self):
         """A point on the channel track of every top net, Metal4."""
@@ -228,10 +230,10 @@ class Plan:
                 for net, (y, _, x1, _) in self.tracks.items()}
 
 
-def _tracks(channel_bottom):
+def _tracks(channel_bottom, order):
     tracks = {}
     y = channel_bottom + CHANNEL_MARGIN
-    for net in TRACK_ORDER:
+    for net in order:
         width = SUPPLY_W if net in SUPPLIES else TRACK_W
         tracks[net] = (y + width // 2, width)
         y += width + TRACK_SPACE
@@ -264,22 +266,32 @@ def plan(cell):
     blocks = {role: _array_block(role, sets[role], nets[role])
               for role in sets}
     blocks["feed"] = _feed_block(cell, nets["feed"])
-    gap = cell.gap_nm
+    return channel_plan(blocks, (BOTTOM_ROW, TOP_ROW), cell.gap_nm,
+                        TRACK_ORDER, LEFT_PORTS, RIGHT_PORTS)
+
+
+def channel_plan(blocks, rows, gap, order, left_ports, right_ports):
+    """Two rows of blocks about one Metal4 channel, wired track by track.
+
+    rows holds the roles of the bottom and the top row, left to right; the
+    top row is turned by 180 degrees so that every block faces the channel.
+    """
+    bottom_row, top_row = rows
 
     # bottom row hangs from the channel, the top row stands on it
     low = max(b.bbox[3] - b.bbox[1] for b in
-              (blocks[r] for r in BOTTOM_ROW))
+              (blocks[r] for r in bottom_row))
     channel_bottom = low + gap
-    raw, channel_top = _tracks(channel_bottom)
+    raw, channel_top = _tracks(channel_bottom, order)
     channel_top += gap
     x = 0
-    for role in BOTTOM_ROW:
+    for role in bottom_row:
         block = blocks[role]
         block.dx = x - block.bbox[0]
         block.dy = channel_bottom - gap - block.bbox[3]
         x = block.placed[2] + gap
     x = 0
-    for role in TOP_ROW:
+    for role in top_row:
         block = blocks[role]
         block.turned = True
         block.dx = x + block.bbox[2]
@@ -296,7 +308,7 @@ def plan(cell):
             top_x, edge = block.to_top(own_x, block.bbox[3])
             stubs.append((net, top_x, edge, block.role))
     taken = [x for _, x, _, _ in stubs]
-    for role in BOTTOM_ROW + TOP_ROW:
+    for role in bottom_row + top_row:
         block = blocks[role]
         block.taps = _choose_taps(block, taken)
         for own_x in block.taps:
@@ -305,7 +317,7 @@ def plan(cell):
 
     # each stub runs to its net's track
     found = {net for net, _, _, _ in stubs}
-    missing = [net for net in TRACK_ORDER if net not in found]
+    missing = [net for net in order if net not in found]
     if missing:
         raise PlanError(f"no block reaches the nets {', '.join(missing)}")
     tracks = {}
@@ -313,9 +325,9 @@ def plan(cell):
     for net, (y, width) in raw.items():
         xs = [x for name, x, _, _ in stubs if name == net]
         x1, x2 = min(xs) - PAD_HALF_H, max(xs) + PAD_HALF_H
-        if net in LEFT_PORTS:
+        if net in left_ports:
             x1 = outline[0]
-        if net in RIGHT_PORTS:
+        if net in right_ports:
             x2 = outline[2]
         tracks[net] = (y, width, x1, x2)
     for net, x, start, role in stubs:
@@ -324,7 +336,7 @@ def plan(cell):
         placed_stubs.append((net, x, start, end, role))
     _check_stubs(placed_stubs)
     return Plan(blocks, (channel_bottom, channel_top - gap), tracks,
-                placed_stubs, outline)
+                placed_stubs, outline, tuple(left_ports), tuple(right_ports))
 
 
 def _check_stubs(stubs):

@@ -614,14 +614,17 @@ def guard_ring_from(table):
     return GuardRing(**_build(GuardRing, table, "GuardRing"))
 
 
+def _guard_from(table, owner):
+    if not isinstance(table, dict):
+        raise ParamError(f"{owner}.guard", f"must be a table, got {table!r}")
+    return guard_ring_from(table)
+
+
 def switch_array_from(table):
     values = _build(SwitchArray, table, "SwitchArray")
     if isinstance(values["weights"], list):
         values["weights"] = tuple(values["weights"])
-    if not isinstance(values["guard"], dict):
-        raise ParamError("SwitchArray.guard",
-                         f"must be a table, got {values['guard']!r}")
-    values["guard"] = guard_ring_from(values["guard"])
+    values["guard"] = _guard_from(values["guard"], "SwitchArray")
     return SwitchArray(**values)
 
 
@@ -631,53 +634,42 @@ def unit_array_from(table):
     if isinstance(groups, list):
         values["groups"] = tuple(tuple(entry) if isinstance(entry, list)
                                  else entry for entry in groups)
-    if not isinstance(values["guard"], dict):
-        raise ParamError("UnitArray.guard",
-                         f"must be a table, got {values['guard']!r}")
-    values["guard"] = guard_ring_from(values["guard"])
+    values["guard"] = _guard_from(values["guard"], "UnitArray")
     return UnitArray(**values)
+
+
+def _sized_cell(cls, table, tables, block):
+    """A cell set whose sizes field names a block table, read by block."""
+    owner = cls.__name__
+    values = _build(cls, table, owner)
+    sizes = values["sizes"]
+    if not isinstance(sizes, str) or not sizes.isidentifier():
+        raise ParamError(f"{owner}.sizes",
+                         f"must name a table, got {sizes!r}")
+    if sizes not in tables:
+        raise ParamError(f"{owner}.sizes", f"no table [{sizes}]")
+    try:
+        values["sizes"] = block.from_table(tables[sizes], sizes)
+    except block.BlockError as error:
+        raise ParamError(f"{owner}.sizes", str(error))
+    return cls(**values)
 
 
 def gm_cell_from(table, tables):
     """The transconductor cell from its table and the block table it names."""
-    values = _build(GmCell, table, "GmCell")
-    sizes = values["sizes"]
-    if not isinstance(sizes, str) or not sizes.isidentifier():
-        raise ParamError("GmCell.sizes",
-                         f"must name a table, got {sizes!r}")
-    from .gm_block import BlockError, from_table
-    if sizes not in tables:
-        raise ParamError("GmCell.sizes", f"no table [{sizes}]")
-    try:
-        values["sizes"] = from_table(tables[sizes], sizes)
-    except BlockError as error:
-        raise ParamError("GmCell.sizes", str(error))
-    return GmCell(**values)
+    from . import gm_block
+    return _sized_cell(GmCell, table, tables, gm_block)
 
 
 def bias_cell_from(table, tables):
     """The bias cell from its table and the buffer table it names."""
-    values = _build(BiasCell, table, "BiasCell")
-    sizes = values["sizes"]
-    if not isinstance(sizes, str) or not sizes.isidentifier():
-        raise ParamError("BiasCell.sizes",
-                         f"must name a table, got {sizes!r}")
-    from .cb_block import BlockError, from_table
-    if sizes not in tables:
-        raise ParamError("BiasCell.sizes", f"no table [{sizes}]")
-    try:
-        values["sizes"] = from_table(tables[sizes], sizes)
-    except BlockError as error:
-        raise ParamError("BiasCell.sizes", str(error))
-    return BiasCell(**values)
+    from . import cb_block
+    return _sized_cell(BiasCell, table, tables, cb_block)
 
 
 def cg_pair_from(table):
     values = _build(CgPair, table, "CgPair")
-    if not isinstance(values["guard"], dict):
-        raise ParamError("CgPair.guard",
-                         f"must be a table, got {values['guard']!r}")
-    values["guard"] = guard_ring_from(values["guard"])
+    values["guard"] = _guard_from(values["guard"], "CgPair")
     return CgPair(**values)
 
 
@@ -685,25 +677,11 @@ def cascode_mirror_from(table):
     values = _build(CascodeMirror, table, "CascodeMirror")
     if isinstance(values["outputs"], list):
         values["outputs"] = tuple(values["outputs"])
-    if not isinstance(values["guard"], dict):
-        raise ParamError("CascodeMirror.guard",
-                         f"must be a table, got {values['guard']!r}")
-    values["guard"] = guard_ring_from(values["guard"])
+    values["guard"] = _guard_from(values["guard"], "CascodeMirror")
     return CascodeMirror(**values)
 
 
 def cb_cell_from(table, tables):
     """The buffer cell from its table and the block table it names."""
-    values = _build(CbCell, table, "CbCell")
-    sizes = values["sizes"]
-    if not isinstance(sizes, str) or not sizes.isidentifier():
-        raise ParamError("CbCell.sizes",
-                         f"must name a table, got {sizes!r}")
-    from .cb_block import BlockError, from_table
-    if sizes not in tables:
-        raise ParamError("CbCell.sizes", f"no table [{sizes}]")
-    try:
-        values["sizes"] = from_table(tables[sizes], sizes)
-    except BlockError as error:
-        raise ParamError("CbCell.sizes", str(error))
-    return CbCell(**values)
+    from . import cb_block
+    return _sized_cell(CbCell, table, tables, cb_block)

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from llaweave import bias_plan, cb_block, checks, design, kit
+from llaweave import bias_plan, cb_block, checks, design, gm_plan, kit
 from llaweave.netlist import bias_cell_devices
 from llaweave.params import BiasCell, ParamError, bias_cell_from
 from llaweave.xschem import NetlistError, read_subckt
@@ -221,7 +221,7 @@ def test_every_port_pinned_on_metal_at_the_edge(drawn, cell):
     for net, (metal, x) in labels.items():
         assert metal == "Metal4", net
         edge = min(abs(x - box.left), abs(x - box.right))
-        assert edge == bias_plan.PIN_L // 2, net
+        assert edge == gm_plan.PIN_L // 2, net
 
 
 def test_own_checks_pass(drawn, cell):
