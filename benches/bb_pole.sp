@@ -12,7 +12,7 @@ bb_pole baseband pole of the buffers with their loads and capacitors
 .include @BLOCK@
 .include @LOADS@
 .include @CIN@
-.include @CBB@
+@CBB_INCLUDE@
 
 * ---------------------------------------------------------------------------
 * Supply, bias and the transconductor's IBIAS input
@@ -29,7 +29,7 @@ xbias  @BIAS_PINS@
 xblk   @CB_PINS@
 xrl    @RL_PINS@
 xcin   @CIN_PINS@
-xcbb   @CBB_PINS@
+@CBB_INSTANCE@
 @INPUTS@
 
 .control

@@ -4,9 +4,10 @@
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/bb_pole.py --out DIR [--jobs 3]
 #             [--netlist FILE] [--bias-netlist FILE]
-#             [--passives build/extracted]
+#             [--passives build/extracted] [--without-cbb]
 # The loads, buffer input capacitors and baseband capacitors are the cells
-# hrm8_rl, hrm8_cin and hrm8_cbb, read as CELL.spice from --passives.
+# hrm8_rl, hrm8_cin and hrm8_cbb, read as CELL.spice from --passives;
+# --without-cbb leaves the baseband capacitors out.
 import argparse
 import math
 import re
@@ -99,13 +100,15 @@ def write_deck(case, params, folder, block, cells):
         "BLOCK":     str(netlist),
         "LOADS":     str(cells["hrm8_rl"][0]),
         "CIN":       str(cells["hrm8_cin"][0]),
-        "CBB":       str(cells["hrm8_cbb"][0]),
+        "CBB_INCLUDE":  (f".include {cells['hrm8_cbb'][0]}"
+                         if "hrm8_cbb" in cells else "* no hrm8_cbb"),
+        "CBB_INSTANCE": (f"xcbb   {pins(cells['hrm8_cbb'][1])}"
+                         if "hrm8_cbb" in cells else ""),
         "GM_LOAD":   buffer_bench.gm_load(cb_block.DESIGN_FILE),
         "BIAS_PINS": " ".join(bias_pins + [params.bias_name]),
         "CB_PINS":   " ".join(cb_pins + [params.name]),
         "RL_PINS":   pins(cells["hrm8_rl"][1]),
         "CIN_PINS":  pins(cells["hrm8_cin"][1]),
-        "CBB_PINS":  pins(cells["hrm8_cbb"][1]),
         "INPUTS":    inputs(),
         "MEASURES":  measures(),
     }
@@ -152,6 +155,8 @@ def hand_pole(input_ohm_pair, cin_farad, load_ohm, cbb_farad):
     The drain's own capacitance is left out, so the output pole reads high.
     """
     inner = 1 / (2 * math.pi * input_ohm_pair * cin_farad)
+    if cbb_farad == 0:
+        return inner
     outer = 1 / (2 * math.pi * 2 * load_ohm * cbb_farad)
     return 1 / math.sqrt(1 / inner ** 2 + 1 / outer ** 2)
 
@@ -173,9 +178,9 @@ def run_case(case, params, out, block, cells):
         raise BenchError(f"{folder}: {error}")
 
 
-def read_cells(folder):
+def read_cells(folder, names=PASSIVE_CELLS):
     cells = {}
-    for name in PASSIVE_CELLS:
+    for name in names:
         path = Path(folder) / f"{name}.spice"
         try:
             cells[name] = (path.resolve(), passives.read_subckt(path, name))
@@ -192,6 +197,7 @@ def main(argv=None):
     parser.add_argument("--bias-netlist")
     parser.add_argument("--passives", default=str(ROOT / "build" /
                                                   "extracted"))
+    parser.add_argument("--without-cbb", action="store_true")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out).resolve()
     try:
@@ -203,7 +209,10 @@ def main(argv=None):
         if arguments.netlist or arguments.bias_netlist:
             block = buffer_bench.extracted_block(
                 arguments.netlist, params, arguments.bias_netlist)
-        cells = read_cells(arguments.passives)
+        names = PASSIVE_CELLS
+        if arguments.without_cbb:
+            names = tuple(n for n in names if n != "hrm8_cbb")
+        cells = read_cells(arguments.passives, names)
         selected = buffer_bench.cases()
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             futures = {c.label: pool.submit(run_case, c, params, out, block,
@@ -236,8 +245,10 @@ def main(argv=None):
     pole, _, zin = points["tt"][0]
     cin = passives.hand_capacitance(cells["hrm8_cin"][1], f"IN{plus}",
                                     f"IN{minus}")
-    cbb = passives.hand_capacitance(cells["hrm8_cbb"][1], f"OUT{plus}",
-                                    f"OUT{minus}")
+    cbb = 0.0
+    if "hrm8_cbb" in cells:
+        cbb = passives.hand_capacitance(cells["hrm8_cbb"][1], f"OUT{plus}",
+                                        f"OUT{minus}")
     load, _ = passives.hand_resistance(cells["hrm8_rl"][1], "VDD",
                                        f"OUT{plus}")
     hand = hand_pole(zin, cin, load, cbb)

@@ -79,3 +79,8 @@ def test_missing_passive_cell_fails(tmp_path):
 def test_reads_case_cells():
     cells = bench.read_cells(CASES)
     assert set(cells) == set(bench.PASSIVE_CELLS)
+
+
+def test_hand_pole_without_baseband_capacitor():
+    assert bench.hand_pole(500, 4e-12, 1600, 0.0) == \
+        pytest.approx(79.577e6, rel=1e-4)
