@@ -6,7 +6,8 @@ from pathlib import Path
 
 from .params import (ParamError, bias_cell_from, cascode_mirror_from,
                      cb_cell_from, cg_pair_from, gm_cell_from,
-                     switch_array_from, unit_array_from)
+                     resistor_array_from, switch_array_from,
+                     unit_array_from)
 
 DESIGN_FILE = Path(__file__).resolve().parent.parent / "design" / "hrm8.toml"
 
@@ -37,6 +38,8 @@ def load(path=DESIGN_FILE):
         cells["cb_cell"] = cb_cell_from(tables["cb_cell"], tables)
     if "bias_cell" in tables:
         cells["bias_cell"] = bias_cell_from(tables["bias_cell"], tables)
+    if "load_array" in tables:
+        cells["load_array"] = resistor_array_from(tables["load_array"])
     return cells
 
 
@@ -44,7 +47,8 @@ def load(path=DESIGN_FILE):
 PRIMITIVES = {"switch_array":   switch_array_from,
               "unit_array":     unit_array_from,
               "cg_pair":        cg_pair_from,
-              "cascode_mirror": cascode_mirror_from}
+              "cascode_mirror": cascode_mirror_from,
+              "resistor_array": resistor_array_from}
 
 
 def load_sweep(path):

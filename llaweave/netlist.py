@@ -225,3 +225,17 @@ def cascode_mirror_devices(p):
     for q in arrays(p).values():
         devices += unit_array_devices(q)
     return devices
+
+
+# ---------------------------------------------------------------------------
+# Resistor array
+# ---------------------------------------------------------------------------
+
+def resistor_array_ports(p):
+    from .resistor_plan import ports
+    return ports(p)
+
+
+def resistor_array_devices(p):
+    from .resistor_plan import devices
+    return devices(p)

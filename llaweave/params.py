@@ -54,6 +54,15 @@ CB_AREA_FIELDS   = "CbCell.sizes, dummies, ring_width_nm, gap_nm"
 MIRROR_AREA_FIELDS = ("CascodeMirror.reference, outputs, fingers, unit_w_nm, "
                       "unit_l_nm, cascode_fingers, cascode_w_nm, "
                       "cascode_l_nm, dummies, guard")
+RESISTOR_DEVICES = {"rppd"}
+RES_W_MIN_NM     = 500           # Rppd.a
+RES_W_MAX_NM     = 10000
+RES_L_MIN_NM     = 500           # Rppd.e, SalBlock length
+RES_L_MAX_NM     = 50000
+SEGMENTS_MAX     = 16
+RESISTORS_MAX    = 16
+RES_AREA_FIELDS  = ("ResistorArray.w_nm, l_nm, segments, resistors, "
+                    "dummies, guard")
 
 
 class ParamError(ValueError):
@@ -583,6 +592,105 @@ class CascodeMirror:
         _check_area_of(outline_nm(self), MIRROR_AREA_FIELDS, "mirror")
 
 
+@dataclass(frozen=True)
+class ResistorArray:
+    """Straight rppd segments side by side; each resistor in series."""
+    name: str
+    device: str
+    w_nm: int
+    l_nm: int
+    segments: int
+    resistors: tuple            # (plus net, minus net) of each resistor
+    dummies: int
+    guard: GuardRing
+    pairs: tuple = ()           # (index, index) of each matched pair
+
+    def __post_init__(self):
+        owner = "ResistorArray"
+        _cell_name(owner, self.name)
+        _choice(owner, "device", self.device, RESISTOR_DEVICES)
+        _size(owner, "w_nm", self.w_nm, RES_W_MIN_NM, RES_W_MAX_NM)
+        _size(owner, "l_nm", self.l_nm, RES_L_MIN_NM, RES_L_MAX_NM)
+        _integer(owner, "segments", self.segments, 1, SEGMENTS_MAX)
+        self._check_resistors(owner)
+        self._check_pairs(owner)
+        _integer(owner, "dummies", self.dummies, 0, DUMMIES_MAX)
+        if not isinstance(self.guard, GuardRing):
+            raise ParamError(f"{owner}.guard",
+                             f"must be a GuardRing, got {self.guard!r}")
+        # the body of an rppd sits in the substrate, tied by a p-tap ring
+        if self.guard.kind != "ptap":
+            raise ParamError(f"{owner}.guard",
+                             f"{self.guard.kind} ring does not fit "
+                             f"{self.device}, whose body is the substrate")
+        from .resistor_plan import outline_nm
+        _check_area_of(outline_nm(self), RES_AREA_FIELDS, "array")
+
+    def _check_resistors(self, owner):
+        field = f"{owner}.resistors"
+        if not isinstance(self.resistors, tuple):
+            raise ParamError(field, f"must be a tuple, got "
+                                    f"{self.resistors!r}")
+        if not 1 <= len(self.resistors) <= RESISTORS_MAX:
+            raise ParamError(field, f"{len(self.resistors)} resistors, 1 to "
+                                    f"{RESISTORS_MAX} fit one row")
+        for k, entry in enumerate(self.resistors):
+            where = f"{field}[{k}]"
+            if not isinstance(entry, tuple) or len(entry) != 2:
+                raise ParamError(where, f"must be (plus, minus), got "
+                                        f"{entry!r}")
+            for net in entry:
+                if not isinstance(net, str) or not net.isidentifier():
+                    raise ParamError(where, f"{net!r} is not a net name")
+                if net == "VSS":
+                    raise ParamError(where, "an end on the ring net VSS "
+                                            "would short a segment head "
+                                            "to the ring")
+        pluses = {plus for plus, _ in self.resistors}
+        minuses = [minus for _, minus in self.resistors]
+        # a plus net may be a bus of several resistors, a minus net is one
+        # resistor's own end
+        for k, minus in enumerate(minuses):
+            if minuses.count(minus) > 1 or minus in pluses:
+                raise ParamError(f"{field}[{k}]",
+                                 f"minus net {minus} is not the resistor's "
+                                 f"own")
+        from .resistor_plan import join_nets
+        ends = pluses | set(minuses)
+        for k in range(len(self.resistors)):
+            for net in join_nets(self, k):
+                if net in ends:
+                    raise ParamError(f"{field}[{k}]",
+                                     f"end net {net} is an inner join net")
+
+    def _check_pairs(self, owner):
+        field = f"{owner}.pairs"
+        if not isinstance(self.pairs, tuple):
+            raise ParamError(field, f"must be a tuple, got {self.pairs!r}")
+        seen = []
+        for k, pair in enumerate(self.pairs):
+            where = f"{field}[{k}]"
+            if not isinstance(pair, tuple) or len(pair) != 2:
+                raise ParamError(where, f"must be (index, index), got "
+                                        f"{pair!r}")
+            for index in pair:
+                _integer(owner, f"pairs[{k}]", index, 0,
+                         len(self.resistors) - 1)
+                if index in seen:
+                    raise ParamError(where, f"resistor {index} is paired "
+                                            f"twice")
+                seen.append(index)
+        # a row of ABBA blocks shares one centroid only with whole blocks
+        if self.pairs and self.segments % 2:
+            raise ParamError(f"{owner}.segments",
+                             f"{self.segments} segments: a pair on one "
+                             f"centroid needs an even number")
+
+    @property
+    def ring_net(self):
+        return "VSS"
+
+
 def ideal_weights(phases, phi0_deg):
     """Exact sine-law weights |sin(2 pi i / N + phi0)|."""
     phi0 = math.radians(phi0_deg)
@@ -679,6 +787,17 @@ def cascode_mirror_from(table):
         values["outputs"] = tuple(values["outputs"])
     values["guard"] = _guard_from(values["guard"], "CascodeMirror")
     return CascodeMirror(**values)
+
+
+def resistor_array_from(table):
+    values = _build(ResistorArray, table, "ResistorArray")
+    for key in ("resistors", "pairs"):
+        entries = values.get(key)
+        if isinstance(entries, list):
+            values[key] = tuple(tuple(entry) if isinstance(entry, list)
+                                else entry for entry in entries)
+    values["guard"] = _guard_from(values["guard"], "ResistorArray")
+    return ResistorArray(**values)
 
 
 def cb_cell_from(table, tables):

@@ -18,10 +18,11 @@ from llaweave.netlist import (bias_cell_devices, bias_cell_ports,
                               cb_cell_devices, cb_cell_ports,
                               cg_pair_devices, cg_pair_ports,
                               gm_cell_devices, gm_cell_ports,
+                              resistor_array_devices, resistor_array_ports,
                               switch_array_devices, switch_array_ports,
                               unit_array_devices, unit_array_ports)
 from llaweave.params import (BiasCell, CascodeMirror, CbCell, CgPair,
-                             GmCell, ParamError, UnitArray)
+                             GmCell, ParamError, ResistorArray, UnitArray)
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
 
@@ -116,6 +117,10 @@ def write_cell_views(cell, out, program="xschem"):
         ports = bias_cell_ports(cell)
         devices = bias_cell_devices(cell)
         right = set(right_ports(cell.sizes.buffers))
+    elif isinstance(cell, ResistorArray):
+        ports = resistor_array_ports(cell)
+        devices = resistor_array_devices(cell)
+        right = {minus for _, minus in cell.resistors}
     else:
         ports = switch_array_ports(cell)
         devices = switch_array_devices(cell)
