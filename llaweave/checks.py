@@ -113,6 +113,30 @@ def guard_ring_problems(layout, top, kind="ptap", guarded=None):
     return []
 
 
+def resistor_body_problems(layout, top, w_nm, l_nm, count):
+    """Why the rppd bodies of a cell are not count bodies of w by l.
+
+    The kit's LVS leaves resistor bodies out of its comparison, so their
+    number and size are judged here, on the PolyRes layer.
+    """
+    bodies = list(_region(layout, top, kit.POLYRES).each())
+    if not bodies:
+        return ["no resistor body: the cell has no PolyRes"]
+    problems = []
+    if len(bodies) != count:
+        problems.append(f"{len(bodies)} resistor bodies drawn, {count} "
+                        f"planned")
+    wanted = {(w_nm, l_nm)}
+    for body in bodies:
+        box = body.bbox()
+        if not body.is_box() or {(box.width(), box.height())} != wanted:
+            problems.append(f"body at ({box.left / 1000:.3f}, "
+                            f"{box.bottom / 1000:.3f}) um is "
+                            f"{box.width()} x {box.height()} nm, not "
+                            f"{w_nm} x {l_nm} nm")
+    return problems
+
+
 # ---------------------------------------------------------------------------
 # Device groups
 # ---------------------------------------------------------------------------

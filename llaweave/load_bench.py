@@ -101,8 +101,8 @@ def spread(samples, pairs):
     is taken from its own mean over the seeds, so a systematic offset
     between loads does not count as mismatch.
     """
-    if not samples:
-        raise LoadError("no samples")
+    if len(samples) < 2:
+        raise LoadError(f"{len(samples)} seeds, a spread needs two or more")
     count = len(samples[0])
     if any(len(sample) != count for sample in samples):
         raise LoadError("samples of unequal length")
