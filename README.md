@@ -18,6 +18,8 @@ The eight common-gate buffers are drawn as the cell `hrm8_cb`, four matched comm
 
 The buffers' bias is drawn as the cell `hrm8_bias` in 6,787.5 µm². Its 206 nMOS mirror units share one common-centroid array, so every 250 µA sink and its reference diode have one centroid, and the replica, the IGM cascode, the pMOS mirror and the 26 × 26 µm VCG capacitor stand in rings of their own beside a Metal4 channel. It passes drc, lvs and pex and is signed off on Magic's netlist. Its layout is section 7 of `doc/buffer.rst`.
 
+The rppd resistor array is a primitive of straight segments side by side in one p-tap ring, each resistor a series chain, matched pairs drawn as a b b a blocks on one centroid and every wire on Metal1 to Metal3. Its sweep of 7 sets (`tests/cases/sweep/resistor_array.toml`) passes drc, lvs, pex and lef. The eight buffer loads are drawn with it as the cell `hrm8_rl`, each two 1/2.84 µm segments of 1,599.3 Ω at tt, in 255.13 µm², signed off on Magic's netlist. Its datasheet is `doc/resistor_array.rst`.
+
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
 ## 2 Commands
