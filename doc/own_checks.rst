@@ -82,6 +82,14 @@ from the layout as the sink's drawn gate area over the reference's, and it
 must equal the ratio of sink units to reference units (25/2) within one part
 in a million.
 
+A resistor array (hrm8_rl and the sets of the resistor-array sweep) is
+judged for ring and ratio. Its ring must be one closed p-tap ring that holds
+every rppd body (PolyRes). Its ratio check counts the PolyRes bodies and
+requires each to be a box of the set's width and length, and the count to be
+the planned number of segments and dummies. The kit's LVS leaves resistor
+bodies out of its comparison, so a segment of the wrong size is found here
+only.
+
 2 Tests
 =======
 
