@@ -234,6 +234,8 @@ check: all
 	$(PYTHON) scripts/cb_op.py --out build/benches/cb_op_extracted \
 	    --netlist build/extracted/hrm8_cb.spice \
 	    --bias-netlist build/extracted/hrm8_bias.spice
+	# load value at tt and its spread over 40 seeds
+	$(PYTHON) scripts/load_value.py --out build/benches/load_value
 	# behavioural HRR at the transconductor's measured figures
 	$(PYTHON) scripts/hrr_sweep.py --gm-ms 0.6019,0.6188,0.6506 \
 	    --c-unit-ff 16.85 --r-out-kohm 10,20,40,49.7,80 \
