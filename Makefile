@@ -234,8 +234,13 @@ check: all
 	$(PYTHON) scripts/cb_op.py --out build/benches/cb_op_extracted \
 	    --netlist build/extracted/hrm8_cb.spice \
 	    --bias-netlist build/extracted/hrm8_bias.spice
-	# load value at tt and its spread over 40 seeds
-	$(PYTHON) scripts/load_value.py --out build/benches/load_value
+	# loads and capacitors at the three passive corners on their
+	# extractions, the loads' spread over 40 seeds, and the baseband pole
+	$(PYTHON) scripts/passive_values.py --out build/benches/passive_values \
+	    --samples 40
+	$(PYTHON) scripts/bb_pole.py --out build/benches/bb_pole \
+	    --netlist build/extracted/hrm8_cb.spice \
+	    --bias-netlist build/extracted/hrm8_bias.spice
 	# behavioural HRR at the transconductor's measured figures
 	$(PYTHON) scripts/hrr_sweep.py --gm-ms 0.6019,0.6188,0.6506 \
 	    --c-unit-ff 16.85 --r-out-kohm 10,20,40,49.7,80 \

@@ -8,6 +8,7 @@ passive_values values of one passive cell at one corner
 .lib cornerRES.lib @RES@
 .lib cornerCAP.lib @CAP@
 .temp @TEMP@
+@OPTIONS@
 .include @NETLIST@
 
 @SOURCES@

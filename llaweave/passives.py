@@ -9,7 +9,7 @@ from pathlib import Path
 # kit figures at tt for the hand values
 SHEET_OHM       = 260.0         # rppd, ohm per square
 HEAD_OHM_M      = 70e-6         # rppd, both heads together, ohm times metre
-WIDTH_GAIN_M    = 6e-9          # rppd, drawn to electrical width
+WIDTH_GAIN_M    = 12e-9         # rppd, subcircuit's 6 nm and card's xw
 AREA_F_M2       = 1.5e-3        # cap_cmim, F per m2
 PERIMETER_F_M   = 40e-12        # cap_cmim, F per m
 MISMATCH_AREA   = 0.01          # cap_cmim, sigma of C times sqrt(um2)
@@ -38,7 +38,11 @@ class Element:
 
     @property
     def hand_ohm(self):
-        """Kit symbol formula for one straight rppd segment."""
+        """Heads and sheet for one straight rppd segment, as the kit models it.
+
+        The xschem symbol's formula counts only the subcircuit's 6 nm of
+        width and reads 0.5% high on a 1 um segment.
+        """
         return (HEAD_OHM_M / self.w_m
                 + SHEET_OHM * self.l_m / (self.w_m + WIDTH_GAIN_M))
 
@@ -72,6 +76,9 @@ class Measurement:
     plus: str
     minus: str
 
+
+# the two loads of each baseband output
+LOAD_PAIRS = (("RL0", "RL4"), ("RL7", "RL3"), ("RL6", "RL2"), ("RL5", "RL1"))
 
 # the cells and what is measured on each
 CELLS = {
@@ -334,6 +341,8 @@ def printed_currents(text):
         if not match:
             continue
         key = match.group(1).lower()
+        if key in values:
+            raise PassiveError(f"{key} is printed twice")
         real = number(match.group(2), key)
         imaginary = number(match.group(3), key) if match.group(3) else None
         values[key] = (real, imaginary)
@@ -401,6 +410,40 @@ def spread(values):
     greatest = max(values, key=values.get)
     mean = sum(values.values()) / len(values)
     return least, greatest, (values[greatest] - values[least]) / mean
+
+
+def _sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((v - mean) ** 2 for v in values)
+                     / (len(values) - 1))
+
+
+def sample_sigmas(samples, pairs):
+    """Relative sigma of one value and of each pair's difference.
+
+    samples holds one {label: value} per seed. Each value's deviation is
+    taken from its own mean over the seeds, so a systematic offset between
+    the values does not count as mismatch. Returns (single, {pair: sigma},
+    the pair of the greatest sigma).
+    """
+    if len(samples) < 2:
+        raise PassiveError(f"{len(samples)} samples, a sigma needs two or "
+                           f"more")
+    labels = set(samples[0])
+    if any(set(sample) != labels for sample in samples):
+        raise PassiveError("samples do not hold the same values")
+    means = {k: sum(s[k] for s in samples) / len(samples) for k in labels}
+    single = _sigma([s[k] / means[k] - 1 for s in samples
+                     for k in sorted(labels)])
+    pair_sigmas = {}
+    for a, b in pairs:
+        if a not in labels or b not in labels:
+            raise PassiveError(f"pair {a}/{b} is not in the samples")
+        scale = (means[a] + means[b]) / 2
+        pair_sigmas[(a, b)] = _sigma([(s[a] - s[b]) / scale
+                                      for s in samples])
+    worst = max(pair_sigmas, key=pair_sigmas.get) if pair_sigmas else None
+    return single, pair_sigmas, worst
 
 
 def at_least(label, value, bound):

@@ -4,6 +4,9 @@
 # ---------------------------------------------------------------------------
 # Run as: python3 scripts/passive_values.py --out DIR
 #             [--netlists build/extracted] [--cells hrm8_rl,...] [--jobs 3]
+#             [--samples 40]
+# --samples runs the loads that many times more at tt with the kit's
+# mismatch library, seeds 1 to N.
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,8 +21,9 @@ from llaweave.ngspice import (NgspiceError, check_errors,  # noqa: E402
                               fill_template, run_batch)
 from llaweave.passives import PassiveError  # noqa: E402
 
-TEMPLATE   = ROOT / "benches" / "passive_values.sp"
-JOBS_MAX   = 3
+TEMPLATE    = ROOT / "benches" / "passive_values.sp"
+JOBS_MAX    = 3
+SAMPLES_MAX = 100
 
 # corner of the specification -> its passive corner
 PASSIVE_CORNERS = {"tt": "typ", "ss_hot": "wcs", "ff_cold": "bcs"}
@@ -67,12 +71,14 @@ def passive_corners(limits=corners.LIMITS_FILE):
     return found
 
 
-def write_deck(folder, netlist, cell, corner, sources, control):
+def write_deck(folder, netlist, cell, corner, sources, control, seed=None):
     folder.mkdir(parents=True, exist_ok=True)
+    mismatch = "" if seed is None else "_mismatch"
     fields = {
-        "RES":      f"res_{corner.res}",
-        "CAP":      f"cap_{corner.cap}",
+        "RES":      f"res_{corner.res}{mismatch}",
+        "CAP":      f"cap_{corner.cap}{mismatch}",
         "TEMP":     f"{corner.temp:g}",
+        "OPTIONS":  "" if seed is None else f".option seed={seed}",
         "NETLIST":  str(Path(netlist).resolve()),
         "SOURCES":  "\n".join(sources),
         "INSTANCE": passives.instance_line(cell),
@@ -90,11 +96,12 @@ def run_deck(folder):
     return passives.printed_currents(log)
 
 
-def resistor_run(out, netlist, cell, corner, measurements):
-    folder = out / cell.name / corner.name
+def resistor_run(out, netlist, cell, corner, measurements, seed=None):
+    folder = out / cell.name / (corner.name if seed is None
+                                else f"mc{seed:02d}")
     write_deck(folder, netlist, cell, corner,
                passives.resistance_sources(cell, measurements),
-               passives.resistance_control(measurements))
+               passives.resistance_control(measurements), seed)
     try:
         return passives.resistances(run_deck(folder), measurements)
     except PassiveError as error:
@@ -120,8 +127,9 @@ def capacitor_run(out, netlist, cell, corner, measurement, driven):
 # One cell
 # ---------------------------------------------------------------------------
 
-def measure_cell(name, netlist, out, selected, pool):
-    """{corner: {label: value}} and {corner: {label: (total+, total-)}}."""
+def measure_cell(name, netlist, out, selected, pool, samples=0):
+    """{corner: {label: value}}, {corner: {label: (total+, total-)}} and
+    the mismatch samples of a resistor cell."""
     try:
         cell = passives.read_subckt(netlist, name)
     except PassiveError as error:
@@ -135,9 +143,13 @@ def measure_cell(name, netlist, out, selected, pool):
     if measurements[0].kind == "R":
         futures = {c.name: pool.submit(resistor_run, out, netlist, cell, c,
                                        measurements) for c in selected}
+        tt = [c for c in selected if c.name == "tt"][0]
+        seeds = [pool.submit(resistor_run, out, netlist, cell, tt,
+                             measurements, seed)
+                 for seed in range(1, samples + 1)]
         for corner, future in futures.items():
             values[corner] = future.result()
-        return cell, values, plates
+        return cell, values, [future.result() for future in seeds]
     futures = {(c.name, m.label, side): pool.submit(
                    capacitor_run, out, netlist, cell, c, m,
                    m.plus if side == "plus" else m.minus)
@@ -163,6 +175,18 @@ def measure_cell(name, netlist, out, selected, pool):
 # Report
 # ---------------------------------------------------------------------------
 
+def mismatch_lines(cell, samples):
+    single, pairs, worst = passives.sample_sigmas(samples,
+                                                  passives.LOAD_PAIRS)
+    lines = [f"mc.{cell.name}.sigma_pct = {single * 100:.3f} "
+             f"({len(samples)} seeds at tt, one load)"]
+    for (a, b), sigma in pairs.items():
+        lines.append(f"mc.{cell.name}.{a}_{b}_sigma_pct = {sigma * 100:.3f}")
+    lines.append(f"mc.{cell.name}.greatest_pair_sigma_pct = "
+                 f"{pairs[worst] * 100:.3f} ({worst[0]}/{worst[1]})")
+    return lines
+
+
 def resistor_lines(cell, values, found):
     lines = []
     for corner, table in values.items():
@@ -180,7 +204,8 @@ def resistor_lines(cell, values, found):
             found.append(str(failure))
             error = tt[m.label] / formula - 1
         lines.append(f"hand.{cell.name}.{m.label}_ohm = {formula:.2f} "
-                     f"(sheet {passives.SHEET_OHM:g} ohm/sq and heads; "
+                     f"(heads and {passives.SHEET_OHM:g} ohm/sq over the width "
+                     f"plus 12 nm; "
                      f"{sheet:.2f} from squares alone) against "
                      f"{tt[m.label]:.2f} at tt ({error * 100:+.2f}%)")
     for corner, table in values.items():
@@ -234,6 +259,7 @@ def main(argv=None):
                                                   "extracted"))
     parser.add_argument("--cells", default=",".join(passives.CELLS))
     parser.add_argument("--jobs", type=int, default=JOBS_MAX)
+    parser.add_argument("--samples", type=int, default=0)
     arguments = parser.parse_args(argv)
     out = Path(arguments.out).resolve()
     names = [n for n in arguments.cells.split(",") if n]
@@ -242,6 +268,9 @@ def main(argv=None):
         if not 1 <= arguments.jobs <= JOBS_MAX:
             raise BenchError(f"jobs: {arguments.jobs} is outside 1 to "
                              f"{JOBS_MAX}")
+        if not 0 <= arguments.samples <= SAMPLES_MAX:
+            raise BenchError(f"samples: {arguments.samples} is outside 0 to "
+                             f"{SAMPLES_MAX}")
         for name in names:
             if name not in passives.CELLS:
                 raise BenchError(f"cells: unknown {name!r}, expected one of "
@@ -250,12 +279,15 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             for name in names:
                 netlist = Path(arguments.netlists) / f"{name}.spice"
-                cell, values, plates = measure_cell(name, netlist, out,
-                                                    selected, pool)
-                if plates:
-                    lines += capacitor_lines(cell, values, plates, found)
+                cell, values, extra = measure_cell(name, netlist, out,
+                                                   selected, pool,
+                                                   arguments.samples)
+                if isinstance(extra, dict):
+                    lines += capacitor_lines(cell, values, extra, found)
                 else:
                     lines += resistor_lines(cell, values, found)
+                    if extra:
+                        lines += mismatch_lines(cell, extra)
     except (BenchError, PassiveError) as error:
         print(f"passive_values.py: {error}", file=sys.stderr)
         return 1

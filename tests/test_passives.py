@@ -70,8 +70,8 @@ def test_missing_subckt_and_ends_fail(tmp_path):
 def test_hand_resistance_of_two_segments():
     cell = passives.read_subckt(CASES / "hrm8_rl.spice", "hrm8_rl")
     formula, sheet = passives.hand_resistance(cell, "VDD", "OUT3")
-    # two segments of 2 x 6 um: 35 ohm of heads and 260 * 6/2.006 each
-    assert formula == pytest.approx(2 * (35 + 260 * 6 / 2.006), rel=1e-9)
+    # two segments of 2 x 6 um: 35 ohm of heads and 260 * 6/2.012 each
+    assert formula == pytest.approx(2 * (35 + 260 * 6 / 2.012), rel=1e-9)
     assert sheet == pytest.approx(2 * 260 * 3, rel=1e-9)
 
 
@@ -195,3 +195,63 @@ def test_bounds_just_past():
     with pytest.raises(PassiveError, match="more than 2.0%"):
         passives.within("r", 1632.1, 1600, 0.02)
     assert passives.within("r", 1631.9, 1600, 0.02) == 1631.9
+
+
+# ---------------------------------------------------------------------------
+# The drawn loads
+# ---------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_hand_value_of_the_drawn_loads():
+    # 2 x (70 ohm + 260 ohm x 2.84 um / 1.012 um)
+    cell = passives.read_subckt(ROOT / "spice" / "hrm8_rl.spice", "hrm8_rl")
+    formula, _ = passives.hand_resistance(cell, "VDD", "OUT5")
+    assert formula == pytest.approx(2 * (70 + 260 * 2.84 / 1.012), rel=1e-9)
+    assert formula == pytest.approx(1599.3, abs=0.1)
+
+
+def test_current_printed_twice_fails():
+    with pytest.raises(PassiveError, match="twice"):
+        passives.printed_currents("i(vout0) = 2.5e-04\ni(vout0) = 2.5e-04\n")
+
+
+@pytest.mark.parametrize("pairs, worst", [
+    ((("a", "b"), ("c", "d")), ("c", "d")),
+    ((("c", "d"), ("a", "b")), ("c", "d")),
+])
+def test_sample_sigmas_name_the_greatest_pair(pairs, worst):
+    rows = [(1000, 1000, 1010, 990), (1000, 1000, 990, 1010),
+            (1001, 999, 1000, 1000)]
+    samples = [dict(zip("abcd", row)) for row in rows]
+    single, sigmas, found = passives.sample_sigmas(samples, pairs)
+    assert found == worst
+    assert sigmas[("c", "d")] > sigmas[("a", "b")] > 0
+    # a and b: deviations of +-0.1% in one sample of three
+    assert sigmas[("a", "b")] == pytest.approx(
+        math.sqrt(((0.002 - 0.002 / 3) ** 2 + 2 * (0.002 / 3) ** 2) / 2))
+    assert single > 0
+
+
+@pytest.mark.parametrize("samples", [
+    [], [{"a": 1000.0}], [{"a": 1000.0}, {"b": 1000.0}],
+])
+def test_sample_sigmas_of_too_few_or_unequal_samples_fail(samples):
+    with pytest.raises(PassiveError):
+        passives.sample_sigmas(samples, ())
+
+
+def test_bench_value_of_the_loads_agrees_with_the_hand_value(tmp_path):
+    import shutil
+    import sys
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import passive_values as bench
+    from concurrent.futures import ThreadPoolExecutor
+    tt = [c for c in bench.passive_corners() if c.name == "tt"]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        cell, values, _ = bench.measure_cell(
+            "hrm8_rl", ROOT / "spice" / "hrm8_rl.spice", tmp_path, tt, pool)
+    for ohm in values["tt"].values():
+        assert ohm == pytest.approx(1599.3, rel=1e-3)

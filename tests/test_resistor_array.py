@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from llaweave import checks, design, load_bench, params, resistor_plan
+from llaweave import checks, design, params, resistor_plan
 from llaweave.netlist import resistor_array_devices, resistor_array_ports
 from llaweave.params import ParamError, ResistorArray, resistor_array_from
 from llaweave.xschem import read_subckt
@@ -338,60 +338,3 @@ def test_schematic_devices_are_the_plans(written, sets, name):
     assert sorted(subckt.devices, key=lambda d: d.name) == \
         sorted(resistor_array_devices(p), key=lambda d: d.name)
     assert len(subckt.devices) == len(p.resistors) * p.segments
-
-
-# ---------------------------------------------------------------------------
-# Load bench
-# ---------------------------------------------------------------------------
-
-def test_hand_value_of_the_loads():
-    # 2 x (70 ohm + 260 ohm x 2.84 um / 1.012 um)
-    p = design.load()["load_array"]
-    assert load_bench.hand_ohm(p) == pytest.approx(1599.3, abs=0.1)
-
-
-def test_ohms_read_from_currents():
-    text = "i(vout1) = 2.0e-04\nI(VOUT0) = 2.5e-04\n"
-    assert load_bench.read_ohms(text, 2) == pytest.approx([1600, 2000])
-
-
-@pytest.mark.parametrize("text, message", [
-    ("i(vout0) = 2.5e-04\n", "no current"),
-    ("i(vout0) = 2.5e-04\ni(vout1) = x\n", "no number"),
-    ("i(vout0) = 2.5e-04\ni(vout1) = -2.5e-04\n", "does not flow"),
-    ("i(vout0) = 2.5e-04\ni(vout1) = 0\n", "does not flow"),
-    ("i(vout0) = 2.5e-04\ni(vout0) = 2.5e-04\ni(vout1) = 1e-4\n", "twice"),
-    ("", "no current"),
-])
-def test_garbled_output_fails(text, message):
-    with pytest.raises(load_bench.LoadError, match=message):
-        load_bench.read_ohms(text, 2)
-
-
-@pytest.mark.parametrize("pairs, worst", [([(0, 1), (2, 3)], (2, 3)),
-                                          ([(2, 3), (0, 1)], (2, 3))])
-def test_spread_names_the_greatest_pair(pairs, worst):
-    samples = [[1000, 1000, 1010, 990], [1000, 1000, 990, 1010],
-               [1001, 999, 1000, 1000]]
-    single, sigmas, found = load_bench.spread(samples, pairs)
-    assert found == worst
-    assert sigmas[(2, 3)] > sigmas[(0, 1)] > 0
-    assert single > 0
-
-
-@pytest.mark.parametrize("samples", [[], [[1000, 1000]], [[1000], [1, 2]]])
-def test_spread_of_too_few_samples_fails(samples):
-    with pytest.raises(load_bench.LoadError):
-        load_bench.spread(samples, [])
-
-
-def test_bench_value_agrees_with_the_hand_value(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import load_value
-    p = design.load()["load_array"]
-    ohms = load_value.run(p, (ROOT / "spice" / "hrm8_rl.spice").resolve(),
-                          tmp_path / "tt")
-    for ohm in ohms:
-        assert ohm == pytest.approx(load_bench.hand_ohm(p), rel=1e-3)
-        assert ohm == pytest.approx(1600, rel=5e-3)
