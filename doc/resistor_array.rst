@@ -95,13 +95,13 @@ over a body whose effective width is the drawn width plus 12 nm (6 nm in
 the subcircuit and the model card's xw of 6 nm). One segment is therefore
 70 Ω + 260 Ω × 2.84 / 1.012 = 799.6 Ω, and the load is 1,599.3 Ω. The
 xschem symbol's formula counts only the subcircuit's 6 nm and reads
-1,608.0 Ω. The length was set with ``python3 scripts/load_value.py --out
-build/benches/load_value``, which holds VDD at 1.2 V and every OUTk at
-0.8 V (the budget's 0.4 V drop) at tt and 27 °C and reads each load from
-its source current. On the schematic netlist it gave 1,591.6 Ω at a
-length of 2.825 µm, 0.53% low, and 1,599.3 Ω for every load at 2.84 µm,
-0.04% under 1.6 kΩ. The same run on Magic's extraction
-(``--netlist build/extracted/hrm8_rl.spice``) gave 1,599.3 Ω, since a
+1,608.0 Ω. The length was set with the kit model at tt and 27 °C. The
+passive-value bench (hrm8 passives datasheet) holds VDD at 1.2 V and every
+OUTk at 0.8 V (the budget's 0.4 V drop) and reads each load from its source
+current. Run as ``python3 scripts/passive_values.py --out DIR --netlists
+spice --cells hrm8_rl`` on the schematic netlist, it reads 1,599.3 Ω for
+every load at 2.84 µm, 0.04% under 1.6 kΩ, and it reads the same on
+Magic's extraction (the default ``--netlists build/extracted``), since a
 capacitance-only extraction adds no wire resistance.
 
 The kit rates rppd at 1.2 mA for each µm of width, so a 1 µm segment
@@ -113,11 +113,12 @@ carries 1.2 mA against the 250 µA of one buffer.
 The kit's mismatch library (``res_typ_mismatch``) draws the sheet
 resistance, width and length of every rppd instance apart, with smm_rsh of
 1.5% and smm_w and smm_l of 0.01 µm, which the model scales with the
-device's size. ``scripts/load_value.py`` runs 40 seeds (``.option seed=1``
-to 40) on the cell's schematic after the nominal run. A single load then
-moves with a sigma of 0.71%, and the difference of the two loads of a pair
-with a sigma of 0.87% to 1.11% (1.11% for OUT5/OUT1). The pair figure is
-close to √2 × 0.71% = 1.0%, as for two independent loads.
+device's size. ``python3 scripts/passive_values.py --out DIR --cells
+hrm8_rl --samples 40`` runs 40 seeds (``.option seed=1`` to 40) on the
+cell's extraction after the corner runs. A single load then moves with a
+sigma of 0.69%, and the difference of the two loads of a pair with a sigma
+of 0.90% to 1.03% (1.03% for OUT7/OUT3). The pair figure is
+close to √2 × 0.69% = 0.98%, as for two independent loads.
 
 A load error scales the whole output of its buffer. The buffers j and j + 4
 carry odd harmonics in opposite phase, so a load difference within a pair
