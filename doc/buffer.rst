@@ -84,37 +84,96 @@ VCG capacitor       26 × 26      MIM      1
 2.2 Reasons
 -----------
 
-**No cascode in the sinks.** The kit's V_dsat does not fall below about
-five thermal voltages even in weak inversion. A single-device sink scan
-(scratch runs of 2/0.5 to 6/2 µm units at 10 µA and V_DS of 0.30 V, outside
-the committed scripts) read V_dsat of 118 to 138 mV at −40 °C and 172 to
-200 mV at 85 °C. A cascoded sink needs two such V_dsat plus 50 mV each,
-which is about 440 mV at 85 °C, and the buffer source has about 0.30 V. The
-sink is therefore one long-channel device, and its mirror accuracy comes
-from the replica, which sets its V_DS equal to the reference's. A cascode
-fits only where the sink has about 0.44 V, which the switch core's headroom
-does not give.
+The reasons below rest on two scans of single devices, which are run as::
 
-**Sink unit.** A unit of 5/0.8 µm (W/L 6.25) puts the reference V_GS, and so
-the buffer source, at 0.33 V at tt. A wider unit lowers the source but
+    PYTHONPATH=$PWD python3 scripts/cb_scan.py --out build/cb_scan
+
+The sink scan holds each sg13_lv_nmos unit at 10 µA and V_DS = 0.30 V. Its
+gate is driven (not diode-referenced) by a bounded high-gain loop through
+1 GΩ and 1 F, so the gate is at AC ground for a 1 A probe on the drain at
+1 kHz. The buffer scan holds each buffer, one device of 5 µm fingers, at
+250 µA from an ideal sink with its source at 0.33 V and 1.6 kΩ to 1.2 V, and
+probes the source in the same way. Both scans run mos_tt, mos_ss and mos_ff
+at −40, 27 and 85 °C. A run fails when a loop misses its current by more
+than 0.1% or its voltage by more than 1 mV, or when r_ds = 1/g_ds of a unit
+or the input resistance (1 + g_ds·R_L)/(g_m + g_mb + g_ds) of a buffer
+differs by more than 5% from the probe. All 18 runs passed, and the probe
+gave the operating-point figures to within one in the last printed digit.
+Figures in this section come from that output unless another source is
+named, and hand figures are marked as such.
+
+**No cascode in the sinks.** The sink scan read V_dsat (the model's vdss)
+of 115.0 to 136.9 mV at −40 °C and 165.3 to 196.1 mV at 85 °C over the
+six unit sizes and three corners, which is at least 5.7 thermal voltages
+(kT/q is 20.1 mV at −40 °C, hand figure). These figures replace those of an
+earlier scratch scan (118 to 138 mV at −40 °C and 172 to 200 mV at 85 °C),
+which no committed command reproduces. A cascoded sink needs two such
+V_dsat plus 50 mV each, which is 432 mV at 85 °C for two 5/0.8 µm devices
+at tt (2 × (165.9 + 50) mV, hand figure), and the buffer source sits at
+0.265 to 0.398 V (``scripts/cb_op.py``, section 3.2). The sink is therefore
+one long-channel device, and its mirror accuracy comes from the replica,
+which sets its V_DS equal to the reference's. A cascode fits only where the
+sink has about 0.43 V, which the switch core's headroom does not give.
+
+The sink scan gave the following figures at tt.
+
+=======  =========  =========  =========  ========  ========
+Unit     V_dsat     V_dsat     V_dsat     V_GS      r_ds
+(µm)     −40 °C     27 °C      85 °C      27 °C     27 °C
+         (mV)       (mV)       (mV)       (mV)      (kΩ)
+=======  =========  =========  =========  ========  ========
+2/0.5    132.0      158.4      183.8      401.6     147.9
+3/0.5    119.6      144.8      168.4      366.5     128.9
+3/1      136.5      166.6      195.3      381.5     194.3
+5/0.8    115.4      141.6      165.9      327.9     144.7
+6/1      115.5      142.2      166.9      317.1     156.3
+6/2      134.1      165.4      194.9      345.2     235.5
+=======  =========  =========  =========  ========  ========
+
+**Sink unit.** Of the six sizes, the 5/0.8 µm unit (W/L 6.25) has the least
+V_dsat at tt at every temperature, 0.1 to 1.0 mV under the 6/1 µm unit. It
+puts the reference V_GS, and so the buffer source, at 0.331 V at tt
+(``scripts/cb_op.py``, section 3.2). A wider unit lowers the source but
 leaves less margin at ff with low supply and 85 °C, where V_DS = V_GS falls
-to 0.27 V. The area is 4 µm² a unit, 800 µm² for the 200 sink units. The
-sink's output resistance is about 6 kΩ, so about 4% of the signal current
-is lost into the sink at 250 Ω of buffer input resistance. A longer unit
-gains little, because the unit's output resistance rose by only 20% from
-3/1 to 6/2 µm in the same scan.
+to 0.265 V (section 3.2). The area is 4 µm² a unit, 800 µm² for the 200
+sink units. The sink's output resistance is 5.98 kΩ at tt
+(``scripts/cb_op.py``, section 3.3), so about 4% of the signal current is
+lost into the sink at 250 Ω of buffer input resistance (hand figure). A
+longer unit gains little. In the sink scan the output resistance of the
+6/2 µm unit is 1.185 to 1.234 times that of the 3/1 µm unit over the nine
+runs (1.212 at tt and 27 °C), for four times the gate area. These figures
+replace the 20% of the scratch scan.
 
 **Buffer length.** The buffer input resistance is
-(1 + g_ds·R_L)/(g_m + g_mb + g_ds). With the review's 80/0.2 µm buffer
-(r_ds about 3.3 kΩ) the R_L/(g_m·r_ds) term adds about 100 Ω. A length of
-0.5 µm at 125 µm raises r_ds to 4.8 kΩ and keeps g_m/I_D at 17 at tt, so the
-input resistance is 253 Ω at tt at low frequency. Longer buffers (1 µm at
-160 to 240 µm) gained under 10% in the same scan at two to four times the
-gate area and input capacitance (scratch scan). The buffer is 25 fingers
-of 5 µm so that the replica and the cascode are whole fingers at the same
-density. The 25
-fingers are drawn as five units of five fingers, the units of a matched
-common-gate pair (section 6), and the netlist lists the same five devices.
+(1 + g_ds·R_L)/(g_m + g_mb + g_ds). With the review's 80/0.2 µm buffer (r_ds
+3.35 kΩ at tt and 27 °C) the g_ds·R_L term adds 92 Ω, against 66 Ω for the
+125/0.5 µm buffer (hand figures from g_m, g_mb and g_ds in the ngspice.log
+of the scan's tt run at 27 °C). A length of 0.5 µm at 125 µm raises r_ds to 4.81 kΩ and
+keeps g_m/I_D at 17.44 at tt and 27 °C, so the input resistance is 264.8 Ω
+alone and 253.3 Ω with the sink in parallel (``scripts/cb_op.py``,
+section 3.3). The buffer scan gave the following figures at tt and 27 °C,
+with the change of input resistance against the 125/0.5 µm buffer.
+
+===========  ======  =======  ======  =======  ======  ======
+Buffer       g_m     g_m/I_D  r_ds    Input    Change  Gate
+(µm)         (mS)             (kΩ)    (Ω)      (%)     (µm²)
+===========  ======  =======  ======  =======  ======  ======
+80/0.2       4.451   17.80    3.35    283.4    +7.1    16.0
+125/0.5      4.360   17.44    4.81    264.8    0       62.5
+160/1        3.916   15.66    6.75    275.7    +4.1    160.0
+200/1        4.210   16.84    6.26    260.3    −1.7    200.0
+240/1        4.457   17.83    5.91    248.9    −6.0    240.0
+===========  ======  =======  ======  =======  ======  ======
+
+Over the nine runs the longer buffers change the input resistance by +2.9 to
++5.5% (160/1 µm), −3.2 to −0.4% (200/1 µm) and −7.7 to −4.7% (240/1 µm),
+at 2.56 to 3.84 times the gate area. The review's 80/0.2 µm buffer is 1.9
+to 12.5% higher. These figures replace the scratch scan's gain of under
+10%. Input capacitance is not part of the scan. The buffer is
+25 fingers of 5 µm so that the replica and the cascode are whole fingers at
+the same density. The 25 fingers are drawn as five units of five fingers,
+the units of a matched common-gate pair (section 6), and the netlist lists
+the same five devices.
 
 **Supply current.** The bias cell draws 60 µA from VDD (the pMOS diode, IGM
 and the replica stack, 20 µA each), inside the 0.1 mA budget. The sinks draw

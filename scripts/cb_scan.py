@@ -102,7 +102,8 @@ def sink_lines(figures):
         lines.append(f"{key} = vdsat {f.vdss * 1e3:.1f} mV, vgs "
                      f"{f.vgs * 1e3:.1f} mV, vds {f.vds * 1e3:.1f} mV, "
                      f"ids {f.ids * 1e6:.3f} uA, r_ds "
-                     f"{f.rds_ohm / 1e3:.1f} kohm (ac {f.rout_ac_ohm / 1e3:.1f})")
+                     f"{f.rds_ohm / 1e3:.1f} kohm "
+                     f"(ac {f.rout_ac_ohm / 1e3:.1f})")
     label = figures[0].label
     low, low_v = cb_scan.least(figures, lambda f: f.vdss)
     high, high_v = cb_scan.greatest(figures, lambda f: f.vdss)
