@@ -40,7 +40,7 @@ def buffer(label="tt_27", size=Device(125000, 500, 25), gm=4.36e-3,
 # ---------------------------------------------------------------------------
 
 def test_sink_run_reads_every_unit():
-    figures = cb_scan.sink_figures(read("sink_tt_27.log"), "tt_27")
+    figures = cb_scan.sink_figures(read("sink_tt_27.txt"), "tt_27")
     assert [f.name for f in figures] == ["2/0.5", "3/0.5", "3/1", "5/0.8",
                                          "6/1", "6/2"]
     assert cb_scan.bias_failures(figures) == []
@@ -49,7 +49,7 @@ def test_sink_run_reads_every_unit():
 
 def test_sink_output_resistance_against_hand_figure():
     unit = cb_scan.by_size(
-        cb_scan.sink_figures(read("sink_tt_27.log"), "tt_27"),
+        cb_scan.sink_figures(read("sink_tt_27.txt"), "tt_27"),
         Device(5000, 800, 1))
 
     # 1 / 6.912395e-06 S from the printed gds
@@ -59,7 +59,7 @@ def test_sink_output_resistance_against_hand_figure():
 
 
 def test_buffer_figures_against_hand_calculation():
-    figures = cb_scan.buffer_figures(read("buffer_tt_27.log"), "tt_27")
+    figures = cb_scan.buffer_figures(read("buffer_tt_27.txt"), "tt_27")
     chosen = cb_scan.by_size(figures, Device(125000, 500, 25))
 
     # 4.359701e-03 S / 250 uA, and (1 + g_ds R_L)/(g_m + g_mb + g_ds)
@@ -73,7 +73,7 @@ def test_buffer_figures_against_hand_calculation():
 
 
 def test_garbled_value_fails():
-    text = (CASES / "sink_tt_27.log").read_text().replace(
+    text = (CASES / "sink_tt_27.txt").read_text().replace(
         "= 6.912395e-06", "= 6.91x395e-06")
     with pytest.raises(cb_scan.ScanError, match="garbled"):
         cb_scan.parse(text)
@@ -81,7 +81,7 @@ def test_garbled_value_fails():
 
 def test_missing_value_fails():
     text = "\n".join(line for line in
-                     (CASES / "buffer_tt_27.log").read_text().splitlines()
+                     (CASES / "buffer_tt_27.txt").read_text().splitlines()
                      if not line.startswith("@n.xb2.nsg13_lv_nmos[gmb]"))
     with pytest.raises(cb_scan.ScanError, match=r"xb2.*gmb.*missing"):
         cb_scan.buffer_figures(cb_scan.parse(text), "tt_27")
@@ -89,7 +89,7 @@ def test_missing_value_fails():
 
 def test_missing_probe_fails():
     text = "\n".join(line for line in
-                     (CASES / "sink_tt_27.log").read_text().splitlines()
+                     (CASES / "sink_tt_27.txt").read_text().splitlines()
                      if not line.startswith("zi_d5"))
     with pytest.raises(cb_scan.ScanError, match="zi_d5_1000hz"):
         cb_scan.sink_figures(cb_scan.parse(text), "tt_27")
