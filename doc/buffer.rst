@@ -33,8 +33,9 @@ the V_GS of the reference diode, and every sink works at the V_DS of its own
 reference. This makes the mirror exact without a cascode, and the buffer
 source follows the sink's needs over corners. The replica's source could
 instead be compared with a fixed 0.30 V by an amplifier, but a fixed level
-takes no account of the sink's V_dsat, which moves by 60 mV over
-temperature, and it needs a reference that the block does not have.
+takes no account of the sink's V_dsat, which moves by 50.5 mV from −40 to
+85 °C for the 5/0.8 µm unit at tt (section 2.2), and it needs a reference
+that the block does not have.
 
 The current for the transconductor is taken from two further mirror units.
 Their drain is held at the sinks' V_DS by a cascode that is a second copy of
