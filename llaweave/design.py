@@ -4,7 +4,8 @@
 import tomllib
 from pathlib import Path
 
-from .params import (ParamError, bias_cell_from, cascode_mirror_from,
+from .params import (ParamError, bias_cell_from, cap_array_from,
+                     cascode_mirror_from,
                      cb_cell_from, cg_pair_from, gm_cell_from,
                      switch_array_from, unit_array_from)
 
@@ -37,14 +38,22 @@ def load(path=DESIGN_FILE):
         cells["cb_cell"] = cb_cell_from(tables["cb_cell"], tables)
     if "bias_cell" in tables:
         cells["bias_cell"] = bias_cell_from(tables["bias_cell"], tables)
+    for key in CAP_CELLS:
+        if key in tables:
+            cells[key] = cap_array_from(tables[key])
     return cells
+
+
+# capacitor-array cells of the design file, each its own table
+CAP_CELLS = ("cin_caps", "cbb_caps", "cc_caps")
 
 
 # primitive named at the top of a sweep file -> reader of its sets
 PRIMITIVES = {"switch_array":   switch_array_from,
               "unit_array":     unit_array_from,
               "cg_pair":        cg_pair_from,
-              "cascode_mirror": cascode_mirror_from}
+              "cascode_mirror": cascode_mirror_from,
+              "cap_array":      cap_array_from}
 
 
 def load_sweep(path):

@@ -225,3 +225,26 @@ def cascode_mirror_devices(p):
     for q in arrays(p).values():
         devices += unit_array_devices(q)
     return devices
+
+
+# ---------------------------------------------------------------------------
+# MIM capacitor array
+# ---------------------------------------------------------------------------
+
+def cap_array_ports(p):
+    from .cap_plan import nets
+    return nets(p)
+
+
+def cap_array_devices(p):
+    """One kit cmim for each unit, top plate first, then the dummies."""
+    from .cap_plan import dummy_units
+    devices = []
+    for name, units, plus, minus in p.capacitors:
+        devices += [Capacitor(name=f"{name}_{k}", model=p.device,
+                              w_nm=p.unit_w_nm, l_nm=p.unit_l_nm, plus=plus,
+                              minus=minus) for k in range(units)]
+    devices += [Capacitor(name=f"DUM_{k}", model=p.device, w_nm=p.unit_w_nm,
+                          l_nm=p.unit_l_nm, plus=p.dummy_net,
+                          minus=p.dummy_net) for k in range(dummy_units(p))]
+    return devices

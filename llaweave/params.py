@@ -583,6 +583,99 @@ class CascodeMirror:
         _check_area_of(outline_nm(self), MIRROR_AREA_FIELDS, "mirror")
 
 
+# MIM capacitor array: kit cmim units, see the kit deck's MIM rules
+CAP_DEVICES      = {"cap_cmim"}
+CAP_SIDE_MIN_NM  = 1140          # MIM.a
+CAP_SIDE_MAX_NM  = 100000
+CAP_AREA_MIN_NM2 = 1300000       # MIM.f, 1.30 um2
+CAP_AREA_MAX_NM2 = 5625000000    # MIM.g, 5625 um2
+CAPS_MAX         = 8
+CAP_UNITS_MAX    = 32
+CAP_TOTAL_MAX    = 64
+CAP_DUMMIES_MAX  = 2
+CAP_AREA_FIELDS  = "CapArray.capacitors, unit_w_nm, unit_l_nm, dummies"
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """Kit cmim units of several capacitors on one centroid."""
+    name: str
+    device: str
+    unit_w_nm: int
+    unit_l_nm: int
+    capacitors: tuple
+    dummies: int
+    dummy_net: str
+
+    def __post_init__(self):
+        owner = "CapArray"
+        _cell_name(owner, self.name)
+        _choice(owner, "device", self.device, CAP_DEVICES)
+        _size(owner, "unit_w_nm", self.unit_w_nm, CAP_SIDE_MIN_NM,
+              CAP_SIDE_MAX_NM)
+        _size(owner, "unit_l_nm", self.unit_l_nm, CAP_SIDE_MIN_NM,
+              CAP_SIDE_MAX_NM)
+        area = self.unit_w_nm * self.unit_l_nm
+        if not CAP_AREA_MIN_NM2 <= area <= CAP_AREA_MAX_NM2:
+            raise ParamError(f"{owner}.unit_w_nm, unit_l_nm",
+                             f"a {area / 1e6:.4f} um2 unit is outside the "
+                             f"kit's {CAP_AREA_MIN_NM2 / 1e6} to "
+                             f"{CAP_AREA_MAX_NM2 / 1e6:.0f} um2 (MIM.f, "
+                             f"MIM.g)")
+        self._check_capacitors(owner)
+        _integer(owner, "dummies", self.dummies, 0, CAP_DUMMIES_MAX)
+        if not isinstance(self.dummy_net, str) or \
+                not self.dummy_net.isidentifier():
+            raise ParamError(f"{owner}.dummy_net",
+                             f"{self.dummy_net!r} is not a net name")
+        # a dummy on a signal net would add its plate capacitance there
+        for _, _, plus, minus in self.capacitors:
+            if self.dummy_net in (plus, minus):
+                raise ParamError(f"{owner}.dummy_net",
+                                 f"{self.dummy_net} is a capacitor net")
+
+        from .cap_plan import PlanError, outline_nm
+        try:
+            outline = outline_nm(self)
+        except PlanError as error:
+            raise ParamError(CAP_AREA_FIELDS, str(error))
+        _check_area_of(outline, CAP_AREA_FIELDS, "array")
+
+    def _check_capacitors(self, owner):
+        field = f"{owner}.capacitors"
+        if not isinstance(self.capacitors, tuple):
+            raise ParamError(field, f"must be a tuple, got "
+                                    f"{self.capacitors!r}")
+        if not 1 <= len(self.capacitors) <= CAPS_MAX:
+            raise ParamError(field, f"{len(self.capacitors)} capacitors, "
+                                    f"1 to {CAPS_MAX} are drawn")
+        for k, entry in enumerate(self.capacitors):
+            where = f"{field}[{k}]"
+            if not isinstance(entry, tuple) or len(entry) != 4:
+                raise ParamError(where, f"must be (name, units, plus, "
+                                        f"minus), got {entry!r}")
+            name, units, plus, minus = entry
+            for text in (name, plus, minus):
+                if not isinstance(text, str) or not text.isidentifier():
+                    raise ParamError(where, f"{text!r} is not a name")
+            _integer(owner, f"capacitors[{k}].units", units, 1,
+                     CAP_UNITS_MAX)
+            if plus == minus:
+                raise ParamError(where, f"both plates on {plus}")
+        names = [entry[0] for entry in self.capacitors]
+        for name in names:
+            if names.count(name) > 1:
+                raise ParamError(field, f"capacitor {name} is named twice")
+        total = sum(entry[1] for entry in self.capacitors)
+        if total > CAP_TOTAL_MAX:
+            raise ParamError(field, f"{total} units, at most "
+                                    f"{CAP_TOTAL_MAX} are drawn")
+
+    @property
+    def units(self):
+        return sum(entry[1] for entry in self.capacitors)
+
+
 def ideal_weights(phases, phi0_deg):
     """Exact sine-law weights |sin(2 pi i / N + phi0)|."""
     phi0 = math.radians(phi0_deg)
@@ -685,3 +778,12 @@ def cb_cell_from(table, tables):
     """The buffer cell from its table and the block table it names."""
     from . import cb_block
     return _sized_cell(CbCell, table, tables, cb_block)
+
+
+def cap_array_from(table):
+    values = _build(CapArray, table, "CapArray")
+    capacitors = values["capacitors"]
+    if isinstance(capacitors, list):
+        values["capacitors"] = tuple(tuple(entry) if isinstance(entry, list)
+                                     else entry for entry in capacitors)
+    return CapArray(**values)

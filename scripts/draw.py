@@ -10,13 +10,15 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from llaweave import design, gm_cell, layout, switch_array  # noqa: E402
 from llaweave import cascode_mirror, cb_cell, cg_pair, unit_array  # noqa: E402
-from llaweave import bias_cell  # noqa: E402
-from llaweave.params import CascodeMirror, CgPair, UnitArray  # noqa: E402
+from llaweave import bias_cell, cap_array  # noqa: E402
+from llaweave.params import CapArray, CascodeMirror, CgPair  # noqa: E402
+from llaweave.params import UnitArray  # noqa: E402
 
 # primitive of a sweep set -> its drawing
 SWEEP_DRAWERS = {UnitArray:     unit_array.draw,
                  CgPair:        cg_pair.draw,
-                 CascodeMirror: cascode_mirror.draw}
+                 CascodeMirror: cascode_mirror.draw,
+                 CapArray:      cap_array.draw}
 
 
 def _report(top, path):
@@ -30,6 +32,7 @@ def draw_design(out, design_file):
     drawers = {"switch_array": switch_array.draw, "gm_cell": gm_cell.draw,
                "cb_cell": cb_cell.draw,
                "bias_cell": bias_cell.draw}
+    drawers.update({key: cap_array.draw for key in design.CAP_CELLS})
     for key, p in cells.items():
         sheet = layout.new_layout()
         top = drawers[key](sheet, p)

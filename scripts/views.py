@@ -14,13 +14,15 @@ from llaweave import design
 from llaweave.gm_plan import RIGHT_PORTS
 from llaweave.bias_plan import right_ports
 from llaweave.netlist import (bias_cell_devices, bias_cell_ports,
+                              cap_array_devices, cap_array_ports,
                               cascode_mirror_devices, cascode_mirror_ports,
                               cb_cell_devices, cb_cell_ports,
                               cg_pair_devices, cg_pair_ports,
                               gm_cell_devices, gm_cell_ports,
                               switch_array_devices, switch_array_ports,
                               unit_array_devices, unit_array_ports)
-from llaweave.params import (BiasCell, CascodeMirror, CbCell, CgPair,
+from llaweave.params import (BiasCell, CapArray, CascodeMirror, CbCell,
+                             CgPair,
                              GmCell, ParamError, UnitArray)
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
@@ -116,6 +118,10 @@ def write_cell_views(cell, out, program="xschem"):
         ports = bias_cell_ports(cell)
         devices = bias_cell_devices(cell)
         right = set(right_ports(cell.sizes.buffers))
+    elif isinstance(cell, CapArray):
+        ports = cap_array_ports(cell)
+        devices = cap_array_devices(cell)
+        right = {minus for _, _, _, minus in cell.capacitors}
     else:
         ports = switch_array_ports(cell)
         devices = switch_array_devices(cell)
