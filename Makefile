@@ -9,7 +9,7 @@ export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS    := hrm8_sw hrm8_gm hrm8_cb hrm8_bias
+CELLS    := hrm8_sw hrm8_gm hrm8_cb hrm8_bias hrm8_cin hrm8_cbb hrm8_cc
 SOURCES  := $(wildcard llaweave/*.py) design/hrm8.toml
 GDS      := $(CELLS:%=build/gds/%.gds)
 VIEWS    := $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/xschem/%.sch) \
@@ -45,11 +45,20 @@ CM_SWEEP_LEFS    := build/cm_sweep/lef/.done
 CM_CELLS         := $(shell sed -n 's/^name *= *"\(.*\)"$$/\1/p' \
                       $(CM_SWEEP))
 
+# MIM capacitor array sweep, likewise
+CAP_SWEEP        := tests/cases/sweep/cap_array.toml
+CAP_SWEEP_GDS    := build/gds/sweep_cap_array.gds
+CAP_SWEEP_VIEWS  := build/cap_sweep/.views
+CAP_SWEEP_LEFS   := build/cap_sweep/lef/.done
+CAP_CELLS        := $(shell sed -n 's/^name *= *"\(.*\)"$$/\1/p' \
+                      $(CAP_SWEEP))
+
 SWEEPS           := $(SWEEP_GDS) $(SWEEP_VIEWS) $(UNIT_SWEEP_GDS) \
                     $(UNIT_SWEEP_VIEWS) $(CG_SWEEP_GDS) $(CG_SWEEP_VIEWS) \
-                    $(CM_SWEEP_GDS) $(CM_SWEEP_VIEWS)
+                    $(CM_SWEEP_GDS) $(CM_SWEEP_VIEWS) $(CAP_SWEEP_GDS) \
+                    $(CAP_SWEEP_VIEWS)
 SWEEP_LEFSETS    := $(SWEEP_LEFS) $(UNIT_SWEEP_LEFS) $(CG_SWEEP_LEFS) \
-                    $(CM_SWEEP_LEFS)
+                    $(CM_SWEEP_LEFS) $(CAP_SWEEP_LEFS)
 
 # what the benches simulate: Magic's extraction of every cell (hrm8_sw with
 # wire resistance) with the parallel fingers of each drawn device merged
@@ -58,7 +67,7 @@ MERGED      := build/merged/.done
 # cells of separate unit devices, which a merge would join: signed off on
 # Magic's netlist as it is
 UNMERGED    := $(UNIT_CELLS) $(CG_CELLS) $(CM_CELLS) hrm8_gm hrm8_cb \
-               hrm8_bias
+               hrm8_bias $(CAP_CELLS) hrm8_cin hrm8_cbb hrm8_cc
 
 .PHONY: all gds lef sweep merged views check test signoff pending clean
 
@@ -155,6 +164,22 @@ $(CM_SWEEP_LEFS): $(CM_SWEEP_GDS) $(CM_SWEEP_VIEWS) llaweave/lef.py \
                   llaweave/kit.py scripts/write_lef.py
 	rm -rf build/cm_sweep/lef
 	$(PYTHON) scripts/write_lef.py $(CM_SWEEP_GDS) --out build/cm_sweep/lef
+	touch $@
+
+$(CAP_SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(CAP_SWEEP) \
+                  scripts/draw.py
+	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(CAP_SWEEP)
+
+$(CAP_SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(CAP_SWEEP) \
+                    scripts/views.py
+	rm -rf build/cap_sweep
+	$(PYTHON) scripts/views.py --out build/cap_sweep --sweep $(CAP_SWEEP)
+	touch $@
+
+$(CAP_SWEEP_LEFS): $(CAP_SWEEP_GDS) $(CAP_SWEEP_VIEWS) llaweave/lef.py \
+                   llaweave/kit.py scripts/write_lef.py
+	rm -rf build/cap_sweep/lef
+	$(PYTHON) scripts/write_lef.py $(CAP_SWEEP_GDS) --out build/cap_sweep/lef
 	touch $@
 
 $(MERGED): $(GDS) $(VIEWS) $(SWEEPS) llaweave/merged.py \

@@ -80,15 +80,10 @@ def tracks_over(p):
     return count, first
 
 
-@lru_cache(maxsize=512)
-def _slots(counts, rows, columns):
-    return placement(counts, rows, columns)
-
-
 def unit_grid(p, rows, columns):
     """(plus, minus, capacitor index or None) of every slot, dummies too."""
     counts = tuple(entry[1] for entry in p.capacitors)
-    slots = _slots(counts, rows, columns)
+    slots = placement(counts, rows, columns)
     if slots is None:
         return None
     d = p.dummies
@@ -96,6 +91,10 @@ def unit_grid(p, rows, columns):
     for row in range(rows + 2 * d):
         for column in range(columns + 2 * d):
             index = slots.get((row - d, column - d))
+            # without dummy rows a filler slot stays empty, so the cell
+            # keeps no dummy net
+            if index is None and not d:
+                continue
             if index is None:
                 cells[(row, column)] = (p.dummy_net, p.dummy_net, None)
             else:
@@ -129,7 +128,7 @@ class Plan:
 
 
 def _row_tracks(cells, row, columns, over):
-    units = [cells[(row, c)] for c in range(columns)]
+    units = [cells[(row, c)] for c in range(columns) if (row, c) in cells]
     tops = []
     for plus, _, _ in units:
         if plus not in tops:
