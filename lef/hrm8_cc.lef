@@ -25,7 +25,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 88.545 191.86 89.165 192.86 ;
+        RECT 87.715 191.86 88.335 192.86 ;
     END
   END GM2
   PIN GM3
@@ -33,7 +33,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 90.205 191.86 90.825 192.86 ;
+        RECT 88.545 191.86 89.165 192.86 ;
     END
   END GM3
   PIN GM5
@@ -41,7 +41,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 91.865 191.86 92.485 192.86 ;
+        RECT 89.375 191.86 89.995 192.86 ;
     END
   END GM5
   PIN GM6
@@ -49,7 +49,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 93.525 191.86 94.145 192.86 ;
+        RECT 90.205 191.86 90.825 192.86 ;
     END
   END GM6
   PIN GM7
@@ -57,7 +57,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 95.185 191.86 95.805 192.86 ;
+        RECT 91.035 191.86 91.655 192.86 ;
     END
   END GM7
   PIN PATH1
@@ -65,7 +65,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 87.715 191.86 88.335 192.86 ;
+        RECT 91.865 191.86 92.485 192.86 ;
     END
   END PATH1
   PIN PATH2
@@ -73,7 +73,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 89.375 191.86 89.995 192.86 ;
+        RECT 92.695 191.86 93.315 192.86 ;
     END
   END PATH2
   PIN PATH3
@@ -81,7 +81,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 91.035 191.86 91.655 192.86 ;
+        RECT 93.525 191.86 94.145 192.86 ;
     END
   END PATH3
   PIN PATH5
@@ -89,7 +89,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 92.695 191.86 93.315 192.86 ;
+        RECT 94.355 191.86 94.975 192.86 ;
     END
   END PATH5
   PIN PATH6
@@ -97,7 +97,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 94.355 191.86 94.975 192.86 ;
+        RECT 95.185 191.86 95.805 192.86 ;
     END
   END PATH6
   PIN PATH7
@@ -122,25 +122,25 @@ MACRO hrm8_cc
       RECT 73.41 -0.6 81.565 29.1 ;
       RECT 44.26 0.02 44.56 29.1 ;
       RECT 68.93 0.02 69.23 29.1 ;
-      RECT 88.545 1.94 89.165 191.86 ;
-      RECT 93.525 5.94 94.145 191.86 ;
-      RECT 91.865 9.94 92.485 191.86 ;
-      RECT 95.185 13.94 95.805 191.86 ;
+      RECT 87.715 1.94 88.335 191.86 ;
+      RECT 90.205 5.94 90.825 191.86 ;
+      RECT 89.375 9.94 89.995 191.86 ;
+      RECT 91.035 13.94 91.655 191.86 ;
       RECT 7.555 17.94 9.955 18.56 ;
       RECT 56.895 17.94 59.295 18.56 ;
-      RECT 89.375 17.94 89.995 191.86 ;
+      RECT 92.695 17.94 93.315 191.86 ;
       RECT 19.89 21.94 22.29 22.56 ;
       RECT 81.565 21.94 83.965 22.56 ;
-      RECT 94.355 21.94 94.975 191.86 ;
+      RECT 95.185 21.94 95.805 191.86 ;
       RECT 32.225 25.94 34.625 26.56 ;
-      RECT 92.695 25.94 93.315 191.86 ;
+      RECT 94.355 25.94 94.975 191.86 ;
       RECT 81.265 30.88 81.565 70.04 ;
       RECT 81.565 30.88 83.965 40.96 ;
       RECT 44.26 34.88 44.56 70.04 ;
       RECT 44.56 34.88 46.96 40.96 ;
       RECT 31.925 38.88 34.625 40.96 ;
       RECT 68.93 38.88 71.63 40.96 ;
-      RECT 87.715 38.88 88.335 191.86 ;
+      RECT 91.865 38.88 92.485 191.86 ;
       RECT -0.6 40.34 7.555 70.04 ;
       RECT 11.735 40.34 19.89 70.04 ;
       RECT 24.07 40.34 31.925 70.04 ;
@@ -150,12 +150,12 @@ MACRO hrm8_cc
       RECT 73.41 40.34 81.265 70.04 ;
       RECT 31.925 40.96 32.225 70.04 ;
       RECT 68.93 40.96 69.23 70.04 ;
-      RECT 90.205 46.88 90.825 191.86 ;
+      RECT 88.545 46.88 89.165 191.86 ;
       RECT 86.885 50.88 87.505 191.86 ;
       RECT 7.555 62.88 9.955 63.5 ;
       RECT 19.89 66.88 22.29 67.5 ;
       RECT 56.895 66.88 59.295 67.5 ;
-      RECT 91.035 66.88 91.655 191.86 ;
+      RECT 93.525 66.88 94.145 191.86 ;
       RECT 68.93 71.82 69.23 110.98 ;
       RECT 69.23 71.82 71.63 81.9 ;
       RECT 56.595 75.82 56.895 110.98 ;
@@ -212,25 +212,25 @@ MACRO hrm8_cc
       RECT 49.24 -0.1 56.395 28.6 ;
       RECT 61.575 -0.1 68.73 28.6 ;
       RECT 73.91 -0.1 81.065 28.6 ;
-      RECT 87.905 1.3 89.805 3.2 ;
-      RECT 92.885 5.3 94.785 7.2 ;
-      RECT 91.225 9.3 93.125 11.2 ;
-      RECT 94.545 13.3 96.445 15.2 ;
+      RECT 87.075 1.3 88.975 3.2 ;
+      RECT 89.565 5.3 91.465 7.2 ;
+      RECT 88.735 9.3 90.635 11.2 ;
+      RECT 90.395 13.3 92.295 15.2 ;
       RECT 8.695 17.3 10.595 19.2 ;
       RECT 58.035 17.3 59.935 19.2 ;
-      RECT 88.735 17.3 90.635 19.2 ;
+      RECT 92.055 17.3 93.955 19.2 ;
       RECT 21.03 21.3 22.93 23.2 ;
       RECT 82.705 21.3 84.605 23.2 ;
-      RECT 93.715 21.3 95.615 23.2 ;
+      RECT 94.545 21.3 96.445 23.2 ;
       RECT 33.365 25.3 35.265 27.2 ;
-      RECT 92.055 25.3 93.955 27.2 ;
+      RECT 93.715 25.3 95.615 27.2 ;
       RECT 82.705 30.24 84.605 32.14 ;
-      RECT 93.715 30.24 95.615 32.14 ;
+      RECT 94.545 30.24 96.445 32.14 ;
       RECT 45.7 34.24 47.6 36.14 ;
-      RECT 88.735 34.24 90.635 36.14 ;
+      RECT 92.055 34.24 93.955 36.14 ;
       RECT 33.365 38.24 35.265 40.14 ;
       RECT 70.37 38.24 72.27 40.14 ;
-      RECT 87.075 38.24 88.975 40.14 ;
+      RECT 91.225 38.24 93.125 40.14 ;
       RECT -0.1 40.84 7.055 69.54 ;
       RECT 12.235 40.84 19.39 69.54 ;
       RECT 24.57 40.84 31.725 69.54 ;
@@ -238,40 +238,40 @@ MACRO hrm8_cc
       RECT 49.24 40.84 56.395 69.54 ;
       RECT 61.575 40.84 68.73 69.54 ;
       RECT 73.91 40.84 81.065 69.54 ;
-      RECT 91.225 42.24 93.125 44.14 ;
-      RECT 89.565 46.24 91.465 48.14 ;
+      RECT 88.735 42.24 90.635 44.14 ;
+      RECT 87.905 46.24 89.805 48.14 ;
       RECT 86.245 50.24 88.145 52.14 ;
-      RECT 87.905 54.24 89.805 56.14 ;
-      RECT 92.885 58.24 94.785 60.14 ;
+      RECT 87.075 54.24 88.975 56.14 ;
+      RECT 89.565 58.24 91.465 60.14 ;
       RECT 8.695 62.24 10.595 64.14 ;
-      RECT 92.055 62.24 93.955 64.14 ;
+      RECT 93.715 62.24 95.615 64.14 ;
       RECT 21.03 66.24 22.93 68.14 ;
       RECT 58.035 66.24 59.935 68.14 ;
-      RECT 90.395 66.24 92.295 68.14 ;
+      RECT 92.885 66.24 94.785 68.14 ;
       RECT 70.37 71.18 72.27 73.08 ;
-      RECT 93.715 71.18 95.615 73.08 ;
+      RECT 94.545 71.18 96.445 73.08 ;
       RECT 58.035 75.18 59.935 77.08 ;
-      RECT 87.075 75.18 88.975 77.08 ;
+      RECT 91.225 75.18 93.125 77.08 ;
       RECT 33.365 79.18 35.265 81.08 ;
-      RECT 88.735 79.18 90.635 81.08 ;
+      RECT 92.055 79.18 93.955 81.08 ;
       RECT -0.1 81.78 7.055 110.48 ;
       RECT 12.235 81.78 19.39 110.48 ;
       RECT 24.57 81.78 31.725 110.48 ;
       RECT 49.24 81.78 56.395 110.48 ;
       RECT 61.575 81.78 68.73 110.48 ;
       RECT 73.91 81.78 81.065 110.48 ;
-      RECT 89.565 83.18 91.465 85.08 ;
-      RECT 94.545 87.18 96.445 89.08 ;
-      RECT 87.905 91.18 89.805 93.08 ;
+      RECT 87.905 83.18 89.805 85.08 ;
+      RECT 90.395 87.18 92.295 89.08 ;
+      RECT 87.075 91.18 88.975 93.08 ;
       RECT 86.245 95.18 88.145 97.08 ;
-      RECT 92.885 99.18 94.785 101.08 ;
+      RECT 89.565 99.18 91.465 101.08 ;
       RECT 8.695 103.18 10.595 105.08 ;
       RECT 82.705 103.18 84.605 105.08 ;
-      RECT 90.395 103.18 92.295 105.08 ;
+      RECT 92.885 103.18 94.785 105.08 ;
       RECT 21.03 107.18 22.93 109.08 ;
       RECT 95.375 107.18 97.275 109.08 ;
       RECT 58.035 120.12 59.935 122.02 ;
-      RECT 88.735 120.12 90.635 122.02 ;
+      RECT 92.055 120.12 93.955 122.02 ;
       RECT -0.1 122.72 7.055 151.42 ;
       RECT 12.235 122.72 19.39 151.42 ;
       RECT 24.57 122.72 31.725 151.42 ;
@@ -279,21 +279,21 @@ MACRO hrm8_cc
       RECT 49.24 122.72 56.395 151.42 ;
       RECT 61.575 122.72 68.73 151.42 ;
       RECT 73.91 122.72 81.065 151.42 ;
-      RECT 92.885 124.12 94.785 126.02 ;
+      RECT 89.565 124.12 91.465 126.02 ;
       RECT 86.245 128.12 88.145 130.02 ;
-      RECT 91.225 132.12 93.125 134.02 ;
-      RECT 87.905 136.12 89.805 138.02 ;
+      RECT 88.735 132.12 90.635 134.02 ;
+      RECT 87.075 136.12 88.975 138.02 ;
       RECT 8.695 140.12 10.595 142.02 ;
-      RECT 93.715 140.12 95.615 142.02 ;
+      RECT 94.545 140.12 96.445 142.02 ;
       RECT 21.03 144.12 22.93 146.02 ;
       RECT 45.7 144.12 47.6 146.02 ;
-      RECT 87.075 144.12 88.975 146.02 ;
+      RECT 91.225 144.12 93.125 146.02 ;
       RECT 33.365 148.12 35.265 150.02 ;
       RECT 70.37 148.12 72.27 150.02 ;
       RECT 82.705 148.12 84.605 150.02 ;
-      RECT 92.055 148.12 93.955 150.02 ;
+      RECT 93.715 148.12 95.615 150.02 ;
       RECT 58.035 161.06 59.935 162.96 ;
-      RECT 90.395 161.06 92.295 162.96 ;
+      RECT 92.885 161.06 94.785 162.96 ;
       RECT -0.1 163.66 7.055 192.36 ;
       RECT 12.235 163.66 19.39 192.36 ;
       RECT 24.57 163.66 31.725 192.36 ;
@@ -301,64 +301,64 @@ MACRO hrm8_cc
       RECT 49.24 163.66 56.395 192.36 ;
       RECT 61.575 163.66 68.73 192.36 ;
       RECT 73.91 163.66 81.065 192.36 ;
-      RECT 92.885 165.06 94.785 166.96 ;
-      RECT 94.545 169.06 96.445 170.96 ;
-      RECT 87.905 173.06 89.805 174.96 ;
-      RECT 89.565 177.06 91.465 178.96 ;
+      RECT 89.565 165.06 91.465 166.96 ;
+      RECT 90.395 169.06 92.295 170.96 ;
+      RECT 87.075 173.06 88.975 174.96 ;
+      RECT 87.905 177.06 89.805 178.96 ;
       RECT 8.695 181.06 10.595 182.96 ;
       RECT 45.7 181.06 47.6 182.96 ;
-      RECT 93.715 181.06 95.615 182.96 ;
+      RECT 94.545 181.06 96.445 182.96 ;
       RECT 21.03 185.06 22.93 186.96 ;
       RECT 70.37 185.06 72.27 186.96 ;
       RECT 95.375 185.06 97.275 186.96 ;
       RECT 33.365 189.06 35.265 190.96 ;
       RECT 82.705 189.06 84.605 190.96 ;
-      RECT 88.735 189.06 90.635 190.96 ;
+      RECT 92.055 189.06 93.955 190.96 ;
     LAYER TopMetal2 ;
       RECT 45.7 -2.75 97.275 -0.75 ;
-      RECT 2.525 1.25 89.805 3.25 ;
-      RECT 14.86 5.25 94.785 7.25 ;
-      RECT 27.195 9.25 93.125 11.25 ;
-      RECT 39.53 13.25 96.445 15.25 ;
-      RECT 8.695 17.25 90.635 19.25 ;
-      RECT 21.03 21.25 95.615 23.25 ;
-      RECT 33.365 25.25 93.955 27.25 ;
-      RECT 82.705 30.19 95.615 32.19 ;
-      RECT 45.7 34.19 90.635 36.19 ;
-      RECT 33.365 38.19 88.975 40.19 ;
-      RECT 2.525 42.19 93.125 44.19 ;
-      RECT 14.86 46.19 91.465 48.19 ;
+      RECT 2.525 1.25 88.975 3.25 ;
+      RECT 14.86 5.25 91.465 7.25 ;
+      RECT 27.195 9.25 90.635 11.25 ;
+      RECT 39.53 13.25 92.295 15.25 ;
+      RECT 8.695 17.25 93.955 19.25 ;
+      RECT 21.03 21.25 96.445 23.25 ;
+      RECT 33.365 25.25 95.615 27.25 ;
+      RECT 82.705 30.19 96.445 32.19 ;
+      RECT 45.7 34.19 93.955 36.19 ;
+      RECT 33.365 38.19 93.125 40.19 ;
+      RECT 2.525 42.19 90.635 44.19 ;
+      RECT 14.86 46.19 89.805 48.19 ;
       RECT 27.195 50.19 88.145 52.19 ;
-      RECT 39.53 54.19 89.805 56.19 ;
-      RECT 76.535 58.19 94.785 60.19 ;
-      RECT 8.695 62.19 93.955 64.19 ;
-      RECT 21.03 66.19 92.295 68.19 ;
-      RECT 70.37 71.13 95.615 73.13 ;
-      RECT 58.035 75.13 88.975 77.13 ;
-      RECT 33.365 79.13 90.635 81.13 ;
-      RECT 2.525 83.13 91.465 85.13 ;
-      RECT 14.86 87.13 96.445 89.13 ;
-      RECT 27.195 91.13 89.805 93.13 ;
+      RECT 39.53 54.19 88.975 56.19 ;
+      RECT 76.535 58.19 91.465 60.19 ;
+      RECT 8.695 62.19 95.615 64.19 ;
+      RECT 21.03 66.19 94.785 68.19 ;
+      RECT 70.37 71.13 96.445 73.13 ;
+      RECT 58.035 75.13 93.125 77.13 ;
+      RECT 33.365 79.13 93.955 81.13 ;
+      RECT 2.525 83.13 89.805 85.13 ;
+      RECT 14.86 87.13 92.295 89.13 ;
+      RECT 27.195 91.13 88.975 93.13 ;
       RECT 51.865 95.13 88.145 97.13 ;
-      RECT 64.2 99.13 94.785 101.13 ;
-      RECT 8.695 103.13 92.295 105.13 ;
+      RECT 64.2 99.13 91.465 101.13 ;
+      RECT 8.695 103.13 94.785 105.13 ;
       RECT 21.03 107.13 97.275 109.13 ;
-      RECT 58.035 120.07 90.635 122.07 ;
-      RECT 2.525 124.07 94.785 126.07 ;
+      RECT 58.035 120.07 93.955 122.07 ;
+      RECT 2.525 124.07 91.465 126.07 ;
       RECT 14.86 128.07 88.145 130.07 ;
-      RECT 27.195 132.07 93.125 134.07 ;
-      RECT 51.865 136.07 89.805 138.07 ;
-      RECT 8.695 140.07 95.615 142.07 ;
-      RECT 21.03 144.07 88.975 146.07 ;
-      RECT 33.365 148.07 93.955 150.07 ;
-      RECT 58.035 161.01 92.295 163.01 ;
-      RECT 2.525 165.01 94.785 167.01 ;
-      RECT 14.86 169.01 96.445 171.01 ;
-      RECT 27.195 173.01 89.805 175.01 ;
-      RECT 51.865 177.01 91.465 179.01 ;
-      RECT 8.695 181.01 95.615 183.01 ;
+      RECT 27.195 132.07 90.635 134.07 ;
+      RECT 51.865 136.07 88.975 138.07 ;
+      RECT 8.695 140.07 96.445 142.07 ;
+      RECT 21.03 144.07 93.125 146.07 ;
+      RECT 33.365 148.07 95.615 150.07 ;
+      RECT 58.035 161.01 94.785 163.01 ;
+      RECT 2.525 165.01 91.465 167.01 ;
+      RECT 14.86 169.01 92.295 171.01 ;
+      RECT 27.195 173.01 88.975 175.01 ;
+      RECT 51.865 177.01 89.805 179.01 ;
+      RECT 8.695 181.01 96.445 183.01 ;
       RECT 21.03 185.01 97.275 187.01 ;
-      RECT 33.365 189.01 90.635 191.01 ;
+      RECT 33.365 189.01 93.955 191.01 ;
   END
 END hrm8_cc
 

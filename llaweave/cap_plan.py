@@ -12,6 +12,7 @@ vertical Metal5 trunks, one a net, which end in pins at the top edge.
 
 from dataclasses import dataclass
 from functools import lru_cache
+import re
 
 from .grid import ceil_grid, floor_grid
 from .unit_plan import placement
@@ -189,13 +190,15 @@ def _port_rank(p, net):
 
 
 def nets_of_cells(p):
-    found = []
-    for _, _, plus, minus in p.capacitors:
-        for net in (plus, minus):
-            if net not in found:
-                found.append(net)
-    found.append(p.dummy_net)
-    return found
+    """Capacitor nets in natural order (IN2 before IN10), then the dummy net."""
+    found = {net for _, _, plus, minus in p.capacitors
+             for net in (plus, minus)}
+    return sorted(found, key=_natural) + [p.dummy_net]
+
+
+def _natural(name):
+    return [(0, int(part), "") if part.isdigit() else (1, 0, part)
+            for part in re.findall(r"\d+|\D+", name)]
 
 
 def track_y(chosen, row, index):
@@ -227,8 +230,8 @@ def _outline(p, chosen):
     left = -max(PLATE_OVER, grow(p.unit_w_nm))
     right = chosen.trunk_x0 + (len(chosen.trunks) - 1) * TRUNK_PITCH + \
         PAD_W // 2
-    return (floor_grid(left - EDGE), floor_grid(bottom - EDGE),
-            ceil_grid(right + EDGE), ceil_grid(top + EDGE))
+    return (floor_grid(left - EDGE, 5), floor_grid(bottom - EDGE, 5),
+            ceil_grid(right + EDGE, 5), ceil_grid(top + EDGE, 5))
 
 
 def choose(p):

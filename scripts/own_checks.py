@@ -5,7 +5,7 @@
 # Run as: python3 scripts/own_checks.py [--only ring,ratio,sine]
 #             [--gds-dir build/gds] [--design FILE]
 #             [--sweep FILE] [--unit-sweep FILE] [--cg-sweep FILE]
-#             [--cm-sweep FILE] [--no-sweep]
+#             [--cm-sweep FILE] [--cap-sweep FILE] [--no-sweep]
 import argparse
 import sys
 from pathlib import Path
@@ -15,9 +15,11 @@ sys.path.insert(0, str(ROOT))
 
 from llaweave import cascode_plan, cb_plan, cg_pair, checks  # noqa: E402
 from llaweave import bias_plan, design, gm_plan, kit  # noqa: E402
+from llaweave import cap_checks, cap_plan  # noqa: E402
 from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
                               switch_array_groups, unit_array_groups)
-from llaweave.params import (BiasCell, CascodeMirror, CbCell,  # noqa: E402
+from llaweave.params import (BiasCell, CapArray, CascodeMirror,  # noqa: E402
+                             CbCell,
                              CgPair, GmCell, ParamError, UnitArray)
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
@@ -27,6 +29,7 @@ SWEEP      = SWEEPS / "switch_array.toml"
 UNIT_SWEEP = SWEEPS / "unit_array.toml"
 CG_SWEEP   = SWEEPS / "cg_pair.toml"
 CM_SWEEP   = SWEEPS / "cascode_mirror.toml"
+CAP_SWEEP  = SWEEPS / "cap_array.toml"
 
 
 def cells(gds_dir, design_file, sweep_files):
@@ -179,8 +182,20 @@ def judge_cb(p, gds, only):
     return results
 
 
+def judge_caps(p, gds, only):
+    """Problems of a capacitor array: unit counts, sizes and centroids."""
+    if "ratio" not in only:
+        return {}
+    layout, top = checks.read_cell(gds, p.name)
+    groups = cap_checks.mim_groups(layout, top)
+    dummies = cap_plan.dummy_units(p)
+    return {"ratio": cap_checks.array_problems(groups, p, dummies)}
+
+
 def judge(p, gds, sine, only):
     """Problems of one cell, by check."""
+    if isinstance(p, CapArray):
+        return judge_caps(p, gds, only)
     if isinstance(p, CgPair):
         return judge_units(cg_pair.array(p), gds, only)
     if isinstance(p, CascodeMirror):
@@ -226,11 +241,12 @@ def main(argv=None):
     parser.add_argument("--unit-sweep", default=UNIT_SWEEP)
     parser.add_argument("--cg-sweep", default=CG_SWEEP)
     parser.add_argument("--cm-sweep", default=CM_SWEEP)
+    parser.add_argument("--cap-sweep", default=CAP_SWEEP)
     parser.add_argument("--no-sweep", action="store_true",
                         help="judge the design's cells only")
     arguments = parser.parse_args(argv)
     sweeps = [arguments.sweep, arguments.unit_sweep, arguments.cg_sweep,
-              arguments.cm_sweep]
+              arguments.cm_sweep, arguments.cap_sweep]
     if arguments.no_sweep:
         sweeps = []
     only = set(arguments.only.split(","))

@@ -121,7 +121,8 @@ def write_cell_views(cell, out, program="xschem"):
     elif isinstance(cell, CapArray):
         ports = cap_array_ports(cell)
         devices = cap_array_devices(cell)
-        right = {minus for _, _, _, minus in cell.capacitors}
+        right = ({minus for _, _, _, minus in cell.capacitors}
+                 - {plus for _, _, plus, _ in cell.capacitors})
     else:
         ports = switch_array_ports(cell)
         devices = switch_array_devices(cell)

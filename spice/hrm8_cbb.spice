@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * The schematic path lines that xschem writes are removed so that every
 * rebuild gives the same file.
-.subckt hrm8_cbb OUT0 OUT4 OUT7 OUT3 OUT6 OUT2 OUT5 OUT1
-*.PININFO OUT0:B OUT4:B OUT7:B OUT3:B OUT6:B OUT2:B OUT5:B OUT1:B
+.subckt hrm8_cbb OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
+*.PININFO OUT0:B OUT1:B OUT2:B OUT3:B OUT4:B OUT5:B OUT6:B OUT7:B
 XCBB0A_0 OUT0 OUT4 cap_cmim w=10.965u l=6u m=1
 XCBB0A_1 OUT0 OUT4 cap_cmim w=10.965u l=6u m=1
 XCBB0B_0 OUT4 OUT0 cap_cmim w=10.965u l=6u m=1

@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * The schematic path lines that xschem writes are removed so that every
 * rebuild gives the same file.
-.subckt hrm8_cc GM1 PATH1 GM2 PATH2 GM3 PATH3 GM5 PATH5 GM6 PATH6 GM7 PATH7
-*.PININFO GM1:B PATH1:B GM2:B PATH2:B GM3:B PATH3:B GM5:B PATH5:B GM6:B PATH6:B GM7:B PATH7:B
+.subckt hrm8_cc GM1 GM2 GM3 GM5 GM6 GM7 PATH1 PATH2 PATH3 PATH5 PATH6 PATH7
+*.PININFO GM1:B GM2:B GM3:B GM5:B GM6:B GM7:B PATH1:B PATH2:B PATH3:B PATH5:B PATH6:B PATH7:B
 XCC1_0 GM1 PATH1 cap_cmim w=6.955u l=28.5u m=1
 XCC1_1 GM1 PATH1 cap_cmim w=6.955u l=28.5u m=1
 XCC1_2 GM1 PATH1 cap_cmim w=6.955u l=28.5u m=1

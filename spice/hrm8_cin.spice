@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * The schematic path lines that xschem writes are removed so that every
 * rebuild gives the same file.
-.subckt hrm8_cin IN0 IN4 IN7 IN3 IN6 IN2 IN5 IN1
-*.PININFO IN0:B IN4:B IN7:B IN3:B IN6:B IN2:B IN5:B IN1:B
+.subckt hrm8_cin IN0 IN1 IN2 IN3 IN4 IN5 IN6 IN7
+*.PININFO IN0:B IN1:B IN2:B IN3:B IN4:B IN5:B IN6:B IN7:B
 XCIN0A_0 IN0 IN4 cap_cmim w=33.195u l=20u m=1
 XCIN0A_1 IN0 IN4 cap_cmim w=33.195u l=20u m=1
 XCIN0B_0 IN4 IN0 cap_cmim w=33.195u l=20u m=1
