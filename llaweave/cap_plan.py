@@ -33,6 +33,7 @@ M5_SPACE     = 210
 TRACK_W      = 2000          # TopMetal2
 TRACK_PITCH  = 4000
 TRUNK_PITCH  = TAB_W + M5_SPACE
+TRUNK_APART  = 4000          # trunks of nets that no capacitor joins
 EDGE         = 0             # the outline is the drawn extent
 PIN_H        = 1000
 
@@ -55,7 +56,20 @@ def capacitor_nets(p):
 
 def nets(p):
     """Every net in port order: capacitor nets, then the dummy net if used."""
-    return list(choose(p).trunks)
+    used = set(choose(p).trunks)
+    return [net for net in nets_of_cells(p) if net in used]
+
+
+def net_groups(p):
+    """Nets joined by capacitors, each group in natural order."""
+    groups = []
+    for _, _, plus, minus in p.capacitors:
+        joined = [g for g in groups if plus in g or minus in g]
+        merged = {plus, minus}.union(*joined)
+        groups = [g for g in groups if g not in joined] + [merged]
+    groups = [sorted(g, key=_natural) for g in groups]
+    groups.sort(key=lambda g: _natural(g[0]))
+    return groups + [[p.dummy_net]]
 
 
 def grow(side):
@@ -123,8 +137,7 @@ class Plan:
     first: int               # first track over the MIM bottom
     pitch_x: int
     pitch_y: int
-    trunks: list             # nets in trunk order
-    trunk_x0: int
+    trunks: dict             # net -> trunk centre x
     outline: tuple           # left, bottom, right, top
 
 
@@ -170,23 +183,25 @@ def _plan(p, rows, columns):
     step = pitch_x(p)
 
     # trunks right of the last column gap
-    trunks = []
-    for row in range(rows):
-        for net in tracks[row]:
-            if net not in trunks:
-                trunks.append(net)
-    trunks.sort(key=lambda net: _port_rank(p, net))
+    # trunks right of the last column gap; the nets of one capacitor side
+    # by side, and apart from the others to keep their coupling low
+    used = {net for order in tracks.values() for net in order}
     last_gap = (columns - 1) * step + p.unit_w_nm + gap_x(p) // 2
-    trunk_x0 = last_gap + PAD_W + TM1_SPACE
+    x = last_gap + PAD_W + TM1_SPACE
+    trunks = {}
+    for group in net_groups(p):
+        group = [net for net in group if net in used]
+        if not group:
+            continue
+        if trunks:
+            x += TRUNK_APART
+        for k, net in enumerate(group):
+            trunks[net] = x + k * TRUNK_PITCH
+        x = trunks[group[-1]]
 
     chosen = Plan(rows, columns, cells, tracks, over, first, step, pitch_y,
-                  trunks, trunk_x0, (0, 0, 0, 0))
+                  trunks, (0, 0, 0, 0))
     return Plan(**{**chosen.__dict__, "outline": _outline(p, chosen)})
-
-
-def _port_rank(p, net):
-    order = nets_of_cells(p)
-    return order.index(net)
 
 
 def nets_of_cells(p):
@@ -218,7 +233,7 @@ def gap_centre(p, chosen, column):
 
 
 def trunk_x(chosen, net):
-    return chosen.trunk_x0 + chosen.trunks.index(net) * TRUNK_PITCH
+    return chosen.trunks[net]
 
 
 def _outline(p, chosen):
@@ -228,8 +243,7 @@ def _outline(p, chosen):
     top = max((chosen.rows - 1) * chosen.pitch_y + p.unit_l_nm + PLATE_OVER,
               max(ys) + TRACK_W // 2)
     left = -max(PLATE_OVER, grow(p.unit_w_nm))
-    right = chosen.trunk_x0 + (len(chosen.trunks) - 1) * TRUNK_PITCH + \
-        PAD_W // 2
+    right = max(chosen.trunks.values()) + PAD_W // 2
     return (floor_grid(left - EDGE, 5), floor_grid(bottom - EDGE, 5),
             ceil_grid(right + EDGE, 5), ceil_grid(top + EDGE, 5))
 
