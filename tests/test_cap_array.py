@@ -479,3 +479,69 @@ def test_input_capacitor_against_the_kit_model(tmp_path, cells):
     assert farads == pytest.approx(hand, rel=1e-3)
     assert farads >= 4.0e-12
     assert not math.isclose(farads, 2 * hand, rel_tol=0.1)
+
+
+# ---------------------------------------------------------------------------
+# Wiring capacitance report
+# ---------------------------------------------------------------------------
+
+NETLIST = """* caps, extracted by Magic
+.subckt caps A B C D
+X0 A B cap_cmim l=5u w=5u
+X1 C D cap_cmim l=5u w=5u
+Cw0 A B 2e-15
+Cw1 B A 1e-15
+Cw2 A C 4e-16
+Cw3 B D 7e-16
+Cw4 A untied_substrate 3e-15
+Rfloat0 untied_substrate 0 1e15
+.ends
+"""
+
+
+@pytest.fixture()
+def coupling():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import cap_coupling
+    return cap_coupling
+
+
+def test_coupling_sums_by_kind(coupling, tmp_path):
+    path = tmp_path / "caps.spice"
+    path.write_text(NETLIST)
+    own, cross, substrate = coupling.read(path)
+    assert own == {("A", "B"): pytest.approx(3.0)}
+    assert cross == {("A", "C"): pytest.approx(0.4),
+                     ("B", "D"): pytest.approx(0.7)}
+    assert substrate == {"A": pytest.approx(3.0)}
+
+
+@pytest.mark.parametrize("values", [{"x": 1.0, "y": 2.0},
+                                    {"y": 2.0, "x": 1.0}])
+def test_coupling_largest_first_in_both_orders(coupling, values):
+    assert coupling.largest(values, 1) == [("y", 2.0)]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Cw2 A C 4e-16", "Cw2 A C 4e-1x"), "not a value"),
+    (("Cw2 A C 4e-16", "L1 A C 1n"), "unread line"),
+    (("X0 A B cap_cmim", "X0 A B cap_nokit"), "unread line"),
+])
+def test_coupling_garbled_netlist_fails(coupling, tmp_path, change,
+                                        message):
+    path = tmp_path / "caps.spice"
+    path.write_text(NETLIST.replace(*change))
+    with pytest.raises(coupling.CouplingError, match=message):
+        coupling.read(path)
+
+
+def test_coupling_needs_a_capacitor(coupling, tmp_path):
+    path = tmp_path / "caps.spice"
+    path.write_text("\n".join(line for line in NETLIST.splitlines()
+                              if not line.startswith("X")))
+    with pytest.raises(coupling.CouplingError, match="no cap_cmim"):
+        coupling.read(path)
+
+
+def test_coupling_missing_netlist_fails(coupling, tmp_path):
+    assert coupling.main([str(tmp_path / "none.spice")]) == 1

@@ -505,7 +505,8 @@ def test_guard_fields_all_tested():
 def test_real_design_file_loads():
     cells = design.load()
 
-    assert set(cells) == {"switch_array", "gm_cell", "cb_cell", "bias_cell"}
+    assert set(cells) == {"switch_array", "gm_cell", "cb_cell", "bias_cell",
+                          *design.CAP_CELLS}
     assert isinstance(cells["switch_array"], SwitchArray)
     assert cells["switch_array"].name == "hrm8_sw"
 
