@@ -18,6 +18,8 @@ The eight common-gate buffers are drawn as the cell `hrm8_cb`, four matched comm
 
 The buffers' bias is drawn as the cell `hrm8_bias` in 6,787.5 µm². Its 206 nMOS mirror units share one common-centroid array, so every 250 µA sink and its reference diode have one centroid, and the replica, the IGM cascode, the pMOS mirror and the 26 × 26 µm VCG capacitor stand in rings of their own beside a Metal4 channel. It passes drc, lvs and pex and is signed off on Magic's netlist. Its layout is section 7 of `doc/buffer.rst`.
 
+The MIM capacitor array is a primitive of kit cmim units around one centroid, drawn with Metal5, TopMetal1, TopMetal2 and their vias only, so that its cells can sit over cells wired at Metal4 and below. Its sweep of 6 sets (`tests/cases/sweep/cap_array.toml`) spans the kit's least and greatest unit, 1 to 32 units, 1 to 8 capacitors and 0 to 2 dummy rings. It draws the cells `hrm8_cin` (four 4.0 pF input capacitors, each split into halves of opposite orientation, 14,918 µm²), `hrm8_cbb` (four 0.4 pF baseband capacitors, halved likewise, 3,185.9 µm²) and `hrm8_cc` (coupling capacitors of 5, 7, 5, 5, 7, 5 units of 0.3 pF, 22,246 µm²), which pass drc, lvs, pex and lef on Magic's netlist. MIM fills 71%, 33% and 30% of them, so the 40,350 µm² of the three do not fit over `hrm8_gm` and `hrm8_cb` alone. Its datasheet is `doc/cap_array.rst`.
+
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
 ## 2 Commands
