@@ -11,7 +11,6 @@ from .cap_plan import (PAD_W, PIN_H, PLATE_OVER, TAB_W, TRACK_W, TV1_W,
                        unit_x)
 from .layout import DrawError, pin, rect
 
-VMIM    = (129, 0)
 TOPVIA2 = (133, 0)
 
 

@@ -1,14 +1,7 @@
 # ---------------------------------------------------------------------------
 # cap_plan.py  placement, tracks and outline of the MIM capacitor array
 # ---------------------------------------------------------------------------
-"""Plain Python, shared by the drawing, the parameter check and the views.
-
-Every unit is one kit cmim. Its top plate (TopMetal1) takes a TopVia2 to a
-TopMetal2 track over its row; its bottom plate (Metal5) reaches with a tab
-into the column gap on its right, where TopVia1, a TopMetal1 pad and a
-TopVia2 lift it to its own track. The tracks run right to a field of
-vertical Metal5 trunks, one a net, which end in pins at the top edge.
-"""
+"""Plain Python, shared by the drawing, the parameter check and the views."""
 
 from dataclasses import dataclass
 from functools import lru_cache
@@ -48,11 +41,6 @@ class PlanError(ValueError):
 # ---------------------------------------------------------------------------
 # Nets and units
 # ---------------------------------------------------------------------------
-
-def capacitor_nets(p):
-    """(name, units, plus, minus) of every capacitor, in order."""
-    return [tuple(entry) for entry in p.capacitors]
-
 
 def nets(p):
     """Every net in port order: capacitor nets, then the dummy net if used."""
