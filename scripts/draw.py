@@ -10,15 +10,16 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from llaweave import design, gm_cell, layout, switch_array  # noqa: E402
 from llaweave import cascode_mirror, cb_cell, cg_pair, unit_array  # noqa: E402
-from llaweave import bias_cell, resistor_array  # noqa: E402
-from llaweave.params import CascodeMirror, CgPair, UnitArray  # noqa: E402
-from llaweave.params import ResistorArray  # noqa: E402
+from llaweave import bias_cell, cap_array, resistor_array  # noqa: E402
+from llaweave.params import CapArray, CascodeMirror, CgPair  # noqa: E402
+from llaweave.params import ResistorArray, UnitArray  # noqa: E402
 
 # primitive of a sweep set -> its drawing
 SWEEP_DRAWERS = {UnitArray:     unit_array.draw,
                  CgPair:        cg_pair.draw,
                  CascodeMirror: cascode_mirror.draw,
-                 ResistorArray: resistor_array.draw}
+                 ResistorArray: resistor_array.draw,
+                 CapArray:      cap_array.draw}
 
 
 def _report(top, path):
@@ -33,6 +34,7 @@ def draw_design(out, design_file):
                "cb_cell": cb_cell.draw,
                "bias_cell": bias_cell.draw,
                "load_array": resistor_array.draw}
+    drawers.update({key: cap_array.draw for key in design.CAP_CELLS})
     for key, p in cells.items():
         sheet = layout.new_layout()
         top = drawers[key](sheet, p)

@@ -5,7 +5,8 @@
 # Run as: python3 scripts/own_checks.py [--only ring,ratio,sine]
 #             [--gds-dir build/gds] [--design FILE]
 #             [--sweep FILE] [--unit-sweep FILE] [--cg-sweep FILE]
-#             [--cm-sweep FILE] [--res-sweep FILE] [--no-sweep]
+#             [--cm-sweep FILE] [--res-sweep FILE] [--cap-sweep FILE]
+#             [--no-sweep]
 import argparse
 import sys
 from pathlib import Path
@@ -21,6 +22,12 @@ from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
 from llaweave.params import (BiasCell, CascodeMirror, CbCell,  # noqa: E402
                              CgPair, GmCell, ParamError, ResistorArray,
                              UnitArray)
+from llaweave import cap_checks, cap_plan  # noqa: E402
+from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
+                              switch_array_groups, unit_array_groups)
+from llaweave.params import (BiasCell, CapArray, CascodeMirror,  # noqa: E402
+                             CbCell,
+                             CgPair, GmCell, ParamError, UnitArray)
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
 CHECKS     = ("ring", "ratio", "sine")
@@ -30,6 +37,7 @@ UNIT_SWEEP = SWEEPS / "unit_array.toml"
 CG_SWEEP   = SWEEPS / "cg_pair.toml"
 CM_SWEEP   = SWEEPS / "cascode_mirror.toml"
 RES_SWEEP  = SWEEPS / "resistor_array.toml"
+CAP_SWEEP  = SWEEPS / "cap_array.toml"
 
 
 def cells(gds_dir, design_file, sweep_files):
@@ -197,10 +205,22 @@ def judge_resistors(p, gds, only):
     return results
 
 
+def judge_caps(p, gds, only):
+    """Problems of a capacitor array: unit counts, sizes and centroids."""
+    if "ratio" not in only:
+        return {}
+    layout, top = checks.read_cell(gds, p.name)
+    groups = cap_checks.mim_groups(layout, top)
+    dummies = cap_plan.dummy_units(p)
+    return {"ratio": cap_checks.array_problems(groups, p, dummies)}
+
+
 def judge(p, gds, sine, only):
     """Problems of one cell, by check."""
     if isinstance(p, ResistorArray):
         return judge_resistors(p, gds, only)
+    if isinstance(p, CapArray):
+        return judge_caps(p, gds, only)
     if isinstance(p, CgPair):
         return judge_units(cg_pair.array(p), gds, only)
     if isinstance(p, CascodeMirror):
@@ -247,11 +267,12 @@ def main(argv=None):
     parser.add_argument("--cg-sweep", default=CG_SWEEP)
     parser.add_argument("--cm-sweep", default=CM_SWEEP)
     parser.add_argument("--res-sweep", default=RES_SWEEP)
+    parser.add_argument("--cap-sweep", default=CAP_SWEEP)
     parser.add_argument("--no-sweep", action="store_true",
                         help="judge the design's cells only")
     arguments = parser.parse_args(argv)
     sweeps = [arguments.sweep, arguments.unit_sweep, arguments.cg_sweep,
-              arguments.cm_sweep, arguments.res_sweep]
+              arguments.cm_sweep, arguments.res_sweep, arguments.cap_sweep]
     if arguments.no_sweep:
         sweeps = []
     only = set(arguments.only.split(","))

@@ -14,6 +14,7 @@ from llaweave import design
 from llaweave.gm_plan import RIGHT_PORTS
 from llaweave.bias_plan import right_ports
 from llaweave.netlist import (bias_cell_devices, bias_cell_ports,
+                              cap_array_devices, cap_array_ports,
                               cascode_mirror_devices, cascode_mirror_ports,
                               cb_cell_devices, cb_cell_ports,
                               cg_pair_devices, cg_pair_ports,
@@ -21,8 +22,9 @@ from llaweave.netlist import (bias_cell_devices, bias_cell_ports,
                               resistor_array_devices, resistor_array_ports,
                               switch_array_devices, switch_array_ports,
                               unit_array_devices, unit_array_ports)
-from llaweave.params import (BiasCell, CascodeMirror, CbCell, CgPair,
-                             GmCell, ParamError, ResistorArray, UnitArray)
+from llaweave.params import (BiasCell, CapArray, CascodeMirror, CbCell,
+                             CgPair, GmCell, ParamError, ResistorArray,
+                             UnitArray)
 from llaweave.xschem import (NetlistError, read_subckt, subckt_problems,
                              write_schematic, write_symbol)
 
@@ -121,6 +123,11 @@ def write_cell_views(cell, out, program="xschem"):
         ports = resistor_array_ports(cell)
         devices = resistor_array_devices(cell)
         right = {minus for _, minus in cell.resistors}
+    elif isinstance(cell, CapArray):
+        ports = cap_array_ports(cell)
+        devices = cap_array_devices(cell)
+        right = ({minus for _, _, _, minus in cell.capacitors}
+                 - {plus for _, _, plus, _ in cell.capacitors})
     else:
         ports = switch_array_ports(cell)
         devices = switch_array_devices(cell)

@@ -506,7 +506,7 @@ def test_real_design_file_loads():
     cells = design.load()
 
     assert set(cells) == {"switch_array", "gm_cell", "cb_cell", "bias_cell",
-                          "load_array"}
+                          "load_array", *design.CAP_CELLS}
     assert isinstance(cells["switch_array"], SwitchArray)
     assert cells["switch_array"].name == "hrm8_sw"
 
