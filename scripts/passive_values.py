@@ -30,7 +30,9 @@ PASSIVE_CORNERS = {"tt": "typ", "ss_hot": "wcs", "ff_cold": "bcs"}
 
 # bounds at tt
 HAND_R_TOLERANCE    = 0.02      # against the kit's symbol formula
-HAND_C_TOLERANCE    = 0.03      # against area and perimeter figures
+# the extraction adds the wiring between a capacitor's two nets, up to
+# 6% of a 0.4 pF capacitor, so the bound is wider than for the loads
+HAND_C_TOLERANCE    = 0.10      # against area and perimeter figures
 RECIPROCITY         = 0.005     # coupling seen from either plate
 LOAD_OHM            = 1600.0
 LOAD_TOLERANCE      = 0.02
@@ -245,10 +247,14 @@ def capacitor_lines(cell, values, plates, found):
                                   CIN_LEAST_F)
             except PassiveError as failure:
                 found.append(str(failure))
+    # capacitors of unequal unit counts are compared per unit
+    units = {m.label: len(passives.capacitors_between(cell, m.plus, m.minus))
+             for m in passives.CELLS[cell.name]}
     for corner, table in values.items():
-        least, greatest, part = passives.spread(table)
-        lines.append(f"{corner}.{cell.name}.spread_pct = {part * 100:.3f} "
-                     f"({least} to {greatest})")
+        least, greatest, part = passives.spread(
+            {label: farads / units[label] for label, farads in table.items()})
+        lines.append(f"{corner}.{cell.name}.unit_spread_pct = "
+                     f"{part * 100:.3f} ({least} to {greatest}, per unit)")
     return lines
 
 
