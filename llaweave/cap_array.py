@@ -58,6 +58,8 @@ def _lift(cell, x, y):
 
 def draw(layout, p):
     """The capacitor array as one top cell with pins on Metal5."""
+    if p.placement == "rows":
+        return draw_rows(layout, p)
     chosen = choose(p)
     w, l = p.unit_w_nm, p.unit_l_nm
     unit = _cmim(layout, w, l)
@@ -120,4 +122,98 @@ def draw(layout, p):
             top.bbox().right > right:
         raise DrawError(f"{p.name}: drawn {top.bbox()} beyond the planned "
                         f"outline {chosen.outline}")
+    return top
+
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+def _bridge(cell, p, chosen, left, right, y0):
+    """Join opposite halves: each group's top plate to the other's Metal5."""
+    from .cap_rows import (REACH, TAB_H, TAB_START, TM1_W, VIA_START,
+                           group_width)
+    l_grow = grow(p.unit_l_nm)
+    xa = chosen.x[left] + group_width(p, p.capacitors[left][1])
+    xb = chosen.x[right]
+    low = y0 - l_grow
+    high = y0 + p.unit_l_nm + l_grow
+    bands = ((low, low + TM1_W, +1), (high - TM1_W, high, -1))
+    for (y1, y2, sense) in bands:
+        middle = (y1 + y2) // 2
+        if sense > 0:
+            # left top plate over a tab of the right bottom plate
+            rect(cell, kit.TOPMETAL1, xa, y1, xa + REACH, y2)
+            rect(cell, kit.METAL5, xa + TAB_START, middle - TAB_H // 2,
+                 xb, middle + TAB_H // 2)
+            via = xa + VIA_START
+        else:
+            rect(cell, kit.TOPMETAL1, xb - REACH, y1, xb, y2)
+            rect(cell, kit.METAL5, xa, middle - TAB_H // 2,
+                 xb - TAB_START, middle + TAB_H // 2)
+            via = xb - VIA_START - TV1_W
+        rect(cell, kit.TOPVIA1, via, middle - TV1_W // 2, via + TV1_W,
+             middle + TV1_W // 2)
+
+
+def draw_rows(layout, p):
+    """Groups of units in rows, each on one Metal5 sheet and one strap."""
+    from .cap_rows import (M5_STUB_W, TM2_W, UNIT_SPACE, choose_rows,
+                           group_width, middle, row_of, strap_span,
+                           unit_centres)
+    chosen = choose_rows(p)
+    w, l = p.unit_w_nm, p.unit_l_nm
+    unit = _cmim(layout, w, l)
+    top = layout.create_cell(p.name)
+    left, bottom, right, edge = chosen.outline
+    upper_row = len(chosen.rows) - 1
+
+    for k, (_, units, plus, minus) in enumerate(p.capacitors):
+        r = row_of(chosen, k)
+        y0 = chosen.y[r]
+        x0 = chosen.x[k]
+        x1 = x0 + group_width(p, units)
+        for u in range(units):
+            top.insert(pya.CellInstArray(
+                unit.cell_index(),
+                pya.Trans(x0 + u * (w + UNIT_SPACE), y0)))
+
+        # one Metal5 sheet, one TopMetal1 sheet, one TopMetal2 strap
+        rect(top, kit.METAL5, x0 - PLATE_OVER, y0 - PLATE_OVER,
+             x1 + PLATE_OVER, y0 + l + PLATE_OVER)
+        rect(top, kit.TOPMETAL1, x0 - grow(w), y0 - grow(l), x1 + grow(w),
+             y0 + l + grow(l))
+        s1, s2 = strap_span(p, chosen, k)
+        strap_y = y0 + middle(p)
+        rect(top, kit.TOPMETAL2, s1, strap_y - TM2_W // 2, s2,
+             strap_y + TM2_W // 2)
+        for x, y in unit_centres(p, chosen, k):
+            _square(top, TOPVIA2, x, y, TV2_W)
+
+        # pin stubs to the outer edge of the row
+        if r == upper_row and upper_row > 0:
+            sheet_edge, outer = y0 + l + PLATE_OVER, edge
+        else:
+            sheet_edge, outer = y0 - PLATE_OVER, bottom
+        if chosen.pins[plus] == (k, "top"):
+            y1, y2 = sorted((strap_y, outer))
+            rect(top, kit.TOPMETAL2, s1, y1, s1 + TM2_W, y2)
+            p1, p2 = sorted((outer, outer + (PIN_H if outer == bottom
+                                             else -PIN_H)))
+            pin(top, "TopMetal2", plus, s1, p1, s1 + TM2_W, p2)
+        if chosen.pins[minus] == (k, "bottom"):
+            x2 = x1 + PLATE_OVER
+            y1, y2 = sorted((sheet_edge, outer))
+            rect(top, kit.METAL5, x2 - M5_STUB_W, y1, x2, y2)
+            p1, p2 = sorted((outer, outer + (PIN_H if outer == bottom
+                                             else -PIN_H)))
+            pin(top, "Metal5", minus, x2 - M5_STUB_W, p1, x2, p2)
+
+    for a, b in chosen.joined:
+        _bridge(top, p, chosen, a, b, chosen.y[row_of(chosen, a)])
+
+    box = top.bbox()
+    if (box.left, box.bottom, box.right, box.top) != chosen.outline:
+        raise DrawError(f"{p.name}: drawn {box} is not the planned outline "
+                        f"{chosen.outline}")
     return top

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cap_checks.py  unit counts and centroids of a drawn capacitor array
+# cap_checks.py  unit counts, centroids and rows of a drawn MIM array
 # ---------------------------------------------------------------------------
 """Own checks on a drawn MIM array, with KLayout's database module."""
 
@@ -19,10 +19,21 @@ def _key(key):
 
 
 def mim_groups(layout, top):
-    """Drawn MIMs grouped by (top-plate net, (bottom-plate net,)).
+    """Drawn MIMs grouped by (top-plate net, (bottom-plate net,))."""
+    return groups_from(mim_traced(layout, top))
+
+
+def mim_corners(layout, top):
+    """Lower left corners of the MIMs of every (top net, (bottom net,))."""
+    return {key: [(x - w // 2, y - h // 2) for w, h, x, y in found]
+            for key, found in mim_traced(layout, top).items()}
+
+
+def mim_traced(layout, top):
+    """Size and centre of every drawn MIM by (top net, (bottom net,)).
 
     Nets are traced from Metal5 up to TopMetal2 and named by the Metal5
-    labels. The PCell's Vmim is left out, because it joins the top plate to
+    and TopMetal2 labels. The PCell's Vmim is left out, because it joins the top plate to
     the MIM, which the trace does not treat as a conductor.
     """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -34,11 +45,14 @@ def mim_groups(layout, top):
                                   ("topmetal2", kit.TOPMETAL2))]
     labels = extractor.make_text_layer(
         layout.layer(kit.METAL5[0], kit.TEXT_DATATYPE), "labels")
+    top_labels = extractor.make_text_layer(
+        layout.layer(kit.TOPMETAL2[0], kit.TEXT_DATATYPE), "top_labels")
     for lower, upper in zip(stack, stack[1:]):
         extractor.connect(lower, upper)
     for region in stack:
         extractor.connect(region)
     extractor.connect(stack[0], labels)
+    extractor.connect(stack[-1], top_labels)
     extractor.extract_netlist()
 
     mims = db.Region(top.begin_shapes_rec(layout.layer(*kit.MIM))).merged()
@@ -59,7 +73,7 @@ def mim_groups(layout, top):
             nets.append(net.name or f"(net {net.cluster_id})")
         collected[(nets[0], (nets[1],))].append(
             (box.width(), box.height(), centre.x, centre.y))
-    return groups_from(collected)
+    return dict(collected)
 
 
 def expected_units(p, dummies):
@@ -89,8 +103,32 @@ def array_problems(groups, p, dummies):
                             f"{p.unit_w_nm} x {p.unit_l_nm} nm")
     if problems:
         return problems
+    if p.placement == "rows":
+        return []
     matched = [key for key in expected if key[0] != p.dummy_net]
     return centroid_problems(groups, matched)
+
+
+def row_problems(corners, p, pitch_nm):
+    """Capacitors whose units are not one unbroken group in one row.
+
+    corners maps each capacitor's (plus, (minus,)) to the lower left
+    corners of its MIMs, nm. A group is unbroken when its units share one
+    bottom edge and stand pitch_nm apart with no gap.
+    """
+    problems = []
+    for key, found in sorted(corners.items()):
+        bottoms = {y for _, y in found}
+        if len(bottoms) != 1:
+            problems.append(f"{_key(key)}: units on {len(bottoms)} rows, "
+                            f"expected one")
+            continue
+        xs = sorted(x for x, _ in found)
+        steps = {b - a for a, b in zip(xs, xs[1:])}
+        if steps and steps != {pitch_nm}:
+            problems.append(f"{_key(key)}: units {sorted(steps)} nm apart, "
+                            f"expected {pitch_nm} nm in one group")
+    return problems
 
 
 def centroid_problems(groups, matched, tolerance_nm=CENTROID_TOLERANCE_NM):

@@ -35,7 +35,11 @@ ASPECT_MAX   = 2
 
 
 class PlanError(ValueError):
-    """A set whose nets do not fit the tracks over its rows."""
+    """A set that the placement cannot draw, with the field to blame."""
+
+    def __init__(self, message, field=None):
+        super().__init__(message)
+        self.field = field
 
 
 # ---------------------------------------------------------------------------
@@ -44,6 +48,9 @@ class PlanError(ValueError):
 
 def nets(p):
     """Every net in port order: capacitor nets, then the dummy net if used."""
+    if p.placement == "rows":
+        from .cap_rows import rows_nets
+        return rows_nets(p)
     used = set(choose(p).trunks)
     return [net for net in nets_of_cells(p) if net in used]
 
@@ -107,6 +114,8 @@ def unit_grid(p, rows, columns):
 
 
 def dummy_units(p, chosen=None):
+    if p.placement == "rows":
+        return 0
     chosen = chosen or choose(p)
     return sum(1 for _, _, index in chosen.cells.values() if index is None)
 
@@ -278,6 +287,10 @@ def _choose(p):
 
 
 def outline_nm(p):
+    if p.placement == "rows":
+        from .cap_rows import choose_rows
+        left, bottom, right, top = choose_rows(p).outline
+        return right - left, top - bottom
     left, bottom, right, top = choose(p).outline
     return right - left, top - bottom
 
@@ -310,5 +323,13 @@ def unit_ff(p):
 
 
 def mim_um2(p):
+    if p.placement == "rows":
+        return p.units * p.unit_w_nm * p.unit_l_nm / 1e6
     chosen = choose(p)
     return len(chosen.cells) * p.unit_w_nm * p.unit_l_nm / 1e6
+
+
+def fill(p):
+    """MIM area over the outline area."""
+    width, height = outline_nm(p)
+    return mim_um2(p) * 1e6 / (width * height)

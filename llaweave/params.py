@@ -703,11 +703,13 @@ CAP_UNITS_MAX    = 32
 CAP_TOTAL_MAX    = 64
 CAP_DUMMIES_MAX  = 2
 CAP_AREA_FIELDS  = "CapArray.capacitors, unit_w_nm, unit_l_nm, dummies"
+CAP_PLACEMENTS   = {"centroid", "rows"}
+CAP_ROWS_MAX     = 2
 
 
 @dataclass(frozen=True)
 class CapArray:
-    """Kit cmim units of several capacitors on one centroid."""
+    """Kit cmim units of several capacitors, on one centroid or in rows."""
     name: str
     device: str
     unit_w_nm: int
@@ -715,6 +717,8 @@ class CapArray:
     capacitors: tuple
     dummies: int
     dummy_net: str
+    placement: str = "centroid"
+    rows: int = 0
 
     def __post_init__(self):
         owner = "CapArray"
@@ -742,12 +746,13 @@ class CapArray:
             if self.dummy_net in (plus, minus):
                 raise ParamError(f"{owner}.dummy_net",
                                  f"{self.dummy_net} is a capacitor net")
+        self._check_placement(owner)
 
         from .cap_plan import PlanError, outline_nm
         try:
             outline = outline_nm(self)
         except PlanError as error:
-            raise ParamError(CAP_AREA_FIELDS, str(error))
+            raise ParamError(error.field or CAP_AREA_FIELDS, str(error))
         _check_area_of(outline, CAP_AREA_FIELDS, "array")
 
     def _check_capacitors(self, owner):
@@ -779,6 +784,21 @@ class CapArray:
         if total > CAP_TOTAL_MAX:
             raise ParamError(field, f"{total} units, at most "
                                     f"{CAP_TOTAL_MAX} are drawn")
+
+    def _check_placement(self, owner):
+        _choice(owner, "placement", self.placement, CAP_PLACEMENTS)
+        if self.placement == "centroid":
+            if isinstance(self.rows, bool) or self.rows != 0:
+                raise ParamError(f"{owner}.rows",
+                                 f"{self.rows!r}, the centroid placement "
+                                 f"chooses its own rows (0)")
+            return
+        _integer(owner, "rows", self.rows, 1, CAP_ROWS_MAX)
+        # a dummy ring needs the centroid grid around it
+        if self.dummies != 0:
+            raise ParamError(f"{owner}.dummies",
+                             f"{self.dummies}, the rows placement draws no "
+                             f"dummies")
 
     @property
     def units(self):

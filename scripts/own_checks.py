@@ -22,7 +22,7 @@ from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
 from llaweave.params import (BiasCell, CascodeMirror, CbCell,  # noqa: E402
                              CgPair, GmCell, ParamError, ResistorArray,
                              UnitArray)
-from llaweave import cap_checks, cap_plan  # noqa: E402
+from llaweave import cap_checks, cap_plan, cap_rows  # noqa: E402
 from llaweave.netlist import (buffer_net, path_net,  # noqa: E402
                               switch_array_groups, unit_array_groups)
 from llaweave.params import (BiasCell, CapArray, CascodeMirror,  # noqa: E402
@@ -206,13 +206,19 @@ def judge_resistors(p, gds, only):
 
 
 def judge_caps(p, gds, only):
-    """Problems of a capacitor array: unit counts, sizes and centroids."""
+    """Problems of a capacitor array: unit counts, sizes, then centroids
+    (centroid placement) or unbroken groups in one row (rows placement)."""
     if "ratio" not in only:
         return {}
     layout, top = checks.read_cell(gds, p.name)
     groups = cap_checks.mim_groups(layout, top)
     dummies = cap_plan.dummy_units(p)
-    return {"ratio": cap_checks.array_problems(groups, p, dummies)}
+    problems = cap_checks.array_problems(groups, p, dummies)
+    if p.placement == "rows" and not problems:
+        problems = cap_checks.row_problems(
+            cap_checks.mim_corners(layout, top), p,
+            p.unit_w_nm + cap_rows.UNIT_SPACE)
+    return {"ratio": problems}
 
 
 def judge(p, gds, sine, only):

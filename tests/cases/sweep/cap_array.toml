@@ -60,3 +60,47 @@ capacitors = [["A", 3, "X", "Y"], ["B", 5, "Y", "X"], ["C", 4, "Z", "Y"]]
 dummies    = 1
 dummy_net  = "VSS"
 
+[[set]]
+name       = "cap_rows_least"
+device     = "cap_cmim"
+unit_w_nm  = 1140
+unit_l_nm  = 1145
+capacitors = [["A", 1, "A_P", "A_M"]]
+dummies    = 0
+dummy_net  = "VSS"
+placement  = "rows"
+rows       = 1
+
+[[set]]
+name       = "cap_rows_u32"
+device     = "cap_cmim"
+unit_w_nm  = 5000
+unit_l_nm  = 5000
+capacitors = [["A", 32, "A_P", "A_M"]]
+dummies    = 0
+dummy_net  = "VSS"
+placement  = "rows"
+rows       = 1
+
+[[set]]
+name       = "cap_rows_c8"
+device     = "cap_cmim"
+unit_w_nm  = 5000
+unit_l_nm  = 5000
+capacitors = [["A", 2, "P0", "M0"], ["B", 2, "M0", "P0"], ["C", 2, "M1", "P1"], ["D", 2, "P1", "M1"], ["E", 2, "P2", "M2"], ["F", 2, "M2", "P2"], ["G", 2, "M3", "P3"], ["H", 2, "P3", "M3"]]
+dummies    = 0
+dummy_net  = "VSS"
+placement  = "rows"
+rows       = 2
+
+[[set]]
+name       = "cap_rows_mid"
+device     = "cap_cmim"
+unit_w_nm  = 3005
+unit_l_nm  = 12000
+capacitors = [["A", 3, "X", "Y"], ["B", 3, "Y", "X"], ["C", 4, "Z", "W"]]
+dummies    = 0
+dummy_net  = "VSS"
+placement  = "rows"
+rows       = 2
+

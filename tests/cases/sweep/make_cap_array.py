@@ -33,6 +33,23 @@ SETS = [
     ("mid",     dict(unit_w_nm=3005, unit_l_nm=12000, dummies=1,
                      capacitors=[("A", 3, "X", "Y"), ("B", 5, "Y", "X"),
                                  ("C", 4, "Z", "Y")])),
+    # rows placement: least unit on one row, most units on one row, most
+    # capacitors as four bridged pairs on two rows, and a pair beside a
+    # single capacitor
+    ("rows_least", dict(unit_w_nm=1140, unit_l_nm=1145, placement="rows",
+                        rows=1, capacitors=[("A", 1, "A_P", "A_M")])),
+    ("rows_u32",   dict(placement="rows", rows=1,
+                        capacitors=[("A", 32, "A_P", "A_M")])),
+    ("rows_c8",    dict(placement="rows", rows=2,
+                        capacitors=[("A", 2, "P0", "M0"), ("B", 2, "M0", "P0"),
+                                    ("C", 2, "M1", "P1"), ("D", 2, "P1", "M1"),
+                                    ("E", 2, "P2", "M2"), ("F", 2, "M2", "P2"),
+                                    ("G", 2, "M3", "P3"),
+                                    ("H", 2, "P3", "M3")])),
+    ("rows_mid",   dict(unit_w_nm=3005, unit_l_nm=12000, placement="rows",
+                        rows=2,
+                        capacitors=[("A", 3, "X", "Y"), ("B", 3, "Y", "X"),
+                                    ("C", 4, "Z", "W")])),
 ]
 
 
@@ -48,8 +65,9 @@ def table(name, values):
         f"capacitors = [{entries}]",
         f'dummies    = {values["dummies"]}',
         'dummy_net  = "VSS"',
-        "",
-    ])
+    ] + ([f'placement  = "{values["placement"]}"',
+          f'rows       = {values["rows"]}'] if "placement" in values
+         else []) + [""])
 
 
 def main():
