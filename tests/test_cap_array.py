@@ -14,7 +14,8 @@ from pathlib import Path
 
 import pytest
 
-from llaweave import cap_checks, cap_plan, checks, design, ngspice, params
+from llaweave import (cap_checks, cap_plan, cap_rows, checks, design,
+                      ngspice, params)
 from llaweave.checks import Group
 from llaweave.netlist import cap_array_devices, cap_array_ports
 from llaweave.params import CapArray, ParamError, cap_array_from
@@ -54,6 +55,16 @@ def refused(field, values):
 
 def caps(count, units):
     return [[f"C{k}", units, f"P{k}", f"M{k}"] for k in range(count)]
+
+
+def centroid_sets(sets, cells):
+    return [p for p in list(sets) + list(cells.values())
+            if p.placement == "centroid"]
+
+
+def rows_sets(sets, cells):
+    return [p for p in list(sets) + list(cells.values())
+            if p.placement == "rows"]
 
 
 @pytest.fixture(scope="module")
@@ -184,14 +195,14 @@ def test_garbled_sweep_file_refused(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_every_capacitor_on_the_centre(sets, cells):
-    for p in list(sets) + list(cells.values()):
+    for p in centroid_sets(sets, cells):
         sums = cap_plan.centroids(p)
         assert set(sums) == {entry[0] for entry in p.capacitors}, p.name
         assert set(sums.values()) == {(0, 0)}, (p.name, sums)
 
 
 def test_plan_holds_every_unit(sets, cells):
-    for p in list(sets) + list(cells.values()):
+    for p in centroid_sets(sets, cells):
         chosen = cap_plan.choose(p)
         counted = {}
         for _, _, index in chosen.cells.values():
@@ -202,7 +213,7 @@ def test_plan_holds_every_unit(sets, cells):
 
 
 def test_rows_keep_top_plates_on_tracks_over_them(sets, cells):
-    for p in list(sets) + list(cells.values()):
+    for p in centroid_sets(sets, cells):
         chosen = cap_plan.choose(p)
         for (row, _), (plus, _, _) in chosen.cells.items():
             assert chosen.tracks[row].index(plus) < chosen.over, p.name
@@ -226,7 +237,7 @@ def test_unit_value_by_hand():
 
 def test_cells_hold_their_values(cells):
     cin, cbb, cc = cells["hrm8_cin"], cells["hrm8_cbb"], cells["hrm8_cc"]
-    for p, per in ((cin, 4), (cbb, 4)):
+    for p, per in ((cin, 2), (cbb, 2)):
         pairs = {}
         for name, units, plus, minus in p.capacitors:
             pairs.setdefault(frozenset((plus, minus)), []).append(
@@ -237,8 +248,8 @@ def test_cells_hold_their_values(cells):
             assert len(halves) == 2 and halves[0][0] == halves[1][0]
             assert halves[0][1] != halves[1][1]
             assert sum(u for u, _ in halves) == per
-    assert 4 * cap_plan.unit_ff(cin) >= 4000
-    assert 4 * cap_plan.unit_ff(cbb) == pytest.approx(400, abs=0.5)
+    assert 2 * cap_plan.unit_ff(cin) >= 4000
+    assert 2 * cap_plan.unit_ff(cbb) == pytest.approx(100, abs=0.1)
     assert [u for _, u, _, _ in cc.capacitors] == [5, 7, 5, 5, 7, 5]
     assert cap_plan.unit_ff(cc) == pytest.approx(300, abs=0.5)
     assert {minus for _, _, _, minus in cc.capacitors} == \
@@ -322,7 +333,7 @@ def test_nothing_drawn_under_metal5(drawn, sets):
     layout = db.Layout()
     layout.read(str(drawn))
     allowed = {(67, 0), (67, 2), (67, 25), (125, 0), (126, 0), (133, 0),
-               (134, 0), (36, 0), (129, 0)}
+               (134, 0), (134, 2), (134, 25), (36, 0), (129, 0)}
     for p in sets:
         top = layout.cell(p.name)
         for index in layout.layer_indexes():
@@ -474,8 +485,8 @@ def test_input_capacitor_against_the_kit_model(tmp_path, cells):
     found = re.search(r"^c\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
     assert found, text
     farads = float(found.group(1))
-    # CIN0 is four units across IN0 and IN4, and nothing else touches IN0
-    hand = 4 * cap_plan.unit_ff(p) * 1e-15
+    # CIN0 is two units across IN0 and IN4, and nothing else touches IN0
+    hand = 2 * cap_plan.unit_ff(p) * 1e-15
     assert farads == pytest.approx(hand, rel=1e-3)
     assert farads >= 4.0e-12
     assert not math.isclose(farads, 2 * hand, rel_tol=0.1)
@@ -545,3 +556,175 @@ def test_coupling_needs_a_capacitor(coupling, tmp_path):
 
 def test_coupling_missing_netlist_fails(coupling, tmp_path):
     assert coupling.main([str(tmp_path / "none.spice")]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Rows placement
+# ---------------------------------------------------------------------------
+
+def rows_table(**changes):
+    return table(**dict({"placement": "rows", "rows": 2}, **changes))
+
+
+HALVES = [["A", 2, "P", "M"], ["B", 2, "M", "P"], ["C", 2, "Q", "N"]]
+
+ROWS_REFUSED = [
+    ("placement", "ring",     "CapArray.placement"),
+    ("placement", 1,          "CapArray.placement"),
+    ("placement", ["rows"],   "CapArray.placement"),
+    ("rows",      0,          "CapArray.rows"),
+    ("rows",      3,          "CapArray.rows"),
+    ("rows",      "2",        "CapArray.rows"),
+    ("rows",      True,       "CapArray.rows"),
+    ("dummies",   1,          "CapArray.dummies"),
+]
+
+
+@pytest.mark.parametrize("name, value, field", ROWS_REFUSED)
+def test_rows_value_refused(name, value, field):
+    refused(field, rows_table(**{name: value}))
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_rows_limits_accepted(rows):
+    assert cap_array_from(rows_table(rows=rows)).rows == rows
+
+
+@pytest.mark.parametrize("rows", [1, 2, -1, True])
+def test_centroid_placement_refuses_rows(rows):
+    refused("CapArray.rows", table(placement="centroid", rows=rows))
+
+
+def test_placement_defaults_to_centroid():
+    p = cap_array_from(table())
+    assert (p.placement, p.rows) == ("centroid", 0)
+
+
+def test_rows_net_on_separate_groups_refused():
+    # A and C share P, and are not neighbouring halves
+    error = refused("CapArray.capacitors", rows_table(
+        capacitors=[["A", 2, "P", "M"], ["B", 2, "Q", "N"],
+                    ["C", 2, "P", "O"]]))
+    assert "neighbouring halves" in str(error)
+
+
+def test_rows_halves_of_the_same_orientation_refused():
+    refused("CapArray.capacitors", rows_table(
+        capacitors=[["A", 2, "P", "M"], ["B", 2, "P", "M"]]))
+
+
+@pytest.mark.parametrize("length, accepted", [(4720, True), (4715, False)])
+def test_rows_bridge_just_inside_and_past(length, accepted):
+    values = rows_table(unit_l_nm=length, capacitors=HALVES)
+    if accepted:
+        assert cap_array_from(values)
+    else:
+        refused("CapArray.unit_l_nm", values)
+
+
+def test_rows_pair_is_never_split():
+    # two entries of one pair cannot fill two rows
+    refused("CapArray.rows", rows_table(capacitors=HALVES[:2]))
+
+
+def test_rows_split_evens_the_rows():
+    p = cap_array_from(rows_table(capacitors=HALVES))
+    assert cap_rows.choose_rows(p).rows == ((0, 1), (2,))
+    p = cap_array_from(rows_table(capacitors=caps(4, 3)))
+    assert cap_rows.choose_rows(p).rows == ((0, 1), (2, 3))
+
+
+def test_rows_outline_by_hand():
+    # two groups of 2 units of 5 x 10 um: a plain gap of 2 um, Metal5
+    # 0.6 um around, 1 um pin stubs and a row gap of 1.84 um
+    p = cap_array_from(rows_table(capacitors=[["A", 2, "P", "M"],
+                                              ["B", 2, "Q", "N"]]))
+    assert cap_plan.outline_nm(p) == (2 * 5000 + 600 + 1200,
+                                      2 * 10000 + 1840 + 2 * 1600)
+    p = cap_array_from(rows_table(rows=1))
+    assert cap_plan.outline_nm(p) == (4 * 5000 + 2 * 600 + 2000 + 1200,
+                                      10000 + 600 + 1600)
+
+
+def test_rows_bridge_gap_by_hand():
+    # Metal5 0.6 + space 0.21 + enclosure 0.1 + via 0.42 + TopMetal1
+    # enclosure 0.42 + TopMetal1 space 1.64 + the far sheet's 0.1; a plain
+    # gap is the TopMetal2 space between straps
+    p = cap_array_from(rows_table(capacitors=HALVES))
+    assert cap_rows.bridge_gap(p) == 3490
+    assert cap_rows.plain_gap(p) == 2000
+
+
+def test_rows_fill_of_the_cells(cells):
+    fills = {name: cap_plan.fill(p) for name, p in cells.items()}
+    assert fills["hrm8_cc"] > 0.8 and fills["hrm8_cin"] > 0.8
+    widths = {name: cap_plan.outline_nm(p) for name, p in cells.items()}
+    assert widths["hrm8_cc"][0] * widths["hrm8_cc"][1] < 9000e6
+    assert widths["hrm8_cin"][0] * widths["hrm8_cin"][1] < 13000e6
+
+
+def test_rows_ports_keep_their_order(cells):
+    for p in rows_sets([], cells):
+        assert cap_array_ports(p) == cap_plan.nets_of_cells(p)[:-1]
+
+
+def test_rows_each_net_has_one_pin(sets, cells):
+    for p in rows_sets(sets, cells):
+        chosen = cap_rows.choose_rows(p)
+        assert sorted(chosen.pins) == sorted(cap_plan.nets(p)), p.name
+
+
+@pytest.mark.parametrize("field, least, greatest", [
+    (lambda p: p.rows, 1, params.CAP_ROWS_MAX),
+    (lambda p: len(p.capacitors), 1, params.CAPS_MAX),
+    (lambda p: max(entry[1] for entry in p.capacitors), 1,
+     params.CAP_UNITS_MAX),
+])
+def test_sweep_spans_the_rows_fields(sets, field, least, greatest):
+    values = {field(p) for p in sets if p.placement == "rows"}
+    assert least in values and greatest in values
+    assert {"centroid", "rows"} == {p.placement for p in sets}
+
+
+def _corners(key, xs, y=0):
+    return {key: [(x, y) for x in xs]}
+
+
+def test_row_check_passes_one_unbroken_group():
+    p = cap_array_from(rows_table())
+    corners = _corners(("A_P", ("A_M",)), [0, 5600])
+    assert cap_checks.row_problems(corners, p, 5600) == []
+
+
+@pytest.mark.parametrize("xs", [[0, 11200], [11200, 0, 5600, 22400]])
+def test_row_check_finds_a_gap_in_either_order(xs):
+    p = cap_array_from(rows_table())
+    problems = cap_checks.row_problems(_corners(("A_P", ("A_M",)), xs), p,
+                                       5600)
+    assert len(problems) == 1 and "apart" in problems[0], problems
+
+
+def test_row_check_finds_two_rows():
+    p = cap_array_from(rows_table())
+    corners = {("A_P", ("A_M",)): [(0, 0), (5600, 11840)]}
+    problems = cap_checks.row_problems(corners, p, 5600)
+    assert len(problems) == 1 and "rows" in problems[0], problems
+
+
+def test_rows_layers_and_outline_of_the_cells(tmp_path, cells):
+    import klayout.db as db
+    result = klayout("scripts/draw.py", "-rd", f"out={tmp_path}")
+    assert result.returncode == 0, result.stderr
+    allowed = {(67, 0), (67, 2), (67, 25), (125, 0), (126, 0), (133, 0),
+               (134, 0), (134, 2), (134, 25), (36, 0), (129, 0)}
+    for name, p in cells.items():
+        layout = db.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        top = layout.cell(name)
+        box = top.bbox()
+        assert (box.width(), box.height()) == cap_plan.outline_nm(p), name
+        for index in layout.layer_indexes():
+            if top.begin_shapes_rec(index).at_end():
+                continue
+            info = layout.get_info(index)
+            assert (info.layer, info.datatype) in allowed, (name, info)
