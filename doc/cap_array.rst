@@ -9,14 +9,21 @@ MIM capacitor array, datasheet
 1 Design
 ========
 
-The capacitor array draws several capacitors from identical kit MIM units
-around one centroid. Every unit is one kit cmim device (the SG13_dev cmim
+The capacitor array draws several capacitors from identical kit MIM units,
+either around one centroid or as groups in rows. Every unit is one kit cmim device (the SG13_dev cmim
 PCell of ``unit_w_nm`` by ``unit_l_nm``), so the schematic and Magic's
 extraction both carry one cap_cmim for every unit. A capacitor is a number of
 units between a plus net, which is the top plate (TopMetal1), and a minus
 net, which is the bottom plate (Metal5). Two capacitors may share nets, so a
 capacitor that is split into two halves of opposite orientation is written
 as two capacitors with the nets exchanged.
+
+The field ``placement`` chooses between the two placements. The centroid
+placement (the default) spreads every capacitor's units over one common
+centroid and routes each unit to TopMetal2 tracks. The rows placement draws
+each capacitor as one unbroken group of units in a row, which is much
+smaller, and is meant for capacitors that need equal units but no common
+centroid (section 3.2).
 
 The array uses Metal5, TopMetal1, TopMetal2 and the vias TopVia1 and TopVia2
 only, besides the MIM and the PCell's own Vmim. Nothing is drawn at Metal4 or
@@ -45,6 +52,8 @@ capacitors      1 to 8 entries of [name, units, plus, minus]               capac
 units           1 to 32 a capacitor, at most 64 in all                     capacitors[k].units
 dummies         0 to 2 rings of dummy units around the array                dummies
 dummy_net       a net name that is no capacitor net                        dummy_net
+placement       centroid (the default) or rows                             placement
+rows            0 (the default) with centroid, 1 or 2 with rows            rows
 ==============  =========================================================  ==============================
 
 A capacitor with both plates on one net is refused, and so is a name used
@@ -55,6 +64,14 @@ second refuses a set whose rows hold more top-plate nets than the TopMetal2
 tracks that fit over a unit (section 4). A cell of more than 40,000 µm² is
 refused as well, as for the other primitives.
 
+The rows placement draws no dummies, so a rows set with ``dummies`` other
+than 0 is refused under ``dummies``. A net that lies on two capacitors must
+belong to two neighbouring entries of opposite orientation (two halves), or
+the set is refused under ``capacitors``. Halves are joined by a bridge that
+needs a unit of at least 4.72 µm in length, and a shorter unit is refused
+under ``unit_l_nm``. A set whose halves cannot be spread over the rows asked
+for (one pair on two rows) is refused under ``rows``.
+
 Every dummy unit has both plates on ``dummy_net``, which becomes a port of
 the cell. Floating dummies are not drawn. With ``dummies = 0`` the filler
 slots of the grid stay empty, so the cell has no dummy net.
@@ -62,7 +79,10 @@ slots of the grid stay empty, so the cell has no dummy net.
 3 Placement
 ===========
 
-The placement is the unit array's (common-centroid unit array, section 3).
+3.1 Centroid
+------------
+
+The centroid placement is the unit array's (common-centroid unit array, section 3).
 Slots carry doubled offsets from the array centre, a capacitor of an even
 count takes mirrored pairs, and odd counts take the centre slot or a triple
 with its mirror. Every capacitor's offsets therefore sum to zero. Filler
@@ -70,8 +90,28 @@ slots lie on the outermost mirrored pairs. Every grid up to 15 rows is tried
 at the fewest columns that place the units, and the outline of least area
 is drawn, preferring outlines at most twice as long as they are wide.
 
+3.2 Rows
+--------
+
+In the rows placement each entry of ``capacitors`` is one group of units
+side by side, 0.6 µm apart (MIM.b). The entries fill the rows in table
+order. With two rows the table is cut where the longer row is shortest,
+never between two halves. Two neighbouring entries of opposite orientation
+(CIN0A with IN0 on top and CIN0B with IN4 on top) are joined as halves. The
+order of the table therefore sets the surroundings of every capacitor, and
+hrm8_cin lists its halves as A B B A along each row, so that every input
+capacitor has one half at a row end and one inside.
+
+The units of one capacitor are not spread, so a linear gradient across the
+cell moves the capacitors against each other. The kit gives a random sigma
+of 0.01/sqrt(area) per unit, which is 0.03% for a 0.3 pF unit, and no
+gradient figure was measured here.
+
 4 Layout
 ========
+
+4.1 Centroid placement
+----------------------
 
 Units stand on a grid of pitch ``unit_w_nm`` + 5.38 µm across and at least
 ``unit_l_nm`` + 1.84 µm up. The drawn TopMetal1 top plate extends 0.1 µm
@@ -100,12 +140,43 @@ took the extracted coupling between GM2 and PATH1 of hrm8_cc from 37.3 fF
 runs up to the top edge of the cell, where its pin is labelled on Metal5.
 The outline is the drawn extent.
 
+4.2 Rows placement
+------------------
+
+The units of a group share one Metal5 sheet, 0.6 µm beyond the outer MIM
+edges, and one TopMetal1 sheet that covers the PCell's top plates and the
+gaps between them, 0.1 µm beyond the MIM (or more on a unit under 1.9 µm).
+A 2 µm TopMetal2 strap runs along the middle of the group with one TopVia2
+on every unit. Groups that share no net stand 2 µm apart, which is the
+TopMetal2 space between their straps and more than the 1.64 µm TopMetal1
+space (TM1.b). The two rows stand 1.84 µm apart, which is the TopMetal1
+space and the two sheets' overhang.
+
+Two halves stand 3.49 µm apart and are joined by a bridge in two bands. In
+the lower band the left group's TopMetal1 reaches over a Metal5 tab of the
+right group's sheet, and one TopVia1 joins them. The upper band mirrors it,
+so the right group's top plate meets the left group's bottom plate. The gap
+is set by the Metal5 space (0.21 µm), the TopVia1 enclosures (0.1 µm in
+Metal5, 0.42 µm in TopMetal1) and the 1.64 µm TopMetal1 space to the far
+sheet. Each band is 1.64 µm high and the bands stand 1.64 µm apart, so the
+unit must be at least 4.72 µm long.
+
+Every net has one pin, on the first group that carries it. The top-plate
+net leaves by a 2 µm TopMetal2 stub from the group's strap, and the
+bottom-plate net by a 1 µm Metal5 stub from the group's sheet. The stubs of
+the lower row run to the bottom edge and those of the upper row to the top
+edge, 1 µm beyond the Metal5 sheets, where the pins are labelled. The outline
+is the drawn extent, and nothing is drawn at Metal4 or below.
+
 5 Ports
 =======
 
 The ports are the capacitor nets in natural order (IN2 before IN10), then the
-dummy net when dummies are drawn. The pin of every port is a 0.62 µm by
-1 µm box on Metal5 at the top edge. The xschem symbol puts the nets that are
+dummy net when dummies are drawn. In the centroid placement the pin of every
+port is a 0.62 µm by 1 µm box on Metal5 at the top edge. In the rows
+placement a top-plate pin is a 2 µm by 1 µm box on TopMetal2 and a
+bottom-plate pin a 1 µm by 1 µm box on Metal5, at the bottom edge for the
+lower row and at the top edge for the upper row. The xschem symbol puts the nets that are
 only ever bottom plates on the right and all others on the left.
 
 6 Sweep and sign-off
@@ -125,16 +196,26 @@ u32        5 x 5             1               32              0        8 x 4     
 c8         5 x 20            8               2 each          0        4 x 4     10,186.9  0.157
 d2         5 x 10            2               2 each          2 rings  8 x 5     6,089.0   0.328
 mid        3.005 x 12        3 (shared)      3, 5, 4         1 ring   7 x 5     4,810.6   0.262
+rows_least 1.14 x 1.145      1               1               0        1 row     7.8       0.167
+rows_u32   5 x 5             1               32              0        1 row     1,294.6   0.618
+rows_c8    5 x 5             8 (4 pairs)     2 each          0        2 rows    790.8     0.506
+rows_mid   3.005 x 12        3 (1 pair)      3, 3, 4         0        2 rows    729.5     0.494
 =========  ================  ==============  ==============  =======  ========  ========  =========
 
 The set least is the smallest unit that the kit allows (1.14 µm wide and
 1.3053 µm²), and mim_g is the largest (5,625 µm² with the 100 µm side). The
 set mid has capacitors A (X to Y), B (Y to X) and C (Z to Y), so two of them
-share both nets in opposite orientation and all three share Y. Every set
+share both nets in opposite orientation and all three share Y. The four
+rows sets use the rows placement with 1 and 2 rows, 1 to 8 capacitors and 1
+to 32 units, and rows_c8 and rows_mid carry bridged halves. The first six
+sets were signed off before the rows placement was added. Every set
 passed drc, lvs, pex and lef on a scratch configuration of the six sets
 (``signoff run build/capsweep.toml --only drc,lvs,pex,lef``) in 9.1 s of
-wall time (8 s of drc, 1 s of lvs, 1 s of pex). The sets are signed off in
-``signoff/hrm8.toml`` as one ``[[cell]]`` table each, on Magic's netlist.
+wall time (8 s of drc, 1 s of lvs, 1 s of pex). The ten sets and the three cells then
+passed drc, lvs, pex, lef and rebuilt in the whole configuration
+(``signoff run signoff/hrm8.toml --only drc,lvs,pex,lef,rebuilt``). The sets
+are signed off in ``signoff/hrm8.toml`` as one ``[[cell]]`` table each, on
+Magic's netlist.
 
 LVS compares each unit's plate order. A copy of the cap_mid netlist with the
 plates of one B unit exchanged failed lvs (``signoff run build/capneg.toml
@@ -144,8 +225,12 @@ plates of one B unit exchanged failed lvs (``signoff run build/capneg.toml
 The own check ``python3 scripts/own_checks.py --only ratio`` traces the nets
 of every drawn MIM from Metal5 to TopMetal2, counts the units of every
 (top-plate net, bottom-plate net) pair with the dummies, compares the unit
-size, and requires each capacitor's MIM-area centroid to lie within 5 nm of
-that of all of them. It passes on the six sets and the three cells.
+size. In the centroid placement it requires each capacitor's MIM-area
+centroid to lie within 5 nm of that of all of them. In the rows placement it
+requires instead that the units of each capacitor share one bottom edge and
+stand ``unit_w_nm`` + 0.6 µm apart, with no unit missing between them, so
+each capacitor is one unbroken group in one row. It passes on the ten sets
+and the three cells.
 
 7 Cells of hrm8
 ===============
@@ -153,43 +238,71 @@ that of all of them. It passes on the six sets and the three cells.
 7.1 Values and areas
 --------------------
 
-The three cells are drawn from the tables ``cin_caps``, ``cbb_caps`` and
-``cc_caps`` of ``design/hrm8.toml``. Values are computed by hand at
-1.5 fF/µm² and 0.04 fF/µm of perimeter, the kit's cap_cmim model at tt, as
-``1.5 w l + 0.08 (w + l)`` fF for a unit of w by l µm. Areas are the ones
-that signoff reported in the run of section 6. The MIM share is the MIM
-area over the cell area.
+The three cells are drawn in the rows placement from the tables
+``cin_caps``, ``cbb_caps`` and ``cc_caps`` of ``design/hrm8.toml``. Values
+are computed by hand at 1.5 fF/µm² and 0.04 fF/µm of perimeter, the kit's
+cap_cmim model at tt, as ``1.5 w l + 0.08 (w + l)`` fF for a unit of w by
+l µm. Areas are the ones that signoff reported
+(``signoff run signoff/hrm8.toml --only drc,lvs,pex,lef,rebuilt``). The MIM
+share is the MIM area over the cell area. They are given in the following
+table.
 
-=========  ================  ==========  ===========================  ====================  =========  ==========  =========
-Cell       Unit W x L (µm)   Unit (fF)   Units                        Capacitor             Grid       Area µm²    MIM share
-=========  ================  ==========  ===========================  ====================  =========  ==========  =========
-hrm8_cin   33.195 x 20       1,000.11    4 a capacitor, halves of 2   4.0004 pF             4 x 4      14,918      0.712
-hrm8_cbb   10.965 x 6        100.04      4 a capacitor, halves of 2   0.4002 pF             8 x 2      3,185.9     0.330
-hrm8_cc    6.955 x 28.5      300.16      5, 7, 5, 5, 7, 5             1.501, 2.101 pF       5 x 7      22,246      0.303
-=========  ================  ==========  ===========================  ====================  =========  ==========  =========
+=========  ================  ==========  ===========================  ====================  ========  ==========  =========
+Cell       Unit W x L (µm)   Unit (fF)   Units                        Capacitor             Rows      Area µm²    MIM share
+=========  ================  ==========  ===========================  ====================  ========  ==========  =========
+hrm8_cin   36.2 x 36.73      2,000.27    2 a capacitor, halves of 1   4.0005 pF             2 x 4     12,166      0.874
+hrm8_cbb   5.875 x 5.57      50.00       2 a capacitor, halves of 1   0.1000 pF             2 x 4     544.9       0.480
+hrm8_cc    7.65 x 25.91      300.00      5, 7, 5, 5, 7, 5             1.500, 2.100 pF       2 x 3     8,167.9     0.825
+=========  ================  ==========  ===========================  ====================  ========  ==========  =========
 
-One input capacitor was also simulated. An ngspice AC run at 1 MHz of the
-committed ``spice/hrm8_cin.spice`` with ``cornerCAP.lib cap_typ``, IN0
-driven and the other seven inputs held at ground, gave 4.000422 pF from IN0,
-against 4.00044 pF by hand for the four units of CIN0
-(``tests/test_cap_array.py::test_input_capacitor_against_the_kit_model``).
-The kit's cap_bcs and cap_wcs corners scale the area term by 0.9 and 1.1, so
-an input capacitor is about 3.6 pF at cap_bcs.
+The unit shapes were chosen by computing the planned outline over unit
+widths at the unit value (``cap_plan.outline_nm``) and keeping the
+two-row outline of least area. For hrm8_cc one row would be 1% smaller
+(8,093 µm²) at 317 by 26 µm, and two rows were kept for a shape that fits
+over the other cells. The baseband cell is set by its gaps and stubs, since
+its eight units hold only 262 µm² of MIM.
 
 Each buffer input capacitor and each baseband capacitor is split into two
-halves of opposite orientation, so that both of its nets carry the Metal5
-plates of two units. CIN0 is CIN0A (top plate on IN0, bottom on IN4) and
-CIN0B (top plate on IN4, bottom on IN0), and likewise for the other three
-and for CBB0 to CBB3. The eight halves of a cell share one centroid, so the
-four capacitors match each other. The baseband value of 0.4 pF is a
-placeholder until the buffer sizing sets it, and the unit size and counts
-are the two numbers and the counts of the ``cbb_caps`` table.
-
-In hrm8_cc each of the six capacitors has its top plate on the
+halves of opposite orientation, so that both of its nets carry one Metal5
+plate. CIN0 is CIN0A (top plate on IN0, bottom on IN4) and CIN0B (top plate
+on IN4, bottom on IN0), and likewise for the other three and for CBB0 to
+CBB3. The lower row holds CIN0A, CIN0B, CIN1B and CIN1A, the upper row
+CIN2A, CIN2B, CIN3B and CIN3A, and the baseband cell follows the same
+order. In hrm8_cc each of the six capacitors has its top plate on the
 transconductor output GMi and its bottom plate on the switch node PATHi,
-which is the low-impedance side. The 34 units sit on a 5 by 7 grid whose
-centre slot is left empty. The units of all six share one centroid, so the
-5:7:5 ratios are set by unit counts of one size.
+which is the low-impedance side. CC1, CC2 and CC3 stand in the lower row
+and CC5, CC6 and CC7 in the upper row.
+
+The values of the extracted cells were measured by
+``python3 scripts/passive_values.py --out build/benches/passive_values
+--cells hrm8_cin,hrm8_cbb,hrm8_cc``, which drives one plate of each
+capacitor in ngspice on ``build/extracted/CELL.spice`` and passed at tt,
+ss_hot and ff_cold. The values at tt are given in the following table, with
+the capacitance of each port to everything else.
+
+=========  ===========================  =========================  ======================
+Cell       Capacitor at tt (pF)         Other capacitance (fF)     Against the hand value
+=========  ===========================  =========================  ======================
+hrm8_cin   4.0101 to 4.0102             25.3 to 26.6               +0.24%
+hrm8_cbb   0.1023 (all four)            3.4 to 3.6                 +2.33%
+hrm8_cc    1.5056 (CC1, 3, 5, 7),       10.9 (GM) to 22.2 (PATH)   +0.36 to +0.37%
+           2.1076 (CC2, 6)
+=========  ===========================  =========================  ======================
+
+The four input capacitors differ by less than the printed 0.1 fF (a spread
+of 0.000%), and so do the four baseband capacitors. Per unit, the coupling
+capacitors are 0.30112 pF (1.5056 pF over 5) and 0.30109 pF (2.1076 pF over
+7), which differ by 0.01%. At ss_hot and ff_cold an input capacitor is
+4.4100 and 3.6104 pF. The layout before the rows placement gave 4.03 to
+4.05 pF for the input capacitors and a unit spread of 0.46% (hrm8_cin) and
+0.82% (hrm8_cc).
+
+One input capacitor was also simulated from the schematic. The test
+``tests/test_cap_array.py::test_input_capacitor_against_the_kit_model``
+drives IN0 of the committed ``spice/hrm8_cin.spice`` at 1 MHz with
+``cornerCAP.lib cap_typ`` and the other seven inputs held at ground, and
+requires the two units of CIN0 within 0.1% of the hand value of
+4.0005 pF.
 
 The layouts of hrm8_cin and hrm8_cc are shown below, with Metal5 in blue,
 the MIM in ochre, TopMetal1 in green and TopMetal2 in red. Each figure was
@@ -199,20 +312,20 @@ made by ``klayout -zz -r scripts/cap_figure.py -rd gds=build/gds/CELL.gds
 .. figure:: figures/hrm8_cin.png
    :width: 100%
 
-   hrm8_cin, 172.0 by 86.7 µm, with the trunks of the four input pairs at
-   the right edge.
+   hrm8_cin, 155.0 by 78.5 µm, with the bridges between the halves and the
+   pin stubs at the top and bottom edges.
 
 .. figure:: figures/hrm8_cc.png
-   :width: 60%
+   :width: 100%
 
-   hrm8_cc, 113.7 by 195.6 µm, with room for three channel tracks below
-   each row.
+   hrm8_cc, 143.7 by 56.9 µm.
 
 7.2 Ports
 ---------
 
-The ports of the three cells are given in the following table. Every pin is
-on Metal5 at the top edge of its cell.
+The ports of the three cells are given in the following table. The pins
+stand at the bottom edge for the lower row and at the top edge for the
+upper row, top plates on TopMetal2 and bottom plates on Metal5.
 
 =========  ====================================================  =====================================
 Cell       Ports, in subcircuit order                            Capacitors
@@ -228,52 +341,55 @@ hrm8_cc    GM1 GM2 GM3 GM5 GM6 GM7 PATH1 PATH2 PATH3 PATH5       CCi from GMi (t
 7.3 Placement over other cells
 ------------------------------
 
-The three cells draw nothing at Metal4 or below (``tests/test_cap_array.py::
-test_nothing_drawn_under_metal5`` checks the drawn layers of the sweep). They
-can therefore be placed over hrm8_gm and hrm8_cb, whose wiring stays at
-Metal4 and below. They cannot be placed over the Metal5 straps of hrm8_sw,
-and not over the VCG capacitor of hrm8_bias, which uses Metal5 and
-TopMetal1 itself. The MIM of the three cells adds up to 18,414 µm², more
-than the 15,261 µm² of hrm8_gm and hrm8_cb together, and the cells measure
-40,350 µm². The plan's area budget (llaweave architecture, section 2.5)
-therefore does not close with these cells over hrm8_gm and hrm8_cb alone.
+The three cells draw nothing at Metal4 or below
+(``tests/test_cap_array.py::test_rows_layers_and_outline_of_the_cells``
+checks the drawn layers of the three cells, and
+``test_nothing_drawn_under_metal5`` those of the sweep). They can therefore
+be placed over hrm8_gm and hrm8_cb, whose wiring stays at Metal4 and below.
+They cannot be placed over the Metal5 straps of hrm8_sw, and not over the
+VCG capacitor of hrm8_bias, which uses Metal5 and TopMetal1 itself. The
+three cells measure 20,879 µm² and hold 17,638 µm² of MIM. With 15,261 µm²
+of them over hrm8_gm and hrm8_cb, 5,618 µm² would lie beside the other
+cells, which take 23,977 µm², so the sum is 29,595 µm² against the 40,000 µm²
+limit (llaweave architecture, section 2.5). This is area arithmetic only.
+No floorplan was drawn, and hrm8_cin (155 µm wide) and hrm8_cc (144 µm)
+are wider than hrm8_gm (114 µm).
 
 8 Wiring capacitance
 ====================
 
 The wiring capacitance of each cell's extraction (capacitance only) is given
 in the following table, as ``python3 scripts/cap_coupling.py
-build/extracted/CELL.spice`` printed it from ``signoff extract``. Own pairs
-are the nets that a capacitor joins, where the wiring adds to the
-capacitor. Other pairs couple nets of different capacitors.
+build/extracted/CELL.spice`` printed it after ``make``. Own pairs are the
+nets that a capacitor joins, where the wiring adds to the capacitor. Other
+pairs couple nets of different capacitors.
 
 =========  ==========================  ==================================  ================================
 Cell       To the substrate (fF)       Own pairs (fF)                      Largest other pairs (fF)
 =========  ==========================  ==================================  ================================
-hrm8_cin   13.5 (IN4) to 28.8 (IN5)    30.6 (IN1-IN5) to 49.3 (IN0-IN4)    19.7 (IN3-IN4), 19.7 (IN5-IN6),
-                                                                           19.5 (IN1-IN2), 19.1 (IN0-IN7)
-hrm8_cbb   3.5 (OUT4) to 8.0 (OUT5)    20.0 to 22.5                        4.2 (OUT2-OUT7), 3.9 (OUT5-OUT6)
-hrm8_cc    10.7 (GM1) to 33.9 (PATH2)  39.2 (CC3) to 54.1 (CC2)            15.1 (GM2-GM7), 11.6 (GM2-GM6),
-                                                                           10.7 (GM6-GM7), 10.2 (GM1-GM6)
+hrm8_cin   15.7 (IN4) to 16.9 (IN0)    9.6 (every pair)                    6.0 (IN0-IN6, IN1-IN3, IN2-IN4,
+                                                                           IN5-IN7), 3.2 (IN1-IN2)
+hrm8_cbb   1.3 (OUT4) to 1.6 (OUT0)    2.3 (every pair)                    1.4 (OUT0-OUT6, OUT1-OUT3,
+                                                                           OUT2-OUT4, OUT5-OUT7)
+hrm8_cc    4.7 (GM3) to 13.2 (PATH2)   5.5 (CC1) to 7.6 (CC2)              4.7 (GM2-GM6, PATH2-PATH6),
+                                                                           3.4 (PATH1-PATH5), 3.3 (GM1-GM5)
 =========  ==========================  ==================================  ================================
 
-The two nets of an input pair differ by 0.3 fF (IN0, IN4) to 7.2 fF (IN1,
-IN5) to the substrate. The plates are equal by construction, and the
-difference comes from the tracks and trunks. In hrm8_cc the largest
-coupling between two transconductor outputs is 15.1 fF, 0.7% of the 2.1 pF
-capacitor, and it comes from the TopMetal2 tracks of different outputs that
-run side by side over a row. Its effect on HRR3 and HRR5 has not been
-simulated.
+The centroid layout gave 15.1 fF between GM2 and GM7 and about 20 fF between
+input pairs, from TopMetal2 tracks of different nets that ran side by side
+over every row. In the rows placement every net stays over its own group,
+and the largest coupling between two transconductor outputs is 4.7 fF
+(GM2-GM6), between the TopMetal1 sheets of CC2 and CC6 that face each other
+across the row gap. That is 0.2% of the 2.1 pF capacitor. Its effect on
+HRR3 and HRR5 has not been simulated.
 
 9 Limits
 ========
 
-The sweep is the only part of the range that is signed off in CI. Every row
-has the same pitch, set by the row with the most nets, and each track runs
-from its leftmost connection to its trunk over the units of other
-capacitors. With many nets and small units the TopMetal2 pitch of 4 µm
-dominates the area, so hrm8_cc, with twelve nets, uses 30% of its area for
-MIM. Placing each capacitor's units in fewer rows, or sharing one pad gap
-between two columns, would raise that share, and neither is drawn. The
-placement spreads each capacitor over the array for matching, not for the
-fewest nets in a row.
+The sweep is the only part of the range that is signed off in CI. The
+centroid placement gives every row the same pitch, set by the row with the
+most nets, so with many nets and small units the TopMetal2 pitch of 4 µm
+dominates its area. The rows placement has at most two rows, since every
+group needs an edge for its pins, and it joins only neighbouring halves of
+opposite orientation. It cancels no gradient between capacitors, so it
+suits capacitors that need equal units and no common centroid.
