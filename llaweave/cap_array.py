@@ -9,6 +9,9 @@ from . import kit
 from .cap_plan import (PAD_W, PIN_H, PLATE_OVER, TAB_W, TRACK_W, TV1_W,
                        TV2_W, choose, gap_centre, grow, track_y, trunk_x,
                        unit_x)
+from .cap_rows import (M5_STUB_W, REACH, TAB_H, TAB_START, TM1_W, TM2_W,
+                       UNIT_SPACE, VIA_START, choose_rows, group_width, middle,
+                       row_of, strap_span, unit_centres)
 from .layout import DrawError, pin, rect
 
 TOPVIA2 = (133, 0)
@@ -131,8 +134,6 @@ def draw(layout, p):
 
 def _bridge(cell, p, chosen, left, right, y0):
     """Join opposite halves: each group's top plate to the other's Metal5."""
-    from .cap_rows import (REACH, TAB_H, TAB_START, TM1_W, VIA_START,
-                           group_width)
     l_grow = grow(p.unit_l_nm)
     xa = chosen.x[left] + group_width(p, p.capacitors[left][1])
     xb = chosen.x[right]
@@ -140,27 +141,24 @@ def _bridge(cell, p, chosen, left, right, y0):
     high = y0 + p.unit_l_nm + l_grow
     bands = ((low, low + TM1_W, +1), (high - TM1_W, high, -1))
     for (y1, y2, sense) in bands:
-        middle = (y1 + y2) // 2
+        centre = (y1 + y2) // 2
         if sense > 0:
             # left top plate over a tab of the right bottom plate
             rect(cell, kit.TOPMETAL1, xa, y1, xa + REACH, y2)
-            rect(cell, kit.METAL5, xa + TAB_START, middle - TAB_H // 2,
-                 xb, middle + TAB_H // 2)
+            rect(cell, kit.METAL5, xa + TAB_START, centre - TAB_H // 2,
+                 xb, centre + TAB_H // 2)
             via = xa + VIA_START
         else:
             rect(cell, kit.TOPMETAL1, xb - REACH, y1, xb, y2)
-            rect(cell, kit.METAL5, xa, middle - TAB_H // 2,
-                 xb - TAB_START, middle + TAB_H // 2)
+            rect(cell, kit.METAL5, xa, centre - TAB_H // 2,
+                 xb - TAB_START, centre + TAB_H // 2)
             via = xb - VIA_START - TV1_W
-        rect(cell, kit.TOPVIA1, via, middle - TV1_W // 2, via + TV1_W,
-             middle + TV1_W // 2)
+        rect(cell, kit.TOPVIA1, via, centre - TV1_W // 2, via + TV1_W,
+             centre + TV1_W // 2)
 
 
 def draw_rows(layout, p):
     """Groups of units in rows, each on one Metal5 sheet and one strap."""
-    from .cap_rows import (M5_STUB_W, TM2_W, UNIT_SPACE, choose_rows,
-                           group_width, middle, row_of, strap_span,
-                           unit_centres)
     chosen = choose_rows(p)
     w, l = p.unit_w_nm, p.unit_l_nm
     unit = _cmim(layout, w, l)
