@@ -147,9 +147,11 @@ The units of a group share one Metal5 sheet, 0.6 µm beyond the outer MIM
 edges, and one TopMetal1 sheet that covers the PCell's top plates and the
 gaps between them, 0.1 µm beyond the MIM (or more on a unit under 1.9 µm).
 A 2 µm TopMetal2 strap runs along the middle of the group with one TopVia2
-on every unit. Groups that share no net stand 2 µm apart, which is the
-TopMetal2 space between their straps and more than the 1.64 µm TopMetal1
-space (TM1.b). The two rows stand 1.84 µm apart, which is the TopMetal1
+on every unit. Groups that share no net stand 1.84 µm apart, which is the
+1.64 µm TopMetal1 space (TM1.b) and the two sheets' overhang, and leaves
+the straps 2.04 µm apart (TM2.b). A group of one unit under 2.2 µm wide keeps
+less than 0.1 µm of its MIM beyond the strap, and the gap then grows to
+keep 2 µm between the straps. The two rows stand 1.84 µm apart, which is the TopMetal1
 space and the two sheets' overhang.
 
 Two halves stand 3.49 µm apart and are joined by a bridge in two bands. In
@@ -198,7 +200,7 @@ d2         5 x 10            2               2 each          2 rings  8 x 5     
 mid        3.005 x 12        3 (shared)      3, 5, 4         1 ring   7 x 5     4,810.6   0.262
 rows_least 1.14 x 1.145      1               1               0        1 row     7.8       0.167
 rows_u32   5 x 5             1               32              0        1 row     1,294.6   0.618
-rows_c8    5 x 5             8 (4 pairs)     2 each          0        2 rows    790.8     0.506
+rows_c8    5 x 5             8 (4 pairs)     2 each          0        2 rows    788.4     0.507
 rows_mid   3.005 x 12        3 (1 pair)      3, 3, 4         0        2 rows    729.5     0.494
 =========  ================  ==============  ==============  =======  ========  ========  =========
 
@@ -207,15 +209,15 @@ The set least is the smallest unit that the kit allows (1.14 µm wide and
 set mid has capacitors A (X to Y), B (Y to X) and C (Z to Y), so two of them
 share both nets in opposite orientation and all three share Y. The four
 rows sets use the rows placement with 1 and 2 rows, 1 to 8 capacitors and 1
-to 32 units, and rows_c8 and rows_mid carry bridged halves. The first six
-sets were signed off before the rows placement was added. Every set
-passed drc, lvs, pex and lef on a scratch configuration of the six sets
+to 32 units, and rows_c8 and rows_mid carry bridged halves. Before the
+rows placement was added, the first six sets passed drc, lvs, pex and lef
+on a scratch configuration of their own
 (``signoff run build/capsweep.toml --only drc,lvs,pex,lef``) in 9.1 s of
-wall time (8 s of drc, 1 s of lvs, 1 s of pex). The ten sets and the three cells then
-passed drc, lvs, pex, lef and rebuilt in the whole configuration
-(``signoff run signoff/hrm8.toml --only drc,lvs,pex,lef,rebuilt``). The sets
-are signed off in ``signoff/hrm8.toml`` as one ``[[cell]]`` table each, on
-Magic's netlist.
+wall time (8 s of drc, 1 s of lvs, 1 s of pex). All ten sets and the three
+cells then passed drc, lvs, pex, lef and rebuilt in the whole configuration
+(``signoff run signoff/hrm8.toml --only drc,lvs,pex,lef,rebuilt``), which
+took 140 s of drc. The sets are signed off in ``signoff/hrm8.toml`` as one
+``[[cell]]`` table each, on Magic's netlist.
 
 LVS compares each unit's plate order. A copy of the cap_mid netlist with the
 plates of one B unit exchanged failed lvs (``signoff run build/capneg.toml
@@ -250,16 +252,18 @@ table.
 =========  ================  ==========  ===========================  ====================  ========  ==========  =========
 Cell       Unit W x L (µm)   Unit (fF)   Units                        Capacitor             Rows      Area µm²    MIM share
 =========  ================  ==========  ===========================  ====================  ========  ==========  =========
-hrm8_cin   36.2 x 36.73      2,000.27    2 a capacitor, halves of 1   4.0005 pF             2 x 4     12,166      0.874
-hrm8_cbb   5.875 x 5.57      50.00       2 a capacitor, halves of 1   0.1000 pF             2 x 4     544.9       0.480
-hrm8_cc    7.65 x 25.91      300.00      5, 7, 5, 5, 7, 5             1.500, 2.100 pF       2 x 3     8,167.9     0.825
+hrm8_cin   36.2 x 36.73      2,000.27    2 a capacitor, halves of 1   4.0005 pF             2 x 4     12,153      0.875
+hrm8_cbb   5.875 x 5.57      50.00       2 a capacitor, halves of 1   0.1000 pF             2 x 4     542.4       0.483
+hrm8_cc    7.65 x 25.91      300.00      5, 7, 5, 5, 7, 5             1.500, 2.100 pF       2 x 3     8,149.7     0.827
 =========  ================  ==========  ===========================  ====================  ========  ==========  =========
 
 The unit shapes were chosen by computing the planned outline over unit
 widths at the unit value (``cap_plan.outline_nm``) and keeping the
-two-row outline of least area. For hrm8_cc one row would be 1% smaller
-(8,093 µm²) at 317 by 26 µm, and two rows were kept for a shape that fits
-over the other cells. The baseband cell is set by its gaps and stubs, since
+two-row outline of least area. That search was made with plain gaps of
+2 µm, before the gap was cut to the 1.84 µm that the rules allow, and it was
+not repeated. For hrm8_cc one row came out 1% smaller (8,093 µm² at 317
+by 26 µm), and two rows were kept for a shape that fits over the other
+cells better. The baseband cell is set by its gaps and stubs, since
 its eight units hold only 262 µm² of MIM.
 
 Each buffer input capacitor and each baseband capacitor is split into two
@@ -283,14 +287,15 @@ the capacitance of each port to everything else.
 =========  ===========================  =========================  ======================
 Cell       Capacitor at tt (pF)         Other capacitance (fF)     Against the hand value
 =========  ===========================  =========================  ======================
-hrm8_cin   4.0101 to 4.0102             25.3 to 26.6               +0.24%
-hrm8_cbb   0.1023 (all four)            3.4 to 3.6                 +2.33%
-hrm8_cc    1.5056 (CC1, 3, 5, 7),       10.9 (GM) to 22.2 (PATH)   +0.36 to +0.37%
+hrm8_cin   4.0101 to 4.0102             26.0 to 26.9               +0.24%
+hrm8_cbb   0.1023 (all four)            3.5 to 3.7                 +2.33%
+hrm8_cc    1.5056 (CC1, 3, 5, 7),       11.0 (GM) to 23.1 (PATH)   +0.36 to +0.37%
            2.1076 (CC2, 6)
 =========  ===========================  =========================  ======================
 
-The four input capacitors differ by less than the printed 0.1 fF (a spread
-of 0.000%), and so do the four baseband capacitors. Per unit, the coupling
+The four input capacitors differ by at most 0.1 fF, the printed
+resolution (a spread of 0.000%), and the four baseband capacitors print
+equal. Per unit, the coupling
 capacitors are 0.30112 pF (1.5056 pF over 5) and 0.30109 pF (2.1076 pF over
 7), which differ by 0.01%. At ss_hot and ff_cold an input capacitor is
 4.4100 and 3.6104 pF. The layout before the rows placement gave 4.03 to
@@ -312,13 +317,13 @@ made by ``klayout -zz -r scripts/cap_figure.py -rd gds=build/gds/CELL.gds
 .. figure:: figures/hrm8_cin.png
    :width: 100%
 
-   hrm8_cin, 155.0 by 78.5 µm, with the bridges between the halves and the
+   hrm8_cin, 154.8 by 78.5 µm, with the bridges between the halves and the
    pin stubs at the top and bottom edges.
 
 .. figure:: figures/hrm8_cc.png
    :width: 100%
 
-   hrm8_cc, 143.7 by 56.9 µm.
+   hrm8_cc, 143.3 by 56.9 µm.
 
 7.2 Ports
 ---------
@@ -348,9 +353,9 @@ checks the drawn layers of the three cells, and
 be placed over hrm8_gm and hrm8_cb, whose wiring stays at Metal4 and below.
 They cannot be placed over the Metal5 straps of hrm8_sw, and not over the
 VCG capacitor of hrm8_bias, which uses Metal5 and TopMetal1 itself. The
-three cells measure 20,879 µm² and hold 17,638 µm² of MIM. With 15,261 µm²
-of them over hrm8_gm and hrm8_cb, 5,618 µm² would lie beside the other
-cells, which take 23,977 µm², so the sum is 29,595 µm² against the 40,000 µm²
+three cells measure 20,845 µm² and hold 17,638 µm² of MIM. With 15,261 µm²
+of them over hrm8_gm and hrm8_cb, 5,584 µm² would lie beside the other
+cells, which take 23,977 µm², so the sum is 29,561 µm² against the 40,000 µm²
 limit (llaweave architecture, section 2.5). This is area arithmetic only.
 No floorplan was drawn, and hrm8_cin (155 µm wide) and hrm8_cc (144 µm)
 are wider than hrm8_gm (114 µm).
@@ -367,11 +372,11 @@ pairs couple nets of different capacitors.
 =========  ==========================  ==================================  ================================
 Cell       To the substrate (fF)       Own pairs (fF)                      Largest other pairs (fF)
 =========  ==========================  ==================================  ================================
-hrm8_cin   15.7 (IN4) to 16.9 (IN0)    9.6 (every pair)                    6.0 (IN0-IN6, IN1-IN3, IN2-IN4,
-                                                                           IN5-IN7), 3.2 (IN1-IN2)
+hrm8_cin   15.7 (IN2) to 16.9 (IN0)    9.6 (every pair)                    6.0 (IN0-IN6, IN1-IN3, IN2-IN4,
+                                                                           IN5-IN7), 3.5 (IN1-IN2)
 hrm8_cbb   1.3 (OUT4) to 1.6 (OUT0)    2.3 (every pair)                    1.4 (OUT0-OUT6, OUT1-OUT3,
                                                                            OUT2-OUT4, OUT5-OUT7)
-hrm8_cc    4.7 (GM3) to 13.2 (PATH2)   5.5 (CC1) to 7.6 (CC2)              4.7 (GM2-GM6, PATH2-PATH6),
+hrm8_cc    4.7 (GM3) to 13.1 (PATH2)   5.5 (CC1) to 7.6 (CC2)              4.7 (GM2-GM6, PATH2-PATH6),
                                                                            3.4 (PATH1-PATH5), 3.3 (GM1-GM5)
 =========  ==========================  ==================================  ================================
 

@@ -11,7 +11,7 @@ MACRO hrm8_cc
   CLASS BLOCK ;
   ORIGIN 0.6 1.6 ;
   FOREIGN hrm8_cc 0 0 ;
-  SIZE 143.65 BY 56.86 ;
+  SIZE 143.33 BY 56.86 ;
   PIN GM1
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -25,7 +25,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 42.75 -1.6 44.75 -0.6 ;
+        RECT 42.59 -1.6 44.59 -0.6 ;
     END
   END GM2
   PIN GM3
@@ -33,7 +33,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 101.9 -1.6 103.9 -0.6 ;
+        RECT 101.58 -1.6 103.58 -0.6 ;
     END
   END GM3
   PIN GM5
@@ -49,7 +49,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 42.75 54.26 44.75 55.26 ;
+        RECT 42.59 54.26 44.59 55.26 ;
     END
   END GM6
   PIN GM7
@@ -57,7 +57,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 101.9 54.26 103.9 55.26 ;
+        RECT 101.58 54.26 103.58 55.26 ;
     END
   END GM7
   PIN PATH1
@@ -73,7 +73,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 99.4 -1.6 100.4 -0.6 ;
+        RECT 99.24 -1.6 100.24 -0.6 ;
     END
   END PATH2
   PIN PATH3
@@ -81,7 +81,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 142.05 -1.6 143.05 -0.6 ;
+        RECT 141.73 -1.6 142.73 -0.6 ;
     END
   END PATH3
   PIN PATH5
@@ -97,7 +97,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 99.4 54.26 100.4 55.26 ;
+        RECT 99.24 54.26 100.24 55.26 ;
     END
   END PATH6
   PIN PATH7
@@ -105,37 +105,37 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 142.05 54.26 143.05 55.26 ;
+        RECT 141.73 54.26 142.73 55.26 ;
     END
   END PATH7
   OBS
     LAYER Metal5 ;
       RECT -0.6 -0.6 41.25 26.51 ;
-      RECT 42.05 -0.6 100.4 26.51 ;
-      RECT 101.2 -0.6 143.05 26.51 ;
+      RECT 41.89 -0.6 100.24 26.51 ;
+      RECT 100.88 -0.6 142.73 26.51 ;
       RECT -0.6 27.15 41.25 54.26 ;
-      RECT 42.05 27.15 100.4 54.26 ;
-      RECT 101.2 27.15 143.05 54.26 ;
+      RECT 41.89 27.15 100.24 54.26 ;
+      RECT 100.88 27.15 142.73 54.26 ;
     LAYER TopMetal1 ;
       RECT -0.1 -0.1 40.75 26.01 ;
-      RECT 42.55 -0.1 99.9 26.01 ;
-      RECT 101.7 -0.1 142.55 26.01 ;
+      RECT 42.39 -0.1 99.74 26.01 ;
+      RECT 101.38 -0.1 142.23 26.01 ;
       RECT -0.1 27.65 40.75 53.76 ;
-      RECT 42.55 27.65 99.9 53.76 ;
-      RECT 101.7 27.65 142.55 53.76 ;
+      RECT 42.39 27.65 99.74 53.76 ;
+      RECT 101.38 27.65 142.23 53.76 ;
     LAYER TopMetal2 ;
       RECT 0.1 -0.6 2.1 13.955 ;
-      RECT 42.75 -0.6 44.75 13.955 ;
-      RECT 101.9 -0.6 103.9 13.955 ;
+      RECT 42.59 -0.6 44.59 13.955 ;
+      RECT 101.58 -0.6 103.58 13.955 ;
       RECT 2.1 11.955 40.55 13.955 ;
-      RECT 44.75 11.955 99.7 13.955 ;
-      RECT 103.9 11.955 142.35 13.955 ;
+      RECT 44.59 11.955 99.54 13.955 ;
+      RECT 103.58 11.955 142.03 13.955 ;
       RECT 0.1 39.705 2.1 54.26 ;
       RECT 2.1 39.705 40.55 41.705 ;
-      RECT 42.75 39.705 44.75 54.26 ;
-      RECT 44.75 39.705 99.7 41.705 ;
-      RECT 101.9 39.705 103.9 54.26 ;
-      RECT 103.9 39.705 142.35 41.705 ;
+      RECT 42.59 39.705 44.59 54.26 ;
+      RECT 44.59 39.705 99.54 41.705 ;
+      RECT 101.58 39.705 103.58 54.26 ;
+      RECT 103.58 39.705 142.03 41.705 ;
   END
 END hrm8_cc
 

@@ -41,11 +41,12 @@ def bridge_gap(p):
     return ceil_grid(REACH + TM1_SPACE + grow(p.unit_w_nm), 10)
 
 
-def plain_gap(p):
+def plain_gap(p, left_units=2, right_units=2):
     """MIM to MIM between groups that share no net."""
     return ceil_grid(max(TM1_SPACE + 2 * grow(p.unit_w_nm),
                          2 * PLATE_OVER + M5_SPACE,
-                         TM2_SPACE + 2 * max(0, -strap_inset(p, 1))), 10)
+                         TM2_SPACE - strap_inset(p, left_units)
+                         - strap_inset(p, right_units)), 10)
 
 
 def strap_inset(p, units):
@@ -129,7 +130,8 @@ def _row_positions(p, row, joined):
     for position, k in enumerate(row):
         if position:
             before = row[position - 1]
-            at += bridge_gap(p) if (before, k) in joined else plain_gap(p)
+            at += bridge_gap(p) if (before, k) in joined else plain_gap(
+                p, p.capacitors[before][1], p.capacitors[k][1])
         x[k] = at
         at += group_width(p, p.capacitors[k][1])
     return x, at

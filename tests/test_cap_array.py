@@ -635,24 +635,33 @@ def test_rows_split_evens_the_rows():
 
 
 def test_rows_outline_by_hand():
-    # two groups of 2 units of 5 x 10 um: a plain gap of 2 um, Metal5
+    # two groups of 2 units of 5 x 10 um: a plain gap of 1.84 um, Metal5
     # 0.6 um around, 1 um pin stubs and a row gap of 1.84 um
     p = cap_array_from(rows_table(capacitors=[["A", 2, "P", "M"],
                                               ["B", 2, "Q", "N"]]))
     assert cap_plan.outline_nm(p) == (2 * 5000 + 600 + 1200,
                                       2 * 10000 + 1840 + 2 * 1600)
     p = cap_array_from(rows_table(rows=1))
-    assert cap_plan.outline_nm(p) == (4 * 5000 + 2 * 600 + 2000 + 1200,
+    assert cap_plan.outline_nm(p) == (4 * 5000 + 2 * 600 + 1840 + 1200,
                                       10000 + 600 + 1600)
 
 
 def test_rows_bridge_gap_by_hand():
     # Metal5 0.6 + space 0.21 + enclosure 0.1 + via 0.42 + TopMetal1
     # enclosure 0.42 + TopMetal1 space 1.64 + the far sheet's 0.1; a plain
-    # gap is the TopMetal2 space between straps
+    # gap is the TopMetal1 space and both sheets' 0.1 um
     p = cap_array_from(rows_table(capacitors=HALVES))
     assert cap_rows.bridge_gap(p) == 3490
-    assert cap_rows.plain_gap(p) == 2000
+    assert cap_rows.plain_gap(p) == 1840
+
+
+@pytest.mark.parametrize("units", [(1, 2), (2, 1)])
+def test_rows_plain_gap_keeps_the_straps_apart(units):
+    # a single 1.5 um unit carries a 2 um strap 0.25 um beyond its MIM, so
+    # the gap is the 2 um TopMetal2 space less 0.1 on the other side
+    p = cap_array_from(rows_table(unit_w_nm=1500))
+    assert cap_rows.strap_inset(p, 1) == -250
+    assert cap_rows.plain_gap(p, *units) == 2150
 
 
 def test_rows_fill_of_the_cells(cells):
