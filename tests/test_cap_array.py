@@ -737,3 +737,21 @@ def test_rows_layers_and_outline_of_the_cells(tmp_path, cells):
                 continue
             info = layout.get_info(index)
             assert (info.layer, info.datatype) in allowed, (name, info)
+
+
+def test_rows_placement_without_rows_refused():
+    values = rows_table()
+    del values["rows"]
+    assert "outside 1 to 2" in str(refused("CapArray.rows", values))
+
+
+def test_a_bridge_left_open_is_found(drawn, sets):
+    p = {p.name: p for p in sets}["cap_rows_c8"]
+    layout, top = checks.read_cell(drawn, p.name)
+    vias = top.shapes(layout.layer(125, 0))
+    first = next(vias.each())
+    vias.erase(first)
+    groups = cap_checks.mim_groups(layout, top)
+    problems = cap_checks.array_problems(groups, p, 0)
+    assert problems and all("expected" in text for text in problems), \
+        problems
