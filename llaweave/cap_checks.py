@@ -33,8 +33,9 @@ def mim_traced(layout, top):
     """Size and centre of every drawn MIM by (top net, (bottom net,)).
 
     Nets are traced from Metal5 up to TopMetal2 and named by the Metal5
-    and TopMetal2 labels. The PCell's Vmim is left out, because it joins the top plate to
-    the MIM, which the trace does not treat as a conductor.
+    and TopMetal2 labels. The PCell's Vmim is left out, because it joins
+    the top plate to the MIM, which the trace does not treat as a
+    conductor.
     """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     stack = [extractor.make_layer(layout.layer(*number), name)
