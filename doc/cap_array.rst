@@ -353,12 +353,9 @@ checks the drawn layers of the three cells, and
 be placed over hrm8_gm and hrm8_cb, whose wiring stays at Metal4 and below.
 They cannot be placed over the Metal5 straps of hrm8_sw, and not over the
 VCG capacitor of hrm8_bias, which uses Metal5 and TopMetal1 itself. The
-three cells measure 20,845 µm² and hold 17,638 µm² of MIM. With 15,261 µm²
-of them over hrm8_gm and hrm8_cb, 5,584 µm² would lie beside the other
-cells, which take 23,977 µm², so the sum is 29,561 µm² against the 40,000 µm²
-limit (llaweave architecture, section 2.5). This is area arithmetic only.
-No floorplan was drawn, and hrm8_cin (155 µm wide) and hrm8_cc (144 µm)
-are wider than hrm8_gm (114 µm).
+three cells measure 20,845 µm² and hold 17,638 µm² of MIM. The area sum of
+the block and the stacking trials are given in the hrm8 loads and
+capacitors datasheet, section 6.
 
 8 Wiring capacitance
 ====================

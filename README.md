@@ -22,6 +22,8 @@ The rppd resistor array is a primitive of straight segments side by side in one 
 
 The MIM capacitor array is a primitive of kit cmim units, placed either around one centroid or as one unbroken group of units per capacitor in one or two rows (`placement = "rows"`), drawn with Metal5, TopMetal1, TopMetal2 and their vias only, so that its cells can sit over cells wired at Metal4 and below. Its sweep of 10 sets (`tests/cases/sweep/cap_array.toml`) spans the kit's least and greatest unit, 1 to 32 units, 1 to 8 capacitors, 0 to 2 dummy rings and both placements with 1 and 2 rows. It draws the cells `hrm8_cin` (four 4.0 pF input capacitors, each split into halves of opposite orientation, 12,153 µm²), `hrm8_cbb` (four 0.1 pF baseband capacitors, halved likewise, 542.4 µm²) and `hrm8_cc` (coupling capacitors of 5, 7, 5, 5, 7, 5 units of 0.3 pF, 8,149.7 µm²) in rows, which pass drc, lvs, pex and lef on Magic's netlist. MIM fills 87.5%, 48% and 83% of them. Its datasheet is `doc/cap_array.rst`.
 
+The loads and capacitors are measured on their extractions at tt and at the worst- and best-case passive corners (`scripts/passive_values.py`): each load is 1,599.3 Ω at tt (1,755.5 and 1,449.7 Ω), each input capacitor 4.010 pF (4.410 and 3.610 pF), each baseband capacitor 0.102 pF and the coupling capacitors 0.3011 pF per unit, and every figure agrees with the kit's sheet values by hand. With the drawn buffers, bias, loads and capacitors the baseband pole is 65.7 MHz at tt and 50.9 MHz at ss and 85 °C (`scripts/bb_pole.py`). The capacitor cells are drawn at Metal5 and above, and trials of each over the transconductors or the buffers pass drc, lvs and pex. The cells drawn so far take 29,306 µm² by area if the capacitors lie over the transconductors, buffers and loads, before the LO drivers and the top wiring. These figures are in `doc/passives.rst`.
+
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
 ## 2 Commands
@@ -31,7 +33,7 @@ On a machine of the `chip` kind the two commands below do all the set-up they ne
 | Command | What it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, writes every view and LEF abstract into `build/`, the sweeps' into `build/sweep/` and `build/unit_sweep/`, and the extracted netlists that the sign-off and the benches use into `build/merged/` |
-| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), two own checks on the extracted switch core (the spread of the LO phase loads and the signed output phases), the transconductor sizing and operating-point benches and the buffer operating-point bench at every corner and crossing (on the transistor netlists and on the cells' extractions), and the behavioural harmonic-rejection sweep |
+| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), two own checks on the extracted switch core (the spread of the LO phase loads and the signed output phases), the transconductor sizing and operating-point benches and the buffer operating-point bench at every corner and crossing (on the transistor netlists and on the cells' extractions), the values of the loads and capacitors at the three passive corners on their extractions with the loads' spread over 40 seeds, the baseband pole of the buffers with their loads and capacitors at every corner and crossing, and the behavioural harmonic-rejection sweep |
 
 `make views` copies the rebuilt symbols, schematics, netlists and LEF abstracts into `xschem/`, `spice/` and `lef/`, where they are committed. The sign-off's rebuilt check fails when a committed view differs from the rebuilt one.
 
