@@ -47,7 +47,7 @@ LVS in the sign-off is signoff's Magic extraction matched by netgen, and parasit
 
 | Path | Contents |
 |---|---|
-| `llaweave/` | parameter sets, device lists, one drawing module a primitive (`guard_ring.py`, `switch_array.py`, `unit_array.py`, `cg_pair.py`, `cascode_mirror.py`) and one for each of the transconductor and bias cells (`gm_cell.py`, `bias_cell.py`) over shared helpers (`layout.py`), the plain-Python plans (`switch_plan.py`, `unit_plan.py`, `cascode_plan.py`, `gm_plan.py`, `bias_plan.py`), xschem and LEF writers, slot-map model, transconductor block netlist and checks |
+| `llaweave/` | parameter sets, device lists, one drawing module a primitive (`guard_ring.py`, `switch_array.py`, `unit_array.py`, `cg_pair.py`, `cascode_mirror.py`, `resistor_array.py`, `cap_array.py`) and one for each of the transconductor and bias cells (`gm_cell.py`, `bias_cell.py`) over shared helpers (`layout.py`), the plain-Python plans (`switch_plan.py`, `unit_plan.py`, `cascode_plan.py`, `gm_plan.py`, `bias_plan.py`, `resistor_plan.py`, `cap_plan.py`, `cap_rows.py`), xschem and LEF writers, slot-map model, transconductor block netlist and checks |
 | `design/hrm8.toml` | the block's parameter sets |
 | `xschem/`, `spice/`, `lef/` | generated symbols, schematics, netlists and LEF abstracts (committed) |
 | `benches/` | ngspice decks |
