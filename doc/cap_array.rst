@@ -252,19 +252,23 @@ table.
 =========  ================  ==========  ===========================  ====================  ========  ==========  =========
 Cell       Unit W x L (µm)   Unit (fF)   Units                        Capacitor             Rows      Area µm²    MIM share
 =========  ================  ==========  ===========================  ====================  ========  ==========  =========
-hrm8_cin   36.2 x 36.73      2,000.27    2 a capacitor, halves of 1   4.0005 pF             2 x 4     12,153      0.875
-hrm8_cbb   5.875 x 5.57      50.00       2 a capacitor, halves of 1   0.1000 pF             2 x 4     542.4       0.483
-hrm8_cc    7.65 x 25.91      300.00      5, 7, 5, 5, 7, 5             1.500, 2.100 pF       2 x 3     8,149.7     0.827
+hrm8_cin   26.2 x 50.75      2,000.63    2 a capacitor, halves of 1   4.0013 pF             2 x 4     12,233      0.870
+hrm8_cbb   5.875 x 5.57      50.00       2 a capacitor, halves of 1   0.1000 pF             2 x 4     542.35      0.483
+hrm8_cc    7.65 x 25.91      300.00      5, 7, 5, 5, 7, 5             1.500, 2.100 pF       1 x 6     8,076       0.834
 =========  ================  ==========  ===========================  ====================  ========  ==========  =========
 
-The unit shapes were chosen by computing the planned outline over unit
-widths at the unit value (``cap_plan.outline_nm``) and keeping the
-two-row outline of least area. That search was made with plain gaps of
-2 µm, before the gap was cut to the 1.84 µm that the rules allow, and it was
-not repeated. For hrm8_cc one row came out 1% smaller (8,093 µm² at 317
-by 26 µm), and two rows were kept for a shape that fits over the other
-cells better. The baseband cell is set by its gaps and stubs, since
-its eight units hold only 262 µm² of MIM.
+The unit shapes of hrm8_cbb and hrm8_cc were chosen by computing the
+planned outline over unit widths at the unit value (``cap_plan.outline_nm``)
+and keeping the two-row outline of least area. That search was made with
+plain gaps of 2 µm, before the gap was cut to the 1.84 µm that the rules
+allow, and it was not repeated. The input capacitor's unit is instead
+shaped so that hrm8_cin takes the outline of hrm8_gm, over which it is
+meant to lie (114.8 × 106.5 µm against 114.2 × 106.6 µm), with each unit at
+least 2.000 pF. hrm8_cc is drawn in one row in path order, so that CC2 and
+CC6, whose transconductor nodes carry opposite signs, are not neighbours.
+In two rows CC2 lay over CC6, and their TopMetal1 sheets coupled by 4.7 fF
+across the row gap (design review, finding C3). The baseband cell is set by
+its gaps and stubs, since its eight units hold only 262 µm² of MIM.
 
 Each buffer input capacitor and each baseband capacitor is split into two
 halves of opposite orientation, so that both of its nets carry one Metal5
@@ -317,13 +321,13 @@ made by ``klayout -zz -r scripts/cap_figure.py -rd gds=build/gds/CELL.gds
 .. figure:: figures/hrm8_cin.png
    :width: 100%
 
-   hrm8_cin, 154.8 by 78.5 µm, with the bridges between the halves and the
+   hrm8_cin, 114.8 by 106.5 µm, with the bridges between the halves and the
    pin stubs at the top and bottom edges.
 
 .. figure:: figures/hrm8_cc.png
    :width: 100%
 
-   hrm8_cc, 143.3 by 56.9 µm.
+   hrm8_cc, 287.3 by 28.1 µm, in one row.
 
 7.2 Ports
 ---------
@@ -353,7 +357,7 @@ checks the drawn layers of the three cells, and
 be placed over hrm8_gm and hrm8_cb, whose wiring stays at Metal4 and below.
 They cannot be placed over the Metal5 straps of hrm8_sw, and not over the
 VCG capacitor of hrm8_bias, which uses Metal5 and TopMetal1 itself. The
-three cells measure 20,845 µm² and hold 17,638 µm² of MIM. The area sum of
+three cells measure 20,851 µm² and hold 17,638 µm² of MIM. The area sum of
 the block and the stacking trials are given in the hrm8 loads and
 capacitors datasheet, section 6.
 
@@ -369,21 +373,21 @@ pairs couple nets of different capacitors.
 =========  ==========================  ==================================  ================================
 Cell       To the substrate (fF)       Own pairs (fF)                      Largest other pairs (fF)
 =========  ==========================  ==================================  ================================
-hrm8_cin   15.7 (IN2) to 16.9 (IN0)    9.6 (every pair)                    6.0 (IN0-IN6, IN1-IN3, IN2-IN4,
-                                                                           IN5-IN7), 3.5 (IN1-IN2)
+hrm8_cin   15.3 (IN2) to 16.9 (IN0)    10.9 (every pair)                   4.8 (IN1-IN2, IN3-IN4),
+                                                                           4.4 (IN0-IN6, IN1-IN3, IN2-IN4)
 hrm8_cbb   1.3 (OUT4) to 1.6 (OUT0)    2.3 (every pair)                    1.4 (OUT0-OUT6, OUT1-OUT3,
                                                                            OUT2-OUT4, OUT5-OUT7)
-hrm8_cc    4.7 (GM3) to 13.1 (PATH2)   5.5 (CC1) to 7.6 (CC2)              4.7 (GM2-GM6, PATH2-PATH6),
-                                                                           3.4 (PATH1-PATH5), 3.3 (GM1-GM5)
+hrm8_cc    5.1 (GM3) to 14.6 (PATH2)   5.5 (CC1) to 7.6 (CC2)              2.5 (GM1-GM2, GM2-GM3, GM3-GM5,
+                                                                           GM5-GM6, GM6-GM7)
 =========  ==========================  ==================================  ================================
 
 The centroid layout gave 15.1 fF between GM2 and GM7 and about 20 fF between
 input pairs, from TopMetal2 tracks of different nets that ran side by side
-over every row. In the rows placement every net stays over its own group,
-and the largest coupling between two transconductor outputs is 4.7 fF
-(GM2-GM6), between the TopMetal1 sheets of CC2 and CC6 that face each other
-across the row gap. That is 0.2% of the 2.1 pF capacitor. Its effect on
-HRR3 and HRR5 has not been simulated.
+over every row. In the rows placement every net stays over its own group.
+In the one-row hrm8_cc every neighbouring pair of transconductor nodes
+couples by 2.5 fF, 0.12% of the 2.1 pF capacitor, and only CC3 and CC5 are
+neighbours of opposite sign. Its effect on HRR3 and HRR5 has not been
+simulated on the mixer.
 
 9 Limits
 ========

@@ -33,26 +33,35 @@ the requirements, the plan and the change and worked with short ngspice runs
 of its own and hand calculations outside the project. Its findings are
 entered as B1 to B7, with the severity it gave them.
 
+When the passive cells were drawn, the capacitor cells left the plan's
+common centroid for a rows placement, to fit the area budget (hrm8 loads
+and capacitors datasheet, section 6). That change, with the passive values,
+the baseband pole and the stacking trials, went to one fresh reviewer, who
+was given the requirements, the plan and the change and worked with
+behavioural ngspice models and hand calculations of its own outside the
+project. Its findings are entered as C1 to C8, with the severity it gave
+them.
+
 2 Findings
 ==========
 
-The status column gives the state of this repository today. Two cells of
-hrm8 are drawn, the transconductor cell hrm8_gm (hrm8 transconductors
-datasheet) and the switch core hrm8_sw. The switch core holds 48 multi-finger
-sg13_lv_nmos switches of 5 or 7 fingers of 2 µm × 0.13 µm (272 fingers, 34 on
-each LO phase), 12 dummies, a p-tap strip along every row and a closed p-tap
-guard ring, with its pins on metal. It is drawn by KLayout from
-design/hrm8.toml and passes the drc (the kit's main and extra rule decks,
-without the antenna rules and without density), lvs (Magic and netgen with
-device sizes), pex and lef checks of signoff. hrm8_gm holds 41 inverter
-units, their 41 pMOS sources, the pMOS diode, the IBIAS mirror and two rppd
-feeds, each block in its own closed ring, and passes the same checks. So do
-the 33 cells of the switch-array sweep (finding H1 below) and the 20 cells
-of the unit-array sweep. The xschem symbol, schematic, SPICE netlist and
-LEF of each cell are written from the same parameter set by
-scripts/views.py and scripts/write_lef.py. A bad parameter set is refused field by field
-(tests/test_params.py). A part that is not built yet is held as a pending row of
-signoff, and the rows are named in the tables.
+The status column gives the state of this repository today. Eight cells of
+hrm8 are drawn: the switch core hrm8_sw, the transconductors hrm8_gm, the
+common-gate buffers hrm8_cb and their bias hrm8_bias, the loads hrm8_rl, and
+the capacitor cells hrm8_cin, hrm8_cbb and hrm8_cc. The switch core holds 48
+multi-finger sg13_lv_nmos switches of 5 or 7 fingers of 2 µm × 0.13 µm (272
+fingers, 34 on each LO phase), 12 dummies, a p-tap strip along every row and
+a closed p-tap guard ring, with its pins on metal. Every cell is drawn by
+KLayout from design/hrm8.toml and passes the drc (the kit's main and extra
+rule decks, without the antenna rules and without density), lvs (Magic and
+netgen with device sizes), pex and lef checks of signoff, and so do the
+cells of the primitive sweeps (finding H1 below). The xschem symbol,
+schematic, SPICE netlist and LEF of each cell are written from the same
+parameter set by scripts/views.py and scripts/write_lef.py. A bad parameter
+set is refused field by field (tests/test_params.py and the tests of each
+primitive). The LO drivers and the top are not drawn, and no bench of the
+whole mixer exists. A part that is not built yet is held as a pending row
+of signoff, and the rows are named in the tables.
 
 The findings of the design review of the plan are given in the following table.
 
@@ -503,6 +512,106 @@ table. The figures are the reviewer's, from its own runs (ran) or by hand.
      - None.
      - None.
      - Nothing to do.
+
+The findings of the review of the passive cells are given in the following
+table. The figures are the reviewer's, from its own behavioural runs (ran)
+or by hand, on the cells as they were sent to it. The status gives what was
+done here afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - The drawn cells and the LO drivers take 46,322 µm² side by side.
+       hrm8_cin (155 × 78.5 µm) over hrm8_gm (114 × 107 µm) took a box of
+       16,585 µm², and the footprints summed to 35,610 µm², which left 12%
+       for the top wiring against the plan's 30%.
+     - high
+     - Draw hrm8_cin to the outline of hrm8_gm.
+     - A trial top with every cell as its box and the intended stacks.
+     - hrm8_cin is redrawn to 114.8 × 106.5 µm, and its stack over
+       hrm8_gm passes drc, lvs and pex in 12,235 µm². The footprints take
+       30,814 µm², 9,186 µm² short of the limit. No top is drawn. Pending
+       row ``hrm8:spec:area``.
+   * - C2
+     - Nets under hrm8_cc put current onto the path nodes that the weights
+       do not set. 41.8 fF from an RF gate onto PATH6 gives HRR3 38.6 to
+       38.9 dB and HRR5 39.9 to 42.9 dB, 5.2 fF gives 42.1 dB (ran).
+     - medium
+     - Keep hrm8_cc off the transconductors, or shield it.
+     - The couplings of each path node by net in the stacking trial; the
+       conv bench on the stack.
+     - hrm8_cc is placed over the buffers, where the trial couples its
+       path nodes only to VCG (7.6 fF at most). Conv bench not built.
+       Pending row ``own:passive_coupling``.
+   * - C3
+     - In two rows CC2 lay over CC6 (opposite signs) and coupled by
+       4.7 fF, which gives HRR3 40.4 dB and HRR5 48.2 dB; the same
+       coupling between paths 3 and 5 raises HRR3 to 44.0 dB (ran).
+     - medium
+     - State the row order and keep paths 2 and 6 apart.
+     - ``python3 scripts/cap_coupling.py build/extracted/hrm8_cc.spice``.
+     - hrm8_cc is redrawn in one row in path order. Every neighbouring
+       pair couples by 2.5 fF, and only CC3 and CC5 are of opposite sign.
+       Effect on the mixer not simulated. Pending row
+       ``own:passive_coupling``.
+   * - C4
+     - The three poles quoted imply about 0.4 pF on each output beside the
+       baseband capacitor, an output pole of 249 MHz without hrm8_cbb. At
+       ss and 85 °C the pole is 50.9 MHz and the 20 MHz IF loses 0.62 dB.
+     - medium
+     - Read the output-node capacitance, and run conv at ss and 85 °C with
+       the drawn passives.
+     - ``scripts/bb_pole.py`` (in make check) and the conv bench at ss
+       and 85 °C.
+     - The pole at each corner is in the hrm8 loads and capacitors
+       datasheet, section 5. The output-node capacitance is not read
+       apart. Conv bench not built. Pending row ``own:bench_conv``.
+   * - C5
+     - hrm8_cin over hrm8_gm couples 11.8 fF from the pMOS source gate
+       bias PB onto a buffer input. LO-rate steps there could reach the
+       sources through PB.
+     - medium
+     - Give PB's decoupling, or shield the input capacitors.
+     - The conv bench at tt on the stack against the unstacked cells.
+     - 12.9 fF in the redrawn stack. Not simulated. Pending row
+       ``own:passive_coupling``.
+   * - C6
+     - Leaving the centroid costs no measurable HRR (a 1% gradient moves a
+       path gain by about 0.04%), but the plan's centroid rule and the
+       ratio-and-centroid check must say which cells they leave out.
+     - low
+     - State the exception and its reason.
+     - The own capacitor check (``scripts/own_checks.py``), which judges
+       the rows placement by unit count and size and by unbroken rows.
+     - The MIM capacitor array datasheet states the rows placement and
+       what the own check judges on it. The plan cannot be edited here.
+   * - C7
+     - hrm8_cin is 3.61 pF at ff and −40 °C, under the 4 pF budget line,
+       which gives 0.22% of the plan's error term against 0.4%.
+     - low
+     - Name the budget line's corner.
+     - ``scripts/passive_values.py`` (in make check).
+     - 3.6124 pF at ff_cold, 4.0122 pF at tt. The budget line is at the
+       typical corner. Nothing to do.
+   * - C8
+     - With hrm8_cc over hrm8_cb, path nodes couple to VCG by up to 9 fF,
+       and unequal coupling from paths i and i + 4 would leave ripple on
+       VCG.
+     - low
+     - Give VCG's decoupling and every path node's coupling to it.
+     - The stacking trial's extraction; the conv bench on the stack.
+     - 5.8, 7.6, 7.2 and 2.4 fF from PATH2, PATH3, PATH5 and PATH6 to
+       VCG in the redrawn trial. VCG carries the bias cell's 26 × 26 µm
+       capacitor. Not simulated. Pending row ``own:passive_coupling``.
+
 
 3 LO order and output map
 =========================

@@ -32,9 +32,9 @@ The cells and their contents are given in the following table.
 Cell        Contents                                    Area µm²    Layers
 ==========  ==========================================  ==========  ========
 hrm8_rl     8 rppd loads, 2 segments of 1 × 2.84 µm     255.1       M1–M3
-hrm8_cin    4 × 4.0 pF, halves of one 2.0 pF unit       12,153      M5–TM2
-hrm8_cbb    4 × 0.10 pF, halves of one 50 fF unit       542.4       M5–TM2
-hrm8_cc     5, 7, 5, 5, 7, 5 units of 0.3 pF            8,149.7     M5–TM2
+hrm8_cin    4 × 4.0 pF, halves of one 2.0 pF unit       12,233      M5–TM2
+hrm8_cbb    4 × 0.10 pF, halves of one 50 fF unit       542.35      M5–TM2
+hrm8_cc     5, 7, 5, 5, 7, 5 units of 0.3 pF            8,076       M5–TM2
 ==========  ==========================================  ==========  ========
 
 The areas are signoff's ``CELL.area_um2`` figures of ``signoff run
@@ -89,7 +89,7 @@ every capacitor of one size reads the same figure to the digits shown.
 Element                tt           ss_hot       ff_cold
 =====================  ===========  ===========  ===========
 R_L (each of 8)        1,599.30 Ω   1,755.50 Ω   1,449.68 Ω
-CIN0 to CIN3           4.0102 pF    4.4100 pF    3.6104 pF
+CIN0 to CIN3           4.0122 pF    4.4120 pF    3.6124 pF
 CBB0 to CBB3           0.1023 pF    0.1122 pF    0.0925 pF
 CC1, CC3, CC5, CC7     1.5056 pF    1.6546 pF    1.3566 pF
 CC2, CC6               2.1076 pF    2.3162 pF    1.8990 pF
@@ -102,9 +102,9 @@ which the wiring of the cell adds, is given in the following table.
 ==========  ==============================================================
 Cell        Other capacitance on each port at tt
 ==========  ==============================================================
-hrm8_cin    25.95 to 26.88 fF on every IN port
+hrm8_cin    25.09 to 26.35 fF on every IN port
 hrm8_cbb    3.51 to 3.69 fF on every OUT port
-hrm8_cc     11.03 to 15.49 fF on the GM ports, 16.22 to 23.05 fF on the
+hrm8_cc     8.79 to 12.32 fF on the GM ports, 13.63 to 19.44 fF on the
             PATH ports (bottom plates)
 ==========  ==============================================================
 
@@ -125,7 +125,7 @@ and the bench's readings are given in the following table.
 Element     Hand          Bench (tt)    Difference
 ==========  ============  ============  ==========
 R_L         1,599.29 Ω    1,599.30 Ω    +0.00%
-CIN0        4.0005 pF     4.0102 pF     +0.24%
+CIN0        4.0013 pF     4.0122 pF     +0.27%
 CBB0        0.1000 pF     0.1023 pF     +2.33%
 CC1         1.5000 pF     1.5056 pF     +0.37%
 CC2         2.1000 pF     2.1076 pF     +0.36%
@@ -155,10 +155,10 @@ datasheet, section 3.2).
 --------------
 
 The drawn geometry gives the four input capacitors the same value to the
-0.1 fF that the bench prints (4.0101 to 4.0102 pF at tt), so their
-systematic spread is under 0.003%. The two nets of a pair see other
-capacitance of 25.95 to 26.88 fF, a difference of up to 0.87 fF between the
-two sides of a pair (CIN3). The coupling capacitors read 0.30112 and 0.30109 pF per
+0.1 fF that the bench prints (4.0122 pF at tt), so their systematic spread
+is under 0.003%. The two nets of a pair see other capacitance of 25.09 to
+26.35 fF, a difference of up to 1.18 fF between the two sides of a pair
+(CIN3). The coupling capacitors read 0.30112 and 0.30109 pF per
 unit for the five- and seven-unit capacitors, a spread of 0.009% per unit,
 so the 5:7:5 ratio holds to 0.01% in the drawn geometry.
 
@@ -201,18 +201,18 @@ table, from the command above and from the same command with
 =============  =================  ===================
 Run            With hrm8_cbb      Without hrm8_cbb
 =============  =================  ===================
-tt             65.66 MHz (BB0)    70.13 MHz (BB0)
-ss_hot         50.85 MHz (BB0)    53.98 MHz (BB0)
-ff_cold        88.32 MHz (BB0)
-sf             64.96 MHz (BB0)
-fs             66.59 MHz (BB0)
-ss_cold        64.57 MHz (BB0)
-ff_hot_low     67.99 MHz (BB0)
-ss_hot_bcs     65.42 MHz (BB0)    68.69 MHz (BB0)
-ff_cold_wcs    67.92 MHz (BB0)
+tt             65.64 MHz (BB0)    70.10 MHz (BB0)
+ss_hot         50.83 MHz (BB0)    53.96 MHz (BB0)
+ff_cold        88.29 MHz (BB0)
+sf             64.93 MHz (BB0)
+fs             66.56 MHz (BB0)
+ss_cold        64.55 MHz (BB0)
+ff_hot_low     67.96 MHz (BB0)
+ss_hot_bcs     65.39 MHz (BB0)    68.66 MHz (BB0)
+ff_cold_wcs    67.90 MHz (BB0)
 =============  =================  ===================
 
-The greatest pole at tt is 67.65 MHz (BB2), so the four outputs differ by
+The greatest pole at tt is 67.62 MHz (BB2), so the four outputs differ by
 2.0 MHz. The low-frequency transimpedance is 3,062.9 Ω at tt, and the input
 pair's resistance 506.5 Ω.
 
@@ -221,22 +221,22 @@ pair's resistance 506.5 Ω.
 
 The pole is set mostly at the buffer inputs, by the 4 pF across each input
 pair against the buffers' input resistance. Without any baseband capacitor
-the pole is 70.13 MHz at tt and 53.98 MHz at ss_hot, so no baseband
+the pole is 70.10 MHz at tt and 53.96 MHz at ss_hot, so no baseband
 capacitor keeps 60 MHz at ss_hot, where the buffers' transconductance is
 lowest and the capacitors are largest. The baseband capacitor is therefore
 sized for the plan's budget at tt alone, with room left for the wiring of
-the top. At 0.10 pF the pole at tt is 65.66 MHz. The first drawn cell, at
+the top. At 0.10 pF the pole at tt is 65.64 MHz. The first drawn cell, at
 the 0.40 pF of a prototype at review (commit 7b1e967), gave 50.82 MHz at tt
 on the same bench. The 20 MHz IF loses 0.62 dB to a single pole at
-50.85 MHz, the least of the corners.
+50.83 MHz, the least of the corners.
 
 5.4 Hand estimate
 -----------------
 
 The bench estimates the pole at tt by hand from two real poles, the input
 pair's resistance from the same run against the input capacitor, and
-2·R_L against the baseband capacitor. It gives 77.59 MHz against 65.66 MHz
-from the run (−15.4%), and 78.55 MHz against 70.13 MHz without the
+2·R_L against the baseband capacitor. It gives 77.57 MHz against 65.64 MHz
+from the run (−15.4%), and 78.53 MHz against 70.10 MHz without the
 baseband capacitors. The estimate leaves out the buffers' own input and
 drain capacitance, so it reads high. The bench fails when the two differ by
 more than 25%, which still fails on a factor of 2 in the input capacitor or
@@ -262,19 +262,31 @@ hrm8_gm     12,173        Metal1 to Metal4        yes
 hrm8_cb     3,088         Metal1 to Metal4        yes
 hrm8_bias   6,788         Metal1 to TopMetal1     no, its own MIM and Metal5
 hrm8_rl     255           Metal1 to Metal3        yes
-hrm8_cin    12,153        Metal5 to TopMetal2
+hrm8_cin    12,233        Metal5 to TopMetal2
 hrm8_cbb    542           Metal5 to TopMetal2
-hrm8_cc     8,150         Metal5 to TopMetal2
+hrm8_cc     8,076         Metal5 to TopMetal2
 ==========  ============  ======================  ===========================
 
-The cells drawn so far take 44,822 µm² side by side. The capacitor cells
-take 20,845 µm², of which at most 15,516 µm² (hrm8_gm, hrm8_cb and hrm8_rl)
-can lie over other cells by area, which leaves 29,306 µm² before the LO
-drivers and the top wiring, against the 40,000 µm² limit. The shapes do not
-fit one over another exactly. hrm8_cin is 154.8 × 78.5 µm over the
-114.2 × 106.6 µm of hrm8_gm, and hrm8_cc is 143.3 × 56.9 µm over the
-144.9 × 21.3 µm of hrm8_cb. No floorplan of the top is drawn yet, so the
-area row of the specification stays open.
+The cells drawn so far take 44,828 µm² side by side, of which the
+capacitor cells take 20,851 µm². hrm8_cin is drawn to the outline of
+hrm8_gm (114.8 × 106.5 µm over 114.2 × 106.6 µm), so the two stacked take
+one box of 12,235 µm². hrm8_cc is one row of 287.3 × 28.1 µm and covers the
+144.9 × 21.3 µm of hrm8_cb, and hrm8_cbb (542 µm²) can lie over hrm8_rl
+(255 µm²) or beside it. With the LO drivers at the plan's 1,500 µm², the
+footprints add up to 30,814 µm² (hrm8_sw 1,673, hrm8_gm with hrm8_cin
+12,235, hrm8_cb with hrm8_cc 8,076, hrm8_bias 6,788, hrm8_rl with hrm8_cbb
+542, LO drivers 1,500), which leaves 9,186 µm² (30% of the footprints) for
+the top wiring, the spacing and the block ring against the 40,000 µm²
+limit. No floorplan of the top is drawn yet, so the area row of the
+specification stays open.
+
+hrm8_cc is drawn in one row in path order (CC1, CC2, CC3, CC5, CC6, CC7).
+In two rows, CC2 lay over CC6 and their transconductor nodes coupled by
+4.7 fF. The two carry opposite signs, and a model of the review put that
+coupling at 2 dB of HRR3 (design review, finding C3). In one row the only
+neighbours of opposite sign are CC3 and CC5, and every neighbouring pair
+couples by 2.5 fF (``python3 scripts/cap_coupling.py
+build/extracted/hrm8_cc.spice``).
 
 6.2 Stacking trials
 -------------------
@@ -296,12 +308,12 @@ Every trial passed drc, lvs and pex.
 =================  ==========================================================
 Trial              Largest coupling onto the upper cell's nets
 =================  ==========================================================
-hrm8_cin over      11.8 fF from the pMOS source gate bias PB onto IN7,
-hrm8_gm            4.7 fF from RFP onto IN5, 4.4 fF from RFN onto IN6; 5.4 to
-                   34.0 fF of signal nets in all on one IN port
+hrm8_cin over      12.9 fF from the pMOS source gate bias PB onto IN0,
+hrm8_gm            3.5 fF from RFP onto IN6, 3.2 fF from RFN onto IN2; 6.8 to
+                   32.0 fF of signal nets in all on one IN port
 hrm8_cc over       13.4 fF from PB onto PATH2, 5.2 fF from RFP onto PATH6;
-hrm8_gm            41.8 fF of signal nets in all on PATH6
-hrm8_cc over       9.0 fF from VCG onto PATH6; under 0.1 fF on any GM port
+hrm8_gm            41.8 fF of signal nets in all on PATH6 (the two-row cell)
+hrm8_cc over       7.6 fF from VCG onto PATH3; under 0.1 fF on any GM port
 hrm8_cb
 hrm8_cbb over      under 0.5 fF on any OUT port, from VCG and IN2
 hrm8_cb

@@ -11,7 +11,7 @@ MACRO hrm8_cc
   CLASS BLOCK ;
   ORIGIN 0.6 1.6 ;
   FOREIGN hrm8_cc 0 0 ;
-  SIZE 143.33 BY 56.86 ;
+  SIZE 287.3 BY 28.11 ;
   PIN GM1
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -41,7 +41,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 0.1 54.26 2.1 55.26 ;
+        RECT 144.07 -1.6 146.07 -0.6 ;
     END
   END GM5
   PIN GM6
@@ -49,7 +49,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 42.59 54.26 44.59 55.26 ;
+        RECT 186.56 -1.6 188.56 -0.6 ;
     END
   END GM6
   PIN GM7
@@ -57,7 +57,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 101.58 54.26 103.58 55.26 ;
+        RECT 245.55 -1.6 247.55 -0.6 ;
     END
   END GM7
   PIN PATH1
@@ -89,7 +89,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 40.25 54.26 41.25 55.26 ;
+        RECT 184.22 -1.6 185.22 -0.6 ;
     END
   END PATH5
   PIN PATH6
@@ -97,7 +97,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 99.24 54.26 100.24 55.26 ;
+        RECT 243.21 -1.6 244.21 -0.6 ;
     END
   END PATH6
   PIN PATH7
@@ -105,7 +105,7 @@ MACRO hrm8_cc
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 141.73 54.26 142.73 55.26 ;
+        RECT 285.7 -1.6 286.7 -0.6 ;
     END
   END PATH7
   OBS
@@ -113,29 +113,29 @@ MACRO hrm8_cc
       RECT -0.6 -0.6 41.25 26.51 ;
       RECT 41.89 -0.6 100.24 26.51 ;
       RECT 100.88 -0.6 142.73 26.51 ;
-      RECT -0.6 27.15 41.25 54.26 ;
-      RECT 41.89 27.15 100.24 54.26 ;
-      RECT 100.88 27.15 142.73 54.26 ;
+      RECT 143.37 -0.6 185.22 26.51 ;
+      RECT 185.86 -0.6 244.21 26.51 ;
+      RECT 244.85 -0.6 286.7 26.51 ;
     LAYER TopMetal1 ;
       RECT -0.1 -0.1 40.75 26.01 ;
       RECT 42.39 -0.1 99.74 26.01 ;
       RECT 101.38 -0.1 142.23 26.01 ;
-      RECT -0.1 27.65 40.75 53.76 ;
-      RECT 42.39 27.65 99.74 53.76 ;
-      RECT 101.38 27.65 142.23 53.76 ;
+      RECT 143.87 -0.1 184.72 26.01 ;
+      RECT 186.36 -0.1 243.71 26.01 ;
+      RECT 245.35 -0.1 286.2 26.01 ;
     LAYER TopMetal2 ;
       RECT 0.1 -0.6 2.1 13.955 ;
       RECT 42.59 -0.6 44.59 13.955 ;
       RECT 101.58 -0.6 103.58 13.955 ;
+      RECT 144.07 -0.6 146.07 13.955 ;
+      RECT 186.56 -0.6 188.56 13.955 ;
+      RECT 245.55 -0.6 247.55 13.955 ;
       RECT 2.1 11.955 40.55 13.955 ;
       RECT 44.59 11.955 99.54 13.955 ;
       RECT 103.58 11.955 142.03 13.955 ;
-      RECT 0.1 39.705 2.1 54.26 ;
-      RECT 2.1 39.705 40.55 41.705 ;
-      RECT 42.59 39.705 44.59 54.26 ;
-      RECT 44.59 39.705 99.54 41.705 ;
-      RECT 101.58 39.705 103.58 54.26 ;
-      RECT 103.58 39.705 142.03 41.705 ;
+      RECT 146.07 11.955 184.52 13.955 ;
+      RECT 188.56 11.955 243.51 13.955 ;
+      RECT 247.55 11.955 286 13.955 ;
   END
 END hrm8_cc
 

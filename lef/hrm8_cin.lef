@@ -11,7 +11,7 @@ MACRO hrm8_cin
   CLASS BLOCK ;
   ORIGIN 0.6 1.6 ;
   FOREIGN hrm8_cin 0 0 ;
-  SIZE 154.82 BY 78.5 ;
+  SIZE 114.82 BY 106.54 ;
   PIN IN0
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -25,7 +25,7 @@ MACRO hrm8_cin
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 77.83 75.9 79.83 76.9 ;
+        RECT 57.83 103.94 59.83 104.94 ;
     END
   END IN1
   PIN IN2
@@ -33,7 +33,7 @@ MACRO hrm8_cin
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 35.8 75.9 36.8 76.9 ;
+        RECT 25.8 103.94 26.8 104.94 ;
     END
   END IN2
   PIN IN3
@@ -41,7 +41,7 @@ MACRO hrm8_cin
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 77.83 -1.6 79.83 -0.6 ;
+        RECT 57.83 -1.6 59.83 -0.6 ;
     END
   END IN3
   PIN IN4
@@ -49,7 +49,7 @@ MACRO hrm8_cin
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 35.8 -1.6 36.8 -0.6 ;
+        RECT 25.8 -1.6 26.8 -0.6 ;
     END
   END IN4
   PIN IN5
@@ -57,7 +57,7 @@ MACRO hrm8_cin
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 113.53 75.9 114.53 76.9 ;
+        RECT 83.53 103.94 84.53 104.94 ;
     END
   END IN5
   PIN IN6
@@ -65,7 +65,7 @@ MACRO hrm8_cin
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 0.1 75.9 2.1 76.9 ;
+        RECT 0.1 103.94 2.1 104.94 ;
     END
   END IN6
   PIN IN7
@@ -73,57 +73,57 @@ MACRO hrm8_cin
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 113.53 -1.6 114.53 -0.6 ;
+        RECT 83.53 -1.6 84.53 -0.6 ;
     END
   END IN7
   OBS
     LAYER Metal5 ;
-      RECT -0.6 -0.6 36.8 37.33 ;
-      RECT 39.09 -0.6 76.49 37.33 ;
-      RECT 77.13 -0.6 114.53 37.33 ;
-      RECT 116.82 -0.6 154.22 37.33 ;
-      RECT 37.01 0.22 39.09 1.22 ;
-      RECT 114.74 0.22 116.82 1.22 ;
-      RECT 36.8 35.51 38.88 36.51 ;
-      RECT 114.53 35.51 116.61 36.51 ;
-      RECT -0.6 37.97 36.8 75.9 ;
-      RECT 39.09 37.97 76.49 75.9 ;
-      RECT 77.13 37.97 114.53 75.9 ;
-      RECT 116.82 37.97 154.22 75.9 ;
-      RECT 37.01 38.79 39.09 39.79 ;
-      RECT 114.74 38.79 116.82 39.79 ;
-      RECT 36.8 74.08 38.88 75.08 ;
-      RECT 114.53 74.08 116.61 75.08 ;
+      RECT -0.6 -0.6 26.8 51.35 ;
+      RECT 29.09 -0.6 56.49 51.35 ;
+      RECT 57.13 -0.6 84.53 51.35 ;
+      RECT 86.82 -0.6 114.22 51.35 ;
+      RECT 27.01 0.22 29.09 1.22 ;
+      RECT 84.74 0.22 86.82 1.22 ;
+      RECT 26.8 49.53 28.88 50.53 ;
+      RECT 84.53 49.53 86.61 50.53 ;
+      RECT -0.6 51.99 26.8 103.94 ;
+      RECT 29.09 51.99 56.49 103.94 ;
+      RECT 57.13 51.99 84.53 103.94 ;
+      RECT 86.82 51.99 114.22 103.94 ;
+      RECT 27.01 52.81 29.09 53.81 ;
+      RECT 84.74 52.81 86.82 53.81 ;
+      RECT 26.8 102.12 28.88 103.12 ;
+      RECT 84.53 102.12 86.61 103.12 ;
     LAYER TopMetal1 ;
-      RECT -0.1 -0.1 37.95 1.54 ;
-      RECT 39.59 -0.1 75.99 35.19 ;
-      RECT 77.63 -0.1 115.68 1.54 ;
-      RECT 117.32 -0.1 153.72 35.19 ;
-      RECT -0.1 1.54 36.3 36.83 ;
-      RECT 77.63 1.54 114.03 36.83 ;
-      RECT 37.94 35.19 75.99 36.83 ;
-      RECT 115.67 35.19 153.72 36.83 ;
-      RECT -0.1 38.47 37.95 40.11 ;
-      RECT 39.59 38.47 75.99 73.76 ;
-      RECT 77.63 38.47 115.68 40.11 ;
-      RECT 117.32 38.47 153.72 73.76 ;
-      RECT -0.1 40.11 36.3 75.4 ;
-      RECT 77.63 40.11 114.03 75.4 ;
-      RECT 37.94 73.76 75.99 75.4 ;
-      RECT 115.67 73.76 153.72 75.4 ;
+      RECT -0.1 -0.1 27.95 1.54 ;
+      RECT 29.59 -0.1 55.99 49.21 ;
+      RECT 57.63 -0.1 85.68 1.54 ;
+      RECT 87.32 -0.1 113.72 49.21 ;
+      RECT -0.1 1.54 26.3 50.85 ;
+      RECT 57.63 1.54 84.03 50.85 ;
+      RECT 27.94 49.21 55.99 50.85 ;
+      RECT 85.67 49.21 113.72 50.85 ;
+      RECT -0.1 52.49 27.95 54.13 ;
+      RECT 29.59 52.49 55.99 101.8 ;
+      RECT 57.63 52.49 85.68 54.13 ;
+      RECT 87.32 52.49 113.72 101.8 ;
+      RECT -0.1 54.13 26.3 103.44 ;
+      RECT 57.63 54.13 84.03 103.44 ;
+      RECT 27.94 101.8 55.99 103.44 ;
+      RECT 85.67 101.8 113.72 103.44 ;
     LAYER TopMetal2 ;
-      RECT 0.1 -0.6 2.1 19.365 ;
-      RECT 77.83 -0.6 79.83 19.365 ;
-      RECT 2.1 17.365 36.1 19.365 ;
-      RECT 39.79 17.365 75.79 19.365 ;
-      RECT 79.83 17.365 113.83 19.365 ;
-      RECT 117.52 17.365 153.52 19.365 ;
-      RECT 0.1 55.935 2.1 75.9 ;
-      RECT 2.1 55.935 36.1 57.935 ;
-      RECT 39.79 55.935 75.79 57.935 ;
-      RECT 77.83 55.935 79.83 75.9 ;
-      RECT 79.83 55.935 113.83 57.935 ;
-      RECT 117.52 55.935 153.52 57.935 ;
+      RECT 0.1 -0.6 2.1 24.375 ;
+      RECT 57.83 -0.6 59.83 24.375 ;
+      RECT 0.1 24.375 26.1 26.375 ;
+      RECT 29.79 24.375 55.79 26.375 ;
+      RECT 57.83 24.375 83.83 26.375 ;
+      RECT 87.52 24.375 113.52 26.375 ;
+      RECT 0.1 76.965 26.1 78.965 ;
+      RECT 29.79 76.965 55.79 78.965 ;
+      RECT 57.83 76.965 83.83 78.965 ;
+      RECT 87.52 76.965 113.52 78.965 ;
+      RECT 0.1 78.965 2.1 103.94 ;
+      RECT 57.83 78.965 59.83 103.94 ;
   END
 END hrm8_cin
 

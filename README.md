@@ -20,9 +20,9 @@ The buffers' bias is drawn as the cell `hrm8_bias` in 6,787.5 µm². Its 206 nMO
 
 The rppd resistor array is a primitive of straight segments side by side in one p-tap ring, each resistor a series chain, matched pairs drawn as a b b a blocks on one centroid and every wire on Metal1 to Metal3. Its sweep of 7 sets (`tests/cases/sweep/resistor_array.toml`) passes drc, lvs, pex and lef. The eight buffer loads are drawn with it as the cell `hrm8_rl`, each two 1/2.84 µm segments of 1,599.3 Ω at tt, in 255.13 µm², signed off on Magic's netlist. Its datasheet is `doc/resistor_array.rst`.
 
-The MIM capacitor array is a primitive of kit cmim units, placed either around one centroid or as one unbroken group of units per capacitor in one or two rows (`placement = "rows"`), drawn with Metal5, TopMetal1, TopMetal2 and their vias only, so that its cells can sit over cells wired at Metal4 and below. Its sweep of 10 sets (`tests/cases/sweep/cap_array.toml`) spans the kit's least and greatest unit, 1 to 32 units, 1 to 8 capacitors, 0 to 2 dummy rings and both placements with 1 and 2 rows. It draws the cells `hrm8_cin` (four 4.0 pF input capacitors, each split into halves of opposite orientation, 12,153 µm²), `hrm8_cbb` (four 0.1 pF baseband capacitors, halved likewise, 542.4 µm²) and `hrm8_cc` (coupling capacitors of 5, 7, 5, 5, 7, 5 units of 0.3 pF, 8,149.7 µm²) in rows, which pass drc, lvs, pex and lef on Magic's netlist. MIM fills 87.5%, 48% and 83% of them. Its datasheet is `doc/cap_array.rst`.
+The MIM capacitor array is a primitive of kit cmim units, placed either around one centroid or as one unbroken group of units per capacitor in one or two rows (`placement = "rows"`), drawn with Metal5, TopMetal1, TopMetal2 and their vias only, so that its cells can sit over cells wired at Metal4 and below. Its sweep of 10 sets (`tests/cases/sweep/cap_array.toml`) spans the kit's least and greatest unit, 1 to 32 units, 1 to 8 capacitors, 0 to 2 dummy rings and both placements with 1 and 2 rows. It draws the cells `hrm8_cin` (four 4.0 pF input capacitors, each split into halves of opposite orientation, 12,233 µm²), `hrm8_cbb` (four 0.1 pF baseband capacitors, halved likewise, 542.35 µm²) and `hrm8_cc` (coupling capacitors of 5, 7, 5, 5, 7, 5 units of 0.3 pF, 8,076 µm², in one row) in rows, which pass drc, lvs, pex and lef on Magic's netlist. MIM fills 87%, 48% and 83% of them. Its datasheet is `doc/cap_array.rst`.
 
-The loads and capacitors are measured on their extractions at tt and at the worst- and best-case passive corners (`scripts/passive_values.py`): each load is 1,599.3 Ω at tt (1,755.5 and 1,449.7 Ω), each input capacitor 4.010 pF (4.410 and 3.610 pF), each baseband capacitor 0.102 pF and the coupling capacitors 0.3011 pF per unit, and every figure agrees with the kit's sheet values by hand. With the drawn buffers, bias, loads and capacitors the baseband pole is 65.7 MHz at tt and 50.9 MHz at ss and 85 °C (`scripts/bb_pole.py`). The capacitor cells are drawn at Metal5 and above, and trials of each over the transconductors or the buffers pass drc, lvs and pex. The cells drawn so far take 29,306 µm² by area if the capacitors lie over the transconductors, buffers and loads, before the LO drivers and the top wiring. These figures are in `doc/passives.rst`.
+The loads and capacitors are measured on their extractions at tt and at the worst- and best-case passive corners (`scripts/passive_values.py`): each load is 1,599.3 Ω at tt (1,755.5 and 1,449.7 Ω), each input capacitor 4.012 pF (4.412 and 3.612 pF), each baseband capacitor 0.102 pF and the coupling capacitors 0.3011 pF per unit, and every figure agrees with the kit's sheet values by hand. With the drawn buffers, bias, loads and capacitors the baseband pole is 65.7 MHz at tt and 50.9 MHz at ss and 85 °C (`scripts/bb_pole.py`). The capacitor cells are drawn at Metal5 and above, and trials of each over the transconductors or the buffers pass drc, lvs and pex. With the input capacitors drawn to the outline of the transconductors and the coupling capacitors in one row over the buffers, the cells' footprints and the plan's LO drivers take 30,814 µm², which leaves 9,186 µm² of the 40,000 µm² limit for the top wiring. These figures are in `doc/passives.rst`.
 
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
