@@ -927,3 +927,94 @@ def cap_array_from(table):
         values["capacitors"] = tuple(tuple(entry) if isinstance(entry, list)
                                      else entry for entry in capacitors)
     return CapArray(**values)
+
+
+# ---------------------------------------------------------------------------
+# LO slot-pulse driver
+# ---------------------------------------------------------------------------
+
+LO_PHASES_MIN     = 4
+LO_DELAY_MAX      = 6
+LO_CHAIN_MAX      = 7
+LO_FINGERS_MAX    = 128
+
+
+def _finger_pair(owner, name, value):
+    """(nMOS fingers, pMOS fingers) of one gate."""
+    if isinstance(value, list):
+        value = tuple(value)
+    if not isinstance(value, tuple) or len(value) != 2:
+        raise ParamError(f"{owner}.{name}",
+                         f"must be (nMOS fingers, pMOS fingers), got "
+                         f"{value!r}")
+    for k, fingers in enumerate(value):
+        _integer(owner, f"{name}[{k}]", fingers, 1, LO_FINGERS_MAX)
+    return value
+
+
+@dataclass(frozen=True)
+class LoDriver:
+    """Eight (phases) slot-pulse channels, Pm = LOm and not LOm+1.
+
+    Each channel delays LOm through delay_stages inverters, inverts LOm+1
+    once, joins the two in a NAND2 and drives Pm through the odd buffer
+    chain, whose stages give their (nMOS, pMOS) finger counts. Every finger
+    is nmos_w_nm or pmos_w_nm wide and l_nm long.
+    """
+    name: str
+    kit: str
+    phases: int
+    nmos_w_nm: int
+    pmos_w_nm: int
+    l_nm: int
+    inverter: tuple             # (n, p) fingers of the input inverters
+    delay_stages: int           # even, on the LOm input
+    nand: tuple                 # (n, p) fingers of the NAND2, per input
+    chain: tuple                # ((n, p), ...) of each buffer stage
+    guard: GuardRing
+
+    def __post_init__(self):
+        owner = "LoDriver"
+        _cell_name(owner, self.name)
+        if self.kit != KIT:
+            raise ParamError(f"{owner}.kit",
+                             f"unknown kit {self.kit!r}, expected {KIT}")
+        _integer(owner, "phases", self.phases, LO_PHASES_MIN, PHASES_MAX)
+        if self.phases % 2:
+            raise ParamError(f"{owner}.phases", f"{self.phases} must be even")
+        finger_width(owner, "nmos_w_nm", self.nmos_w_nm, "sg13_lv_nmos")
+        finger_width(owner, "pmos_w_nm", self.pmos_w_nm, "sg13_lv_pmos")
+        _size(owner, "l_nm", self.l_nm, DEVICES["sg13_lv_nmos"]["l_min_nm"],
+              LENGTH_MAX_NM)
+        object.__setattr__(self, "inverter",
+                           _finger_pair(owner, "inverter", self.inverter))
+        _integer(owner, "delay_stages", self.delay_stages, 0, LO_DELAY_MAX)
+        if self.delay_stages % 2:
+            raise ParamError(f"{owner}.delay_stages",
+                             f"{self.delay_stages} would invert LOm; it "
+                             f"must be even")
+        object.__setattr__(self, "nand",
+                           _finger_pair(owner, "nand", self.nand))
+        chain = self.chain
+        if isinstance(chain, list):
+            chain = tuple(chain)
+        if not isinstance(chain, tuple) or not chain:
+            raise ParamError(f"{owner}.chain",
+                             f"must be a list of (n, p) stages, got "
+                             f"{self.chain!r}")
+        if len(chain) > LO_CHAIN_MAX or len(chain) % 2 == 0:
+            raise ParamError(f"{owner}.chain",
+                             f"{len(chain)} stages: an odd count from 1 to "
+                             f"{LO_CHAIN_MAX} keeps Pm = LOm and not LOm+1")
+        object.__setattr__(self, "chain", tuple(
+            _finger_pair(owner, f"chain[{k}]", stage)
+            for k, stage in enumerate(chain)))
+        if not isinstance(self.guard, GuardRing) or self.guard.kind != "ptap":
+            raise ParamError(f"{owner}.guard",
+                             f"must be a p-tap GuardRing, got {self.guard!r}")
+
+
+def lo_driver_from(table):
+    values = _build(LoDriver, table, "LoDriver")
+    values["guard"] = _guard_from(values["guard"], "LoDriver")
+    return LoDriver(**values)
