@@ -92,6 +92,13 @@ two cores by ``taskset``, while other work shared the machine.
      - 11 min 59 s
      - four cores, while other jobs shared the machine; pytest 259 s,
        drc 120 s, lvs and pex 64 s, lef 20 s, faults 13 s
+   * - the same, with the resistor and capacitor arrays, their sweeps,
+       hrm8_rl, hrm8_cin, hrm8_cbb and hrm8_cc, the passive-value and
+       baseband-pole benches, 101 cells (commit a4ade0b)
+     - ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run``
+     - 14 min 40 s
+     - two cores, while two helpers' runs shared the machine; pytest
+       271 s, drc 133 s, lvs and pex 158 s, lef 22 s, faults 10 s
 
 The largest sweep cell (sw_p16_cap) lies at the area limit of the
 switch-array check, 40,000 µm², so no accepted set is larger than what was
