@@ -7,8 +7,9 @@ import pya
 
 from . import guard_ring, kit
 from .bias_plan import PAD4_HALF, TOPVIA_W, cap_plan, plan
+from .cap_array import cmim
 from .gm_cell import draw_channel_cell
-from .layout import DrawError, rect, via
+from .layout import rect, via
 from .params import GuardRing
 from .unit_plan import PAD_HALF_H, TRACK_W
 
@@ -16,22 +17,6 @@ from .unit_plan import PAD_HALF_H, TRACK_W
 # ---------------------------------------------------------------------------
 # Decoupling capacitor
 # ---------------------------------------------------------------------------
-
-def _cmim(layout, w_nm, l_nm):
-    """The kit's cmim PCell, checked against the plan's model of it."""
-    cell = layout.create_cell("cmim", "SG13_dev", {
-        "w": kit.pcell_size(w_nm),
-        "l": kit.pcell_size(l_nm),
-    })
-    if cell is None or cell.is_empty():
-        raise DrawError(f"cmim: the PCell drew nothing (w={w_nm} nm, "
-                        f"l={l_nm} nm)")
-    mim = pya.Region(cell.begin_shapes_rec(layout.layer(*kit.MIM)))
-    if mim.merged().bbox() != pya.Box(0, 0, w_nm, l_nm):
-        raise DrawError(f"cmim: MIM drawn at {mim.bbox()}, not 0, 0 to "
-                        f"{w_nm}, {l_nm} nm as planned")
-    return cell
-
 
 def _square(cell, layer, x, y, half):
     rect(cell, layer, x - half, y - half, x + half, y + half)
@@ -42,7 +27,7 @@ def draw_cap(layout, cell, name):
     cap = cap_plan(cell)
     w, l = cap["size"]
     top = layout.create_cell(name)
-    top.insert(pya.CellInstArray(_cmim(layout, w, l).cell_index(),
+    top.insert(pya.CellInstArray(cmim(layout, w, l).cell_index(),
                                  pya.Trans(0, 0)))
     outer = guard_ring.draw(top, GuardRing("ptap", cell.ring_width_nm,
                                            cell.contact_pitch_nm),

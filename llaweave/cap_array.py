@@ -17,7 +17,7 @@ from .layout import DrawError, pin, rect
 TOPVIA2 = (133, 0)
 
 
-def _cmim(layout, w_nm, l_nm):
+def cmim(layout, w_nm, l_nm):
     """The kit's cmim PCell, checked against the plan's model of it."""
     cell = layout.create_cell("cmim", "SG13_dev", {
         "w": kit.pcell_size(w_nm),
@@ -65,7 +65,7 @@ def draw(layout, p):
         return draw_rows(layout, p)
     chosen = choose(p)
     w, l = p.unit_w_nm, p.unit_l_nm
-    unit = _cmim(layout, w, l)
+    unit = cmim(layout, w, l)
     top = layout.create_cell(p.name)
     left, bottom, right, edge = chosen.outline
     reach = {}                       # track -> (least, greatest x)
@@ -161,7 +161,7 @@ def draw_rows(layout, p):
     """Groups of units in rows, each on one Metal5 sheet and one strap."""
     chosen = choose_rows(p)
     w, l = p.unit_w_nm, p.unit_l_nm
-    unit = _cmim(layout, w, l)
+    unit = cmim(layout, w, l)
     top = layout.create_cell(p.name)
     left, bottom, right, edge = chosen.outline
     upper_row = len(chosen.rows) - 1

@@ -85,11 +85,7 @@ def write_deck(case, params, folder, block, cells):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "hrm8_cb.spice"
     netlist.write_text(block.text)
-    bias_pins = (["ibias", "igm"]
-                 + [f"in{j}" for j in range(params.buffers)]
-                 + ["vcg", "vdd", "0"])
-    cb_pins = ([f"in{j}" for j in range(params.buffers)]
-               + [f"out{j}" for j in range(params.buffers)] + ["vcg", "0"])
+    bias_pins, cb_pins = buffer_bench.block_pins(params)
     fields = {
         "MOS":       case.mos,
         "RES":       case.res,
@@ -105,8 +101,8 @@ def write_deck(case, params, folder, block, cells):
         "CBB_INSTANCE": (f"xcbb   {pins(cells['hrm8_cbb'][1])}"
                          if "hrm8_cbb" in cells else ""),
         "GM_LOAD":   buffer_bench.gm_load(cb_block.DESIGN_FILE),
-        "BIAS_PINS": " ".join(bias_pins + [params.bias_name]),
-        "CB_PINS":   " ".join(cb_pins + [params.name]),
+        "BIAS_PINS": bias_pins,
+        "CB_PINS":   cb_pins,
         "RL_PINS":   pins(cells["hrm8_rl"][1]),
         "CIN_PINS":  pins(cells["hrm8_cin"][1]),
         "INPUTS":    inputs(),

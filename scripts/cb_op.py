@@ -139,17 +139,22 @@ def loads(params):
     return "\n".join(lines)
 
 
+def block_pins(params):
+    """Instance lines of the bias cell and the buffers, without the x name."""
+    inputs = [f"in{j}" for j in range(params.buffers)]
+    outputs = [f"out{j}" for j in range(params.buffers)]
+    bias = ["ibias", "igm"] + inputs + ["vcg", "vdd", "0", params.bias_name]
+    buffers = inputs + outputs + ["vcg", "0", params.name]
+    return " ".join(bias), " ".join(buffers)
+
+
 def write_deck(case, params, folder, design=cb_block.DESIGN_FILE,
                block=None):
     block = block or transistor_block(params)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "hrm8_cb.spice"
     netlist.write_text(block.text)
-    bias_pins = (["ibias", "igm"]
-                 + [f"in{j}" for j in range(params.buffers)]
-                 + ["vcg", "vdd", "0"])
-    cb_pins = ([f"in{j}" for j in range(params.buffers)]
-               + [f"out{j}" for j in range(params.buffers)] + ["vcg", "0"])
+    bias_pins, cb_pins = block_pins(params)
     fields = {
         "MOS":       case.mos,
         "RES":       case.res,
@@ -159,8 +164,8 @@ def write_deck(case, params, folder, design=cb_block.DESIGN_FILE,
         "OPTIONS":   f".lib cornerCAP.lib {case.cap}",
         "BLOCK":     str(netlist),
         "GM_LOAD":   gm_load(design),
-        "BIAS_PINS": " ".join(bias_pins + [params.bias_name]),
-        "CB_PINS":   " ".join(cb_pins + [params.name]),
+        "BIAS_PINS": bias_pins,
+        "CB_PINS":   cb_pins,
         "LOADS":     loads(params),
         "PRINTS":    cb_op.print_lines(params, block.fingers, block.bias),
         "AC":        cb_op.ac_lines(),
