@@ -344,8 +344,8 @@ The findings of the review of the change are given in the following table.
        is built. The own HRR3 step is pending row
        ``own:fault_switch_weight``.
 
-The findings of the prototype of the signal path are given in the following
-table.
+The findings of the prototype of the signal path, and of the drawn cells
+wired together (W2), are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +435,14 @@ table.
        capacitance: pending tool row ``own:rc_piece_placement``.
 
        ``own:check_output_phase``).
+   * - W2
+     - The drawn cells' extractions wired together fail HRR3 at every
+       corner and the gain at two crossings, from hrm8_gm's side-output
+       wiring.
+     - None yet.
+     - The conv bench on the extracted cells.
+     - Not met. Pending rows ``hrm8:spec:hrr3`` and
+       ``hrm8:spec:conversion_gain``.
 
 The findings of the review of the buffer change are given in the following
 table. The figures are the reviewer's, from its own runs (ran) or by hand.

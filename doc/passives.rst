@@ -182,14 +182,19 @@ capacitors and baseband capacitors from the extractions of hrm8_rl,
 hrm8_cin and hrm8_cbb. Each input pair takes a differential 1 A AC current,
 as the switch paths give it, and the pole of an output pair is the
 frequency where its differential transimpedance falls to 0.7071 of its
-value at 1 MHz. It runs the five corners of the specification and the four
-crossings of the buffer bench, and fails when a pole at tt lies under the
-60 MHz of the plan's budget (llaweave architecture, section 2.5). ``make
-check`` runs it as::
+value at 1 MHz. Besides the buffers, the outputs carry the loads and
+hrm8_cbb and nothing else. The bench runs the five corners of the
+specification and the four crossings of the buffer bench, and fails when a
+pole at tt lies under the 60 MHz of the plan's budget (llaweave
+architecture, section 2.5). ``make check`` runs it as::
 
     python3 scripts/bb_pole.py --out build/benches/bb_pole \
         --netlist build/extracted/hrm8_cb.spice \
         --bias-netlist build/extracted/hrm8_bias.spice
+
+The baseband pole, the conversion gain and the rows of the specification are
+given with BB0 to BB3 loaded by hrm8_cbb alone. A further load from the next
+stage lowers both the pole and the gain.
 
 5.2 Poles
 ---------

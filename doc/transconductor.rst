@@ -122,7 +122,8 @@ The transconductance of a unit is measured on a whole transconductor driven
 differentially through 1 µF series capacitors, with each side output joined
 through 1 µF to a 0 V source, which holds it at its own DC for the signal.
 The unit value is the pair's differential output current over the
-differential gate voltage, divided by the units per side.
+differential gate voltage, divided by the units per side. The bench runs the
+transistor netlist, without the wiring of the drawn cell.
 
 The unit transconductance at tt is given in the following table
 (``PYTHONPATH=$PWD python3 scripts/gm_sizing.py --out build/gm_sizing``).
@@ -146,7 +147,10 @@ The unit figures at the five corners are given in the following table
 (``PYTHONPATH=$PWD python3 scripts/gm_sizing.py --out build/gm_sizing``).
 The output resistance of a unit is measured with both side outputs driven
 differentially at 1 MHz and the RF quiet. C_in is the capacitance of one RF
-pin at 220 MHz, and R_feed is one rppd feed resistor.
+pin at 220 MHz, and R_feed is one rppd feed resistor. C_in is a figure of
+the transistor netlist, without the wiring of the drawn cell. In the drawn
+cell each RF pin also carries the wiring of its RFP or RFN net, which adds
+to C_in.
 
 =======  =======  =========  ========  ========  =========  =======  =======  ========
 Corner   I_u      g_u 1 MHz  gm/Id     r_u       g_u 220    tilt     C_in     R_feed
@@ -166,9 +170,10 @@ The same run prints the output capacitance of a unit, taken from the
 imaginary part of the same output admittance. It is 16.85 fF at tt and
 16.83 to 16.96 fF over the corners (``design.CORNER.pair2_c_unit_ff``). A
 copy of the tt deck with the admittance taken at 200 MHz gave 16.85 fF per
-unit as well. The behavioural harmonic-rejection sweep takes these figures
-with the transconductance of section 3 (hrm8 behavioural harmonic rejection
-datasheet, section 3.4).
+unit as well. Like C_in, it is a figure of the transistor netlist, and the
+wiring of the drawn cell adds to it on every side output. The behavioural
+harmonic-rejection sweep takes these figures with the transconductance of
+section 3 (hrm8 behavioural harmonic rejection datasheet, section 3.4).
 
 5 Operating point
 =================
@@ -451,8 +456,9 @@ and each Metal3 stub ends on its own track with a Via3. The rings reach the
 VDD and VSS tracks through two via stacks each. Ports are pinned on Metal4 at
 the cell edge, the inputs (RFP, RFN, IBIAS, VDD and VSS) on the left and the
 side outputs on the right. The P and N tracks of each pair lie next to each
-other and carry the same number of stubs, so both sides of a transconductor
-see the same wiring.
+other and carry the same number of stubs. The P and N outputs of TCA1 and
+TCA3 still see unequal coupling to their own RF pin and to outputs of
+opposite sign, because T1N lies beside T2P and T3P beside T2N.
 
 The tracks are given from the bottom of the channel up in the following
 table. Every track is 0.2 µm wide, except VDD and VSS at 0.6 µm.

@@ -12,7 +12,7 @@ The common-centroid unit array is a second primitive, for the transconductor uni
 
 The matched common-gate pair and the cascoded current mirror are built on the unit array, whose groups may now name their gate and drain nets. The pair is two halves A and B of 2 to 16 separate units each on one gate net G and one centroid. The mirror is a low-voltage cascode with a separate cascode bias VCAS. The reference and every output are groups of one mirror array around one centroid, each branch has as many cascode units as mirror units in a second array, and the two arrays stand in their own rings below a Metal4 channel. Their sweeps (`tests/cases/sweep/cg_pair.toml`, 9 sets, and `tests/cases/sweep/cascode_mirror.toml`, 10 sets) pass drc, lvs, pex and lef and the own checks. Their datasheets are `doc/cg_pair.rst` and `doc/cascode_mirror.rst`.
 
-The transconductor block is sized at transistor level and drawn as the cell `hrm8_gm`. Its nMOS and pMOS unit arrays, pMOS source array, IBIAS mirror and two rppd feeds stand in their own rings on either side of a Metal4 channel, in 12,173 µm². It passes drc, lvs, pex and lef and is signed off on Magic's netlist, since a merge would join parallel units. Its unit (nMOS 8/0.6 µm, pMOS 20/0.5 µm, 20 µA) gives 0.60 mS at 220 MHz with the pMOS counted through the source node that both sides share, and its operating point holds at every corner and crossing of the transistor netlist. Over 40 mismatch samples single unit currents move up to 8.3%, over the 5% bound, which stays a pending row. Its datasheet is `doc/transconductor.rst`. A behavioural model of the switch core with ideal switches, taken with the unit's measured transconductance, output resistance and output capacitance, gives HRR3 42.70 dB with 4 pF across each buffer input pair (`doc/hrr_sweep.rst`).
+The transconductor block is sized at transistor level and drawn as the cell `hrm8_gm`. Its nMOS and pMOS unit arrays, pMOS source array, IBIAS mirror and two rppd feeds stand in their own rings on either side of a Metal4 channel, in 12,173 µm². It passes drc, lvs, pex and lef and is signed off on Magic's netlist, since a merge would join parallel units. Its unit (nMOS 8/0.6 µm, pMOS 20/0.5 µm, 20 µA) gives 0.60 mS at 220 MHz with the pMOS counted through the source node that both sides share, and its operating point holds at every corner and crossing of the transistor netlist. Over 40 mismatch samples single unit currents move up to 8.3%, over the 5% bound, which stays a pending row. Its datasheet is `doc/transconductor.rst`. A behavioural model of the switch core with ideal switches, taken with the transconductance, output resistance and output capacitance of the unit in the transistor netlist, gives HRR3 42.70 dB with 4 pF across each buffer input pair (`doc/hrr_sweep.rst`). That figure leaves out the wiring of the drawn hrm8_gm, which loads its side outputs, and with the drawn hrm8_gm the cells put together fail the 35 dB HRR3 row.
 
 The eight common-gate buffers are drawn as the cell `hrm8_cb`, four matched common-gate pairs in one row under a Metal4 VCG track, each pair the two buffers of one baseband output and each buffer five units of five 5/0.5 µm fingers. The cell measures 3,088.2 µm², passes drc, lvs, pex and lef, and is signed off on Magic's netlist. The buffer netlist of the operating-point bench lists the same unit devices, and its operating point holds at every corner and crossing, on the transistor netlist and with the buffers taken from the cell's extraction (`doc/buffer.rst`).
 
@@ -22,7 +22,7 @@ The rppd resistor array is a primitive of straight segments side by side in one 
 
 The MIM capacitor array is a primitive of kit cmim units, placed either around one centroid or as one unbroken group of units per capacitor in one or two rows (`placement = "rows"`), drawn with Metal5, TopMetal1, TopMetal2 and their vias only, so that its cells can sit over cells wired at Metal4 and below. Its sweep of 10 sets (`tests/cases/sweep/cap_array.toml`) spans the kit's least and greatest unit, 1 to 32 units, 1 to 8 capacitors, 0 to 2 dummy rings and both placements with 1 and 2 rows. It draws the cells `hrm8_cin` (four 4.0 pF input capacitors, each split into halves of opposite orientation, 12,233 µm²), `hrm8_cbb` (four 0.1 pF baseband capacitors, halved likewise, 542.35 µm²) and `hrm8_cc` (coupling capacitors of 5, 7, 5, 5, 7, 5 units of 0.3 pF, 8,076 µm², in one row) in rows, which pass drc, lvs, pex and lef on Magic's netlist. MIM fills 87%, 48% and 83% of them. Its datasheet is `doc/cap_array.rst`.
 
-The loads and capacitors are measured on their extractions at tt and at the worst- and best-case passive corners (`scripts/passive_values.py`): each load is 1,599.3 Ω at tt (1,755.5 and 1,449.7 Ω), each input capacitor 4.012 pF (4.412 and 3.612 pF), each baseband capacitor 0.102 pF and the coupling capacitors 0.3011 pF per unit, and every figure agrees with the kit's sheet values by hand. With the drawn buffers, bias, loads and capacitors the baseband pole is 65.7 MHz at tt and 50.9 MHz at ss and 85 °C (`scripts/bb_pole.py`). The capacitor cells are drawn at Metal5 and above, and trials of each over the transconductors or the buffers pass drc, lvs and pex. With the input capacitors drawn to the outline of the transconductors and the coupling capacitors in one row over the buffers, the cells' footprints and the plan's LO drivers take 30,814 µm², which leaves 9,186 µm² of the 40,000 µm² limit for the top wiring. These figures are in `doc/passives.rst`.
+The loads and capacitors are measured on their extractions at tt and at the worst- and best-case passive corners (`scripts/passive_values.py`): each load is 1,599.3 Ω at tt (1,755.5 and 1,449.7 Ω), each input capacitor 4.012 pF (4.412 and 3.612 pF), each baseband capacitor 0.102 pF and the coupling capacitors 0.3011 pF per unit, and every figure agrees with the kit's sheet values by hand. With the drawn buffers, bias, loads and capacitors the baseband pole is 65.7 MHz at tt and 50.9 MHz at ss and 85 °C (`scripts/bb_pole.py`). The baseband pole, the conversion gain and the rows of the specification are given with the outputs BB0 to BB3 loaded by hrm8_cbb alone, and a further load from the next stage lowers both the pole and the gain. The capacitor cells are drawn at Metal5 and above, and trials of each over the transconductors or the buffers pass drc, lvs and pex. With the input capacitors drawn to the outline of the transconductors and the coupling capacitors in one row over the buffers, the cells' footprints and the plan's LO drivers take 30,814 µm², which leaves 9,186 µm² of the 40,000 µm² limit for the top wiring. These figures are in `doc/passives.rst`.
 
 The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
