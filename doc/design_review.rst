@@ -441,8 +441,8 @@ wired together (W2), are given in the following table.
        wiring.
      - None yet.
      - The conv bench on the extracted cells.
-     - Not met. Pending rows ``hrm8:spec:hrr3`` and
-       ``hrm8:spec:conversion_gain``.
+     - Not met. Pending rows ``hrm8:spec:hrr3``,
+       ``hrm8:spec:hrr3_typical`` and ``hrm8:spec:conversion_gain``.
 
 The findings of the review of the buffer change are given in the following
 table. The figures are the reviewer's, from its own runs (ran) or by hand.
