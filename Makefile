@@ -191,8 +191,10 @@ $(RES_SWEEP_LEFS): $(RES_SWEEP_GDS) $(RES_SWEEP_VIEWS) llaweave/lef.py \
 	rm -rf build/res_sweep/lef
 	$(PYTHON) scripts/write_lef.py $(RES_SWEEP_GDS) --out build/res_sweep/lef
 
-$(CAP_SWEEP_GDS): $(SETUP) $(wildcard llaweave/*.py) $(CAP_SWEEP) \
-                  scripts/draw.py
+# the set-up is order-only here too, for the planted fault that redraws
+# this sweep in a copy of the project
+$(CAP_SWEEP_GDS): $(wildcard llaweave/*.py) $(CAP_SWEEP) scripts/draw.py \
+                  | $(SETUP)
 	$(KLAYOUT) -zz -r scripts/draw.py -rd out=build/gds -rd sweep=$(CAP_SWEEP)
 
 $(CAP_SWEEP_VIEWS): $(SETUP) $(wildcard llaweave/*.py) $(CAP_SWEEP) \

@@ -134,9 +134,11 @@ with many top-plate nets in a row is refused.
 The tracks run right to a field of vertical Metal5 trunks (0.62 µm wide),
 one for each net, where a TopVia1, a TopMetal1 pad and a TopVia2 join each
 track to its trunk. The nets that a capacitor joins stand side by side at
-0.83 µm, and 4 µm lies between them and the nets of another capacitor, which
-took the extracted coupling between GM2 and PATH1 of hrm8_cc from 37.3 fF
-(trunks all 0.83 µm apart) to 3.5 fF. Each trunk
+0.86 µm, which leaves the 0.24 µm space that rule M5.e asks beside a line
+wider than 0.39 µm, and 4 µm lies between them and the nets of another
+capacitor, which took the extracted coupling between GM2 and PATH1 of
+hrm8_cc from 37.3 fF (with every trunk 0.83 µm from the next, at a 0.21 µm
+space) to 3.5 fF. Each trunk
 runs up to the top edge of the cell, where its pin is labelled on Metal5.
 The outline is the drawn extent.
 
@@ -160,7 +162,9 @@ right group's sheet, and one TopVia1 joins them. The upper band mirrors it,
 so the right group's top plate meets the left group's bottom plate. The gap
 is set by the Metal5 space (0.21 µm), the TopVia1 enclosures (0.1 µm in
 Metal5, 0.42 µm in TopMetal1) and the 1.64 µm TopMetal1 space to the far
-sheet. Each band is 1.64 µm high and the bands stand 1.64 µm apart, so the
+sheet. The tab is 1 µm high, so it runs beside the left group's sheet for
+exactly 1 µm, and the 0.24 µm space of rule M5.e, which applies over a run
+of more than 1 µm, does not bind it. Each band is 1.64 µm high and the bands stand 1.64 µm apart, so the
 unit must be at least 4.72 µm long.
 
 Every net has one pin, on the first group that carries it. The top-plate
@@ -187,22 +191,22 @@ only ever bottom plates on the right and all others on the left.
 The sweep ``tests/cases/sweep/cap_array.toml`` is written by
 ``tests/cases/sweep/make_cap_array.py``. Its sets are given in the following
 table, with the grid and area from the plan and the area that signoff
-reported (``signoff run signoff/hrm8.toml --only drc,lvs,pex,lef,rebuilt``).
+reported (``signoff run signoff/hrm8.toml``).
 
-=========  ================  ==============  ==============  =======  ========  ========  =========
+========== ================  ==============  ==============  =======  ========  ========  =========
 Set        W x L (µm)        Capacitors      Units           Dummies  Grid      Area µm²  MIM share
-=========  ================  ==============  ==============  =======  ========  ========  =========
-least      1.14 x 1.145      1               1               0        1 x 1     61.9      0.021
-mim_g      56.25 x 100       1               1               0        1 x 1     6,563.8   0.857
-u32        5 x 5             1               32              0        8 x 4     3,241.2   0.247
-c8         5 x 20            8               2 each          0        4 x 4     10,186.9  0.157
-d2         5 x 10            2               2 each          2 rings  8 x 5     6,089.0   0.328
-mid        3.005 x 12        3 (shared)      3, 5, 4         1 ring   7 x 5     4,810.6   0.262
+========== ================  ==============  ==============  =======  ========  ========  =========
+least      1.14 x 1.145      1               1               0        1 x 1     62.1      0.021
+mim_g      56.25 x 100       1               1               0        1 x 1     6,566.9   0.857
+u32        5 x 5             1               32              0        8 x 4     3,243.4   0.247
+c8         5 x 20            8               2 each          0        4 x 4     10,218.0  0.157
+d2         5 x 10            2               2 each          2 rings  8 x 5     6,094.7   0.328
+mid        3.005 x 12        3 (shared)      3, 5, 4         1 ring   7 x 5     4,816.3   0.262
 rows_least 1.14 x 1.145      1               1               0        1 row     7.8       0.167
 rows_u32   5 x 5             1               32              0        1 row     1,294.6   0.618
 rows_c8    5 x 5             8 (4 pairs)     2 each          0        2 rows    788.4     0.507
 rows_mid   3.005 x 12        3 (1 pair)      3, 3, 4         0        2 rows    729.5     0.494
-=========  ================  ==============  ==============  =======  ========  ========  =========
+========== ================  ==============  ==============  =======  ========  ========  =========
 
 The set least is the smallest unit that the kit allows (1.14 µm wide and
 1.3053 µm²), and mim_g is the largest (5,625 µm² with the 100 µm side). The

@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. own_checks.rst  guard-ring, ratio, centroid and sine-law checks
+.. own_checks.rst  guard-ring, ratio, centroid, sine-law and space checks
 .. ---------------------------------------------------------------------------
 
 ===========================
@@ -10,10 +10,11 @@ llaweave own layout checks
 ========
 
 The sign-off does not judge guard rings, unit ratios, centroids or the sine
-law of the weights, so llaweave checks them on the drawn GDS with KLayout's
-database module (``llaweave/checks.py``). The command ``python3
-scripts/own_checks.py`` runs them on every cell of ``design/hrm8.toml`` and
-of the switch-array and unit-array sweeps, and ``make check`` runs it after
+law of the weights, and its drc does not report the space rules beside wide
+metal lines between separate lines, so llaweave checks them on the drawn GDS
+with KLayout's database module (``llaweave/checks.py``). The command
+``python3 scripts/own_checks.py`` runs them on every cell of
+``design/hrm8.toml`` and of every sweep, and ``make check`` runs it after
 the sign-off. It
 prints one PASS or FAIL line for each cell and check, and exits with status
 1 when any check fails or any input cannot be read.
@@ -53,6 +54,13 @@ The checks are given in the following table.
        the extraction.
      - no single scale a puts every weight within half a unit of
        a·\|sin(2πi/N + φ0)\|
+   * - space
+     - The space rules beside wide lines of the kit's rule table, with the
+       values of the table below. The wide part of a metal is what is left
+       after an opening by half the rule's width, and every edge of the
+       metal is measured against it by projection, without shielding.
+     - an edge lies closer than the rule's space to a wide part, over a
+       parallel run longer than the rule's run
 
 The switch array asks for no shared centroid, because a switch's threshold
 mismatch only moves its edge (llaweave architecture, section 3). Its groups
@@ -82,6 +90,46 @@ from the layout as the sink's drawn gate area over the reference's, and it
 must equal the ratio of sink units to reference units (25/2) within one part
 in a million.
 
+The rules of the space check are given in the following table. Each
+applies where a line is wider than the given width and runs beside the
+space for more than the given length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 18 20
+
+   * - Rule
+     - Layers
+     - Space
+     - Width over
+     - Run over
+   * - M1.e, M1.f
+     - Metal1
+     - 0.22, 0.6 µm
+     - 0.3, 10 µm
+     - 1, 10 µm
+   * - Mn.e, Mn.f
+     - Metal2 to Metal5
+     - 0.24, 0.6 µm
+     - 0.39, 10 µm
+     - 1, 10 µm
+   * - TM2.bR (recommended)
+     - TopMetal2
+     - 5 µm
+     - 5 µm
+     - 50 µm
+
+The signoff drc runs the kit's KLayout deck, which measures each of these
+rules between a metal and its own wide part with shielding. The layout of
+``tests/cases/checks/make_wide_space.py`` holds one pair of lines 10 nm
+under the space of each rule of the table, and the kit's ``run_drc.py``
+(``--run_mode flat --no_density``) reported no error on it, while the space
+check reports every pair. On the layouts of commit eb06c27, whose centroid
+capacitor sets had 0.21 µm between 0.62 µm Metal5 trunks, the signoff drc
+passed all 101 cells (``signoff run signoff/hrm8.toml --only drc``), and the
+measurement of the space check found 15 spaces of 0.21 µm in six cells of
+the capacitor sweep. The space check therefore stands beside the sign-off for these rules.
+
 A resistor array (hrm8_rl and the sets of the resistor-array sweep) is
 judged for ring and ratio. Its ring must be one closed p-tap ring that holds
 every rppd body (PolyRes). Its ratio check counts the PolyRes bodies and
@@ -103,6 +151,18 @@ units of one group by 20 nm puts each centroid exactly 5 nm from the array's
 and passes, and 40 nm (10 nm) fails. Weights of 4.5 and 5.5 on a law of 1
 and 1 pass at exactly half a unit, and 4.49 with 5.52 fail, in both orders.
 
+The same test holds the space check to each limit on Metal2 lines 5 µm
+high. Lines 0.4 µm wide fail at 0.235 µm and pass at 0.24 µm, lines 0.39 µm
+wide pass at 0.23 µm and 0.4 µm lines fail, and a narrow line beside a wide
+one passes over a run of exactly 1 µm and fails over 1.01 µm. Two spaces of
+0.21 and 0.23 µm give a least space of 0.21 µm in both orders. Two 0.4 µm
+lines 0.21 µm apart give the space and its centre, (0.505, 2.5) µm, as
+worked out by hand, and the two wide arms of one U-shaped line fail. The
+Metal1, 10 µm and TopMetal2 rules are held at their space limits in the same
+way, the layout of ``tests/cases/checks/make_wide_space.py`` gives exactly
+one problem for each of the eleven rules, and a missing or garbled GDS
+fails.
+
 The test ``tests/test_gm_cell.py`` judges the drawn hrm8_gm. Its groups read
 against a block of 5, 5 and 5 units fail with 7 units drawn, and against
 7, 7 and 7 units with 5 drawn. A probe off every wire, a probe on the RFN
@@ -120,9 +180,10 @@ judged as a ring that must hold a MIM.
 3 Planted faults
 ================
 
-Two planted faults of the plan (llaweave architecture, section 5.5) are
-entries of ``signoff/hrm8.toml``. Signoff applies each patch to a copy of the
-project, rebuilds the GDS with ``make gds`` and runs the check. The faults
+Two planted faults of the plan (llaweave architecture, section 5.5) and
+one of the space check are entries of ``signoff/hrm8.toml``. Signoff applies
+each patch to a copy of the project, rebuilds the GDS that the patch touches
+(``make gds``, or the capacitor-array sweep) and runs the check. The faults
 are given in the following table.
 
 .. list-table::
@@ -140,6 +201,10 @@ are given in the following table.
      - ``tests/faults/switch_weight_7_to_5.patch`` draws the switches of
        path 2 with 5 units instead of 7
      - the sine-law check on hrm8_sw
+   * - cap_trunk_space
+     - ``tests/faults/cap_trunk_space.patch`` draws the centroid capacitor
+       array with 0.21 µm between its 0.62 µm Metal5 trunks
+     - the space check on cap_c8 (M5.e, eight spaces)
 
 The same switch-weight patch cannot fail the typical HRR3 row. The test
 ``tests/test_bound_r7.py`` recomputes the bound of design review finding R7

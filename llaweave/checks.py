@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# checks.py  guard-ring, unit-ratio, centroid and sine-law checks
+# checks.py  guard-ring, ratio, centroid, sine-law and space checks
 # ---------------------------------------------------------------------------
 """Own geometric checks on a drawn GDS, with KLayout's database module."""
 
@@ -424,3 +424,49 @@ def _best_scale(weights, law):
     candidates = [c for c in candidates if c > 0] or [0.0]
     return min(candidates, key=lambda a: max(abs(w - a * v)
                                              for w, v in zip(weights, law)))
+
+
+# ---------------------------------------------------------------------------
+# Space beside wide lines
+# ---------------------------------------------------------------------------
+
+def wide_space_problems(layout, top, rules=kit.WIDE_SPACE_RULES):
+    """Spaces under a wide-line rule, one line a rule that is broken.
+
+    The wide part of a layer is what survives an opening by half the rule's
+    width. Every edge of the layer is measured against it without
+    shielding, because a shielded check of a layer against its own wide part
+    finds no pair of separate lines.
+    """
+    dbu = layout.dbu
+    problems = []
+    for name, layer, space, width, run in rules:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(index)).merged()
+        if metal.is_empty():
+            continue
+        half = width // 2
+        wide = metal.sized(-half).sized(half)
+        pairs = metal.separation_check(wide, space, False,
+                                       db.Metrics.Projection, None, run + 1,
+                                       None, False)
+        found = {}
+        for pair in pairs.each():
+            centre = pair.bbox().center()
+            key = (centre.x, centre.y)
+            found[key] = min(found.get(key, space), pair.distance())
+        if not found:
+            continue
+        places = sorted(found)
+        shown = ", ".join(f"({x * dbu:.3f}, {y * dbu:.3f})"
+                          for x, y in places[:3])
+        more = f" and {len(places) - 3} more" if len(places) > 3 else ""
+        noun = "space" if len(places) == 1 else "spaces"
+        problems.append(
+            f"{name}: {len(places)} {noun} under {space / 1000:g} um beside "
+            f"a line wider than {width / 1000:g} um over a run of more than "
+            f"{run / 1000:g} um, least {min(found.values()) / 1000:g} um, "
+            f"at {shown}{more}")
+    return problems

@@ -59,6 +59,22 @@ NWELL_ENC_TAP   = 240         # NW.e
 PSD_GATE_SPACE  = 300
 TAP_BAR_H       = 300
 
+# space beside a wide line: rule, layer, space, the width and the parallel
+# run that a line must exceed for it to apply
+WIDE_SPACE_RULES = (
+    ("M1.e",   METAL1,    220,  300,   1000),
+    ("M1.f",   METAL1,    600,  10000, 10000),
+    ("M2.e",   METAL2,    240,  390,   1000),
+    ("M2.f",   METAL2,    600,  10000, 10000),
+    ("M3.e",   METAL3,    240,  390,   1000),
+    ("M3.f",   METAL3,    600,  10000, 10000),
+    ("M4.e",   METAL4,    240,  390,   1000),
+    ("M4.f",   METAL4,    600,  10000, 10000),
+    ("M5.e",   METAL5,    240,  390,   1000),
+    ("M5.f",   METAL5,    600,  10000, 10000),
+    ("TM2.bR", TOPMETAL2, 5000, 5000,  50000),
+)
+
 
 def pcell_size(nm):
     """A PCell size string written from integer nanometres."""

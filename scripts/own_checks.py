@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# own_checks.py  guard ring, unit ratio and sine law of drawn cells
+# own_checks.py  ring, ratio, sine-law and space checks of cells
 # ---------------------------------------------------------------------------
-# Run as: python3 scripts/own_checks.py [--only ring,ratio,sine]
+# Run as: python3 scripts/own_checks.py [--only ring,ratio,sine,space]
 #             [--gds-dir build/gds] [--design FILE]
 #             [--sweep FILE] [--unit-sweep FILE] [--cg-sweep FILE]
 #             [--cm-sweep FILE] [--res-sweep FILE] [--cap-sweep FILE]
@@ -30,7 +30,7 @@ from llaweave.params import (BiasCell, CapArray, CascodeMirror,  # noqa: E402
                              CgPair, GmCell, ParamError, UnitArray)
 from llaweave.switch_plan import DUMMY_FINGERS  # noqa: E402
 
-CHECKS     = ("ring", "ratio", "sine")
+CHECKS     = ("ring", "ratio", "sine", "space")
 SWEEPS     = ROOT / "tests" / "cases" / "sweep"
 SWEEP      = SWEEPS / "switch_array.toml"
 UNIT_SWEEP = SWEEPS / "unit_array.toml"
@@ -223,6 +223,15 @@ def judge_caps(p, gds, only):
 
 def judge(p, gds, sine, only):
     """Problems of one cell, by check."""
+    results = judge_kind(p, gds, sine, only)
+    if "space" in only:
+        layout, top = checks.read_cell(gds, p.name)
+        results["space"] = checks.wide_space_problems(layout, top)
+    return results
+
+
+def judge_kind(p, gds, sine, only):
+    """Problems of one cell in the checks that depend on its primitive."""
     if isinstance(p, ResistorArray):
         return judge_resistors(p, gds, only)
     if isinstance(p, CapArray):

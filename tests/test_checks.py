@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_checks.py  guard-ring, ratio, centroid and sine-law checks
+# test_checks.py  guard-ring, ratio, centroid, sine-law and space checks
 # ---------------------------------------------------------------------------
 import math
 import subprocess
@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from llaweave import checks, design
+from llaweave import checks, design, kit
 from llaweave.checks import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,6 +202,129 @@ def test_sine_law_with_phase_offset():
 def test_sine_law_refuses_wrong_count():
     with pytest.raises(CheckError):
         checks.sine_law_problems([0, 5, 7], 8, 0)
+
+
+# ---------------------------------------------------------------------------
+# Space beside wide lines
+# ---------------------------------------------------------------------------
+
+def space_problems(tmp_path, boxes, layer=kit.METAL2):
+    """Problems of a cell of boxes (left, bottom, right, top, nm)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lines")
+    index = layout.layer(*layer)
+    for box in boxes:
+        top.shapes(index).insert(db.Box(*box))
+    gds = tmp_path / "lines.gds"
+    layout.write(str(gds))
+    return checks.wide_space_problems(*checks.read_cell(gds, "lines"))
+
+
+def pair(width, space, run=5000, other=None):
+    """A line of width and a second line at space beside it."""
+    other = width if other is None else other
+    return [(0, 0, width, 5000),
+            (width + space, 0, width + space + other, run)]
+
+
+@pytest.mark.parametrize("space, fails", [(235, True), (240, False)])
+def test_space_beside_wide_line_limit(tmp_path, space, fails):
+    problems = space_problems(tmp_path, pair(400, space))
+    assert bool(problems) == fails
+    if fails:
+        assert problems[0].startswith("M2.e: 1 space under 0.24 um")
+
+
+@pytest.mark.parametrize("width, fails", [(390, False), (400, True)])
+def test_width_limit(tmp_path, width, fails):
+    assert bool(space_problems(tmp_path, pair(width, 230))) == fails
+
+
+@pytest.mark.parametrize("run, fails", [(1000, False), (1010, True)])
+def test_run_limit(tmp_path, run, fails):
+    # a narrow line beside a wide one is enough
+    boxes = pair(400, 220, run=run, other=200)
+    assert bool(space_problems(tmp_path, boxes)) == fails
+
+
+@pytest.mark.parametrize("gaps", [(210, 230), (230, 210)])
+def test_least_space_in_both_orders(tmp_path, gaps):
+    left, right = gaps
+    boxes = [(0, 0, 400, 5000), (400 + left, 0, 800 + left, 5000),
+             (800 + left + right, 0, 1200 + left + right, 5000)]
+    problems = space_problems(tmp_path, boxes)
+    assert len(problems) == 1
+    assert "M2.e: 2 spaces" in problems[0]
+    assert "least 0.21 um" in problems[0]
+
+
+def test_place_and_space_by_hand(tmp_path):
+    # lines 0 to 0.4 and 0.61 to 1.01 um, 5 um high: the space is 0.21 um
+    # and its centre lies at (0.505, 2.5) um
+    problems = space_problems(tmp_path, pair(400, 210))
+    assert problems == [
+        "M2.e: 1 space under 0.24 um beside a line wider than 0.39 um over "
+        "a run of more than 1 um, least 0.21 um, at (0.505, 2.500)"]
+
+
+def test_notch_of_one_line_fails(tmp_path):
+    # one U-shaped line whose two wide arms stand 0.22 um apart
+    boxes = [(0, 0, 1020, 400), (0, 0, 400, 5000), (620, 0, 1020, 5000)]
+    problems = space_problems(tmp_path, boxes)
+    assert problems and problems[0].startswith("M2.e: 1 space")
+
+
+def test_metal1_values(tmp_path):
+    assert space_problems(tmp_path, pair(310, 215), kit.METAL1)[0] \
+        .startswith("M1.e:")
+    assert space_problems(tmp_path, pair(310, 220), kit.METAL1) == []
+    assert space_problems(tmp_path, pair(300, 200), kit.METAL1) == []
+
+
+def test_lines_over_ten_um(tmp_path):
+    boxes = [(0, 0, 10010, 20000), (10600, 0, 21000, 20000)]
+    problems = space_problems(tmp_path, boxes, kit.METAL5)
+    assert len(problems) == 1 and problems[0].startswith("M5.f:")
+    boxes = [(0, 0, 10010, 20000), (10610, 0, 21000, 20000)]
+    assert space_problems(tmp_path, boxes, kit.METAL5) == []
+
+
+def test_topmetal2_recommended_space(tmp_path):
+    boxes = [(0, 0, 5010, 60000), (9990, 0, 15000, 60000)]
+    problems = space_problems(tmp_path, boxes, kit.TOPMETAL2)
+    assert len(problems) == 1 and problems[0].startswith("TM2.bR:")
+    boxes = [(0, 0, 5010, 60000), (10010, 0, 15020, 60000)]
+    assert space_problems(tmp_path, boxes, kit.TOPMETAL2) == []
+
+
+def test_one_space_for_each_rule(tmp_path):
+    import make_wide_space
+    gds = make_wide_space.write(tmp_path / "pairs.gds")
+    problems = checks.wide_space_problems(*checks.read_cell(gds, "pairs"))
+    names = [problem.split(":")[0] for problem in problems]
+    assert names == [rule[0] for rule in kit.WIDE_SPACE_RULES]
+    assert all(" 1 space under " in problem for problem in problems)
+
+
+def own_space_check(gds_dir):
+    return subprocess.run([sys.executable, "scripts/own_checks.py",
+                           "--only", "space", "--gds-dir", str(gds_dir),
+                           "--no-sweep"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_space_check_fails_on_missing_gds(tmp_path):
+    run = own_space_check(tmp_path)
+    assert run.returncode == 1
+    assert "FAIL hrm8_sw: " in run.stdout and "no such GDS" in run.stdout
+
+
+def test_space_check_fails_on_garbled_gds(tmp_path):
+    (tmp_path / "hrm8_sw.gds").write_bytes(b"not a GDS file")
+    run = own_space_check(tmp_path)
+    assert run.returncode == 1
+    assert "FAIL hrm8_sw: " in run.stdout and "cannot be read" in run.stdout
 
 
 # ---------------------------------------------------------------------------

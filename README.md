@@ -24,7 +24,7 @@ The MIM capacitor array is a primitive of kit cmim units, placed either around o
 
 The loads and capacitors are measured on their extractions at tt and at the worst- and best-case passive corners (`scripts/passive_values.py`): each load is 1,599.3 Ω at tt (1,755.5 and 1,449.7 Ω), each input capacitor 4.012 pF (4.412 and 3.612 pF), each baseband capacitor 0.102 pF and the coupling capacitors 0.3011 pF per unit, and every figure agrees with the kit's sheet values by hand. With the drawn buffers, bias, loads and capacitors the baseband pole is 65.7 MHz at tt and 50.9 MHz at ss and 85 °C (`scripts/bb_pole.py`). The baseband pole, the conversion gain and the rows of the specification are given with the outputs BB0 to BB3 loaded by hrm8_cbb alone, and a further load from the next stage lowers both the pole and the gain. The capacitor cells are drawn at Metal5 and above, and trials of each over the transconductors or the buffers pass drc, lvs and pex. With the input capacitors drawn to the outline of the transconductors and the coupling capacitors in one row over the buffers, the cells' footprints and the plan's LO drivers take 30,814 µm², which leaves 9,186 µm² of the 40,000 µm² limit for the top wiring. These figures are in `doc/passives.rst`.
 
-The own layout checks (guard ring, unit ratio and centroid, sine law) run on every drawn cell, and the planted faults of an open guard ring and a 7-to-5 switch weight are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
+The own layout checks (guard ring, unit ratio and centroid, sine law, and the space beside wide metal lines) run on every drawn cell, and the planted faults of an open guard ring, a 7-to-5 switch weight and a 0.21 µm space between the capacitor array's Metal5 trunks are caught in the sign-off (`doc/own_checks.rst`). The closed forms of the flicker-noise study are written in sympy with per-device sums, and `doc/flicker_study.rst` sets the paper's figures beside the recomputed ones (written by `scripts/flicker_report.py`). Every other cell, bench, own check, planted fault and study of the plan is a row of `signoff/pending`, which CI prints.
 
 ## 2 Commands
 
@@ -33,7 +33,7 @@ On a machine of the `chip` kind the two commands below do all the set-up they ne
 | Command | What it does |
 |---|---|
 | `make` | draws every cell into `build/gds/`, writes every view and LEF abstract into `build/`, the sweeps' into `build/sweep/` and `build/unit_sweep/`, and the extracted netlists that the sign-off and the benches use into `build/merged/` |
-| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law; `doc/own_checks.rst`), two own checks on the extracted switch core (the spread of the LO phase loads and the signed output phases), the transconductor sizing and operating-point benches and the buffer operating-point bench at every corner and crossing (on the transistor netlists and on the cells' extractions), the values of the loads and capacitors at the three passive corners on their extractions with the loads' spread over 40 seeds, the baseband pole of the buffers with their loads and capacitors at every corner and crossing, and the behavioural harmonic-rejection sweep |
+| `make check` | runs the tests (pytest), `signoff run signoff/hrm8.toml`, the own layout checks of every drawn cell (guard ring, unit ratio, sine law, space beside wide lines; `doc/own_checks.rst`), two own checks on the extracted switch core (the spread of the LO phase loads and the signed output phases), the transconductor sizing and operating-point benches and the buffer operating-point bench at every corner and crossing (on the transistor netlists and on the cells' extractions), the values of the loads and capacitors at the three passive corners on their extractions with the loads' spread over 40 seeds, the baseband pole of the buffers with their loads and capacitors at every corner and crossing, and the behavioural harmonic-rejection sweep |
 
 `make views` copies the rebuilt symbols, schematics, netlists and LEF abstracts into `xschem/`, `spice/` and `lef/`, where they are committed. The sign-off's rebuilt check fails when a committed view differs from the rebuilt one.
 
@@ -42,6 +42,8 @@ On a machine of the `chip` kind the two commands below do all the set-up they ne
 The project needs the machine's `signoff` command, KLayout, xschem, ngspice, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 LVS in the sign-off is signoff's Magic extraction matched by netgen, and parasitic extraction is Magic's. Neither the kit's KLayout LVS deck nor klayout-pex is run.
+
+The sign-off's drc runs the kit's KLayout deck, which does not report the space rules beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) between separate lines. The own space check judges them on every drawn cell (`doc/own_checks.rst`, section 1).
 
 ## 4 Layout
 
