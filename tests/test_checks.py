@@ -282,20 +282,17 @@ def test_metal1_values(tmp_path):
     assert space_problems(tmp_path, pair(300, 200), kit.METAL1) == []
 
 
-def test_lines_over_ten_um(tmp_path):
-    boxes = [(0, 0, 10010, 20000), (10600, 0, 21000, 20000)]
-    problems = space_problems(tmp_path, boxes, kit.METAL5)
-    assert len(problems) == 1 and problems[0].startswith("M5.f:")
-    boxes = [(0, 0, 10010, 20000), (10610, 0, 21000, 20000)]
-    assert space_problems(tmp_path, boxes, kit.METAL5) == []
-
-
-def test_topmetal2_recommended_space(tmp_path):
-    boxes = [(0, 0, 5010, 60000), (9990, 0, 15000, 60000)]
-    problems = space_problems(tmp_path, boxes, kit.TOPMETAL2)
-    assert len(problems) == 1 and problems[0].startswith("TM2.bR:")
-    boxes = [(0, 0, 5010, 60000), (10010, 0, 15020, 60000)]
-    assert space_problems(tmp_path, boxes, kit.TOPMETAL2) == []
+@pytest.mark.parametrize("layer, rule, width, space", [
+    (kit.METAL5, "M5.f", 10010, 600),
+    (kit.TOPMETAL2, "TM2.bR", 5010, 5000)])
+def test_rules_beside_lines_of_many_um(tmp_path, layer, rule, width, space):
+    for gap, fails in ((space - 10, True), (space, False)):
+        boxes = [(0, 0, width, 60000),
+                 (width + gap, 0, 2 * width + gap, 60000)]
+        problems = space_problems(tmp_path, boxes, layer)
+        assert bool(problems) == fails
+        if fails:
+            assert len(problems) == 1 and problems[0].startswith(rule)
 
 
 def test_one_space_for_each_rule(tmp_path):
