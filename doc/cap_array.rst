@@ -164,8 +164,8 @@ is set by the Metal5 space (0.21 µm), the TopVia1 enclosures (0.1 µm in
 Metal5, 0.42 µm in TopMetal1) and the 1.64 µm TopMetal1 space to the far
 sheet. The tab is 1 µm high, so it runs beside the left group's sheet for
 exactly 1 µm, and the 0.24 µm space of rule M5.e, which applies over a run
-of more than 1 µm, does not bind it. Each band is 1.64 µm high and the bands stand 1.64 µm apart, so the
-unit must be at least 4.72 µm long.
+of more than 1 µm, does not bind it. Each band is 1.64 µm high and the
+bands stand 1.64 µm apart, so the unit must be at least 4.72 µm long.
 
 Every net has one pin, on the first group that carries it. The top-plate
 net leaves by a 2 µm TopMetal2 stub from the group's strap, and the

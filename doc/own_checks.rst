@@ -128,7 +128,8 @@ check reports every pair. On the layouts of commit eb06c27, whose centroid
 capacitor sets had 0.21 µm between 0.62 µm Metal5 trunks, the signoff drc
 passed all 101 cells (``signoff run signoff/hrm8.toml --only drc``), and the
 measurement of the space check found 15 spaces of 0.21 µm in six cells of
-the capacitor sweep. The space check therefore stands beside the sign-off for these rules.
+the capacitor sweep. The space check therefore stands beside the sign-off
+for these rules.
 
 A resistor array (hrm8_rl and the sets of the resistor-array sweep) is
 judged for ring and ratio. Its ring must be one closed p-tap ring that holds
