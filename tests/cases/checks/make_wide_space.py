@@ -3,7 +3,7 @@
 # make_wide_space.py  line pairs just under each wide-line space
 # ---------------------------------------------------------------------------
 # Run as: python3 tests/cases/checks/make_wide_space.py OUT.gds
-"""One pair of lines for every rule of kit.WIDE_SPACE_RULES, in cell pairs.
+"""One pair of lines for every rule of kit.WIDE_SPACE_RULES, in the cell pairs.
 
 Both lines of a pair are 20 nm wider than the rule's width and stand 10 nm
 closer than its space, over twice its run, so each pair breaks its rule once.
